@@ -1,0 +1,80 @@
+* whole converter between two clock holds, windows of fr1 and fr2 frames
+
+.param vin=0.45 test=0 code=16 fr1=4 fr2=4
+.param period=1.25n t0=8n
+.param ton1={t0-0.35n} toff1={t0+(8*fr1-1)*period+0.9n}
+.param ton2={t0+(8*fr1+5)*period-0.35n} toff2={t0+(8*(fr1+fr2)+4)*period+0.9n}
+.param tend={toff2+5.6n}
+.param bit0={floor(code)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+
+xdut vin vref ibias clk800 rst_n test trim0 trim1 trim2 trim3 trim4
++ d0 d1 d2 d3 d4 d5 d6 d7 ck100 vdda vddd 0 kd1s_top
+
+* supplies and reference through the package
+vvdda vdda_s 0 {vdd}
+lvdda vdda_s vdda_l 1n
+rvdda vdda_l vdda 0.5
+vvddd vddd_s 0 {vdd}
+lvddd vddd_s vddd_l 1n
+rvddd vddd_l vddd 0.5
+vvref vref_s 0 {vref}
+lvref vref_s vref_l 1n
+rvref vref_l vref 5
+
+* input and bias
+vvin vin_s 0 {vin}
+rvin vin_s vin 50
+iibias 0 ibias 20u
+ribias ibias 0 1meg
+cibias ibias 0 1p
+
+* clock gated into two windows, always stopped while low
+vfree clk_free 0 pulse(0 {vdd} {t0} 50p 50p 575p {period})
+vgate clk_gate 0 pwl(0 0 {ton1} 0 {ton1+10p} 1 {toff1} 1 {toff1+10p} 0 {ton2} 0 {ton2+10p} 1 {toff2} 1 {toff2+10p} 0)
+bclk clk_s 0 v=v(clk_free)*v(clk_gate)
+rclk clk_s clk800 50
+
+* reset, mode and trim pins from the tester
+vrst rst_s 0 pwl(0 0 1n 0 1.05n {vdd})
+rrst rst_s rst_n 50
+vtest test_s 0 {test*vdd}
+rtest test_s test 50
+vtrim0 trim0_s 0 {bit0*vdd}
+rtrim0 trim0_s trim0 50
+vtrim1 trim1_s 0 {bit1*vdd}
+rtrim1 trim1_s trim1 50
+vtrim2 trim2_s 0 {bit2*vdd}
+rtrim2 trim2_s trim2 50
+vtrim3 trim3_s 0 {bit3*vdd}
+rtrim3 trim3_s trim3 50
+vtrim4 trim4_s 0 {bit4*vdd}
+rtrim4 trim4_s trim4 50
+
+* the logic's capture flops and clock tree as loads
+xld0 d0_load d0 vddd 0 sg13g2_inv_1
+xld1 d1_load d1 vddd 0 sg13g2_inv_1
+xld2 d2_load d2 vddd 0 sg13g2_inv_1
+xld3 d3_load d3 vddd 0 sg13g2_inv_1
+xld4 d4_load d4 vddd 0 sg13g2_inv_1
+xld5 d5_load d5 vddd 0 sg13g2_inv_1
+xld6 d6_load d6 vddd 0 sg13g2_inv_1
+xld7 d7_load d7 vddd 0 sg13g2_inv_1
+xcwd0 d0 0 cparasitic c=10f
+xcwd1 d1 0 cparasitic c=10f
+xcwd2 d2 0 cparasitic c=10f
+xcwd3 d3 0 cparasitic c=10f
+xcwd4 d4 0 cparasitic c=10f
+xcwd5 d5 0 cparasitic c=10f
+xcwd6 d6 0 cparasitic c=10f
+xcwd7 d7 0 cparasitic c=10f
+xlck ck100_load ck100 vddd 0 sg13g2_inv_4
+xcwck ck100 0 cparasitic c=20f
+
+* design values at the start
+.ic v(xdut.int)=0.6 v(xdut.sum)=0.6 v(xdut.vcm)=0.6 v(xdut.vth)=0.6 v(xdut.vhalf)={vref/2}
+
+.save v(clk800) v(ck100) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+.save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
+.save v(xdut.int) v(vin_s) v(vref_s) v(vdda_s) v(ibias) i(vvdda) i(vvddd) i(vvref)

@@ -1,0 +1,110 @@
+"""Figures of a whole-converter run read from its waveform file."""
+
+import dataclasses
+
+import numpy as np
+
+from . import codeavg
+from .wave import MeasureError, column, read_wrdata
+
+# CF over Cs as drawn, 400 fF over 100 fF
+CF_OVER_CS = 4.0
+LEAST_HOLD = 5e-9
+
+
+@dataclasses.dataclass
+class Conversion:
+    vin: float
+    vref: float
+    windows: list
+    code: float
+    decisions: int
+    frame_codes: list
+    power_mw: float
+    timing: dict
+    int_range: tuple
+
+    @property
+    def ideal(self):
+        return codeavg.PATHS * self.vin / self.vref
+
+    @property
+    def error_pct(self):
+        return 100 * (self.code - self.ideal) / codeavg.PATHS
+
+    def offset_mv(self, nominal):
+        """Input-referred offset against a nominal input, in mV."""
+        return 1e3 * (self.code * self.vref / codeavg.PATHS - nominal)
+
+    def window_mv(self):
+        """Spread of the windows' corrected codes, input-referred, in mV."""
+        codes = [code for code, _ in self.windows]
+        return 1e3 * (max(codes) - min(codes)) * self.vref / codeavg.PATHS
+
+
+def frame_codes(chosen):
+    """Path-sum codes as the logic forms them: D0 to D3 of one frame-clock rise and D4 to D7 of the fall after it."""
+    captured = {}
+    for decision in chosen:
+        captured.setdefault(decision.capture, []).append(decision)
+    times = sorted(captured)
+    codes = []
+    for first, second in zip(times[:-1], times[1:]):
+        early, late = captured[first], captured[second]
+        if {decision.path for decision in early} == {0, 1, 2, 3} and {decision.path for decision in late} == {4, 5, 6, 7}:
+            codes.append(sum(decision.value for decision in early + late))
+    return codes
+
+
+def supply_power(time, table, start, stop):
+    """Mean power from the supplies, the reference and the bias source between two times, in mW."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no samples in the power window")
+    vdd, vref = column(table, "v(vdda_s)"), column(table, "v(vref_s)")
+    drawn = -vdd * (column(table, "i(vvdda)") + column(table, "i(vvddd)")) - vref * column(table, "i(vvref)")
+    drawn = drawn + 20e-6 * column(table, "v(ibias)")
+    span = time[inside]
+    return 1e3 * np.trapezoid(drawn[inside], span) / (span[-1] - span[0])
+
+
+def analyse(path):
+    table = read_wrdata(path)
+    time = column(table, "time")
+    vdd = float(np.median(column(table, "v(vdda_s)")))
+    vref = float(np.median(column(table, "v(vref_s)")))
+    vin = float(np.median(column(table, "v(vin_s)")))
+    level = vdd / 2
+    integrator = column(table, "v(xdut.int)")
+    phases = [column(table, f"v(xdut.p{path})") for path in range(codeavg.PATHS)]
+    bits = [column(table, f"v(d{path})") for path in range(codeavg.PATHS)]
+    frame_clock = column(table, "v(ck100)")
+
+    reads, edges = codeavg.hold_reads(time, column(table, "v(clk800)"), level, LEAST_HOLD)
+    if len(reads) < 2:
+        raise MeasureError("the run has no window between two clock holds")
+    chosen = codeavg.decisions(time, phases, bits, frame_clock, level, reads)
+    windows = codeavg.corrected_codes(time, integrator, chosen, reads, vref, CF_OVER_CS)
+    inside = [decision for decision in chosen if reads[0] < decision.strobe < reads[-1]]
+    code = codeavg.window_code(inside, codeavg.value_at(time, integrator, reads[0]),
+                               codeavg.value_at(time, integrator, reads[-1]), vref, CF_OVER_CS)
+    if len(inside) != len(edges[(edges > reads[0]) & (edges < reads[-1])]):
+        raise MeasureError(f"{len(inside)} decisions for {len(edges)} clock edges: a strobe was missed or doubled")
+
+    first_window = edges[(edges > reads[0]) & (edges < reads[1])]
+    power = supply_power(time, table, first_window[0], first_window[-1])
+    running = (time > reads[0]) & (time < reads[-1])
+    return Conversion(vin, vref, windows, code, len(inside), frame_codes(chosen), power,
+                      codeavg.setup_hold(time, bits, frame_clock, level, chosen),
+                      (float(integrator[running].min()), float(integrator[running].max())))
+
+
+def report(result):
+    """The figures every conversion prints."""
+    lines = [f"code = {result.code:.6f}", f"ideal_code = {result.ideal:.6f}", f"decisions = {result.decisions}"]
+    lines += [f"code_w{number} = {code:.6f}" for number, (code, _) in enumerate(result.windows, 1)]
+    lines += [f"window_spread_mv = {result.window_mv():.4f}"]
+    lines += [f"int_min = {result.int_range[0]:.4f}", f"int_max = {result.int_range[1]:.4f}"]
+    for path, (setup, hold) in result.timing.items():
+        lines += [f"setup_ns_d{path} = {setup * 1e9:.3f}", f"hold_ns_d{path} = {hold * 1e9:.3f}"]
+    return lines
