@@ -1,0 +1,35 @@
+"""Signal to noise and distortion ratio of a code stream, from its spectrum."""
+
+import numpy as np
+
+from .wave import MeasureError
+
+SIGNAL_BINS = 3
+DC_BINS = 3
+
+
+def sndr_db(codes, rate, tone, band):
+    """SNDR in dB of the tone within 0 to band, with a Hann window over the whole record.
+
+    The tone's power is taken from its bin and SIGNAL_BINS bins either side; every other bin up to the
+    band edge, less the lowest DC_BINS, counts as noise and distortion.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < 64:
+        raise MeasureError("need a one-dimensional record of at least 64 codes")
+    if not np.all(np.isfinite(codes)):
+        raise MeasureError("the record holds a value that is not finite")
+    if not 0 < tone < band <= rate / 2:
+        raise MeasureError("need 0 < tone < band <= rate/2")
+    window = np.hanning(len(codes))
+    power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
+    resolution = rate / len(codes)
+    centre = int(round(tone / resolution))
+    edge = int(np.floor(band / resolution))
+    if centre - SIGNAL_BINS <= DC_BINS or centre + SIGNAL_BINS >= edge:
+        raise MeasureError("the record is too short to part the tone from DC and the band edge")
+    signal = power[centre - SIGNAL_BINS:centre + SIGNAL_BINS + 1].sum()
+    noise = power[DC_BINS:edge + 1].sum() - signal
+    if noise <= 0:
+        raise MeasureError("no noise in the band: the record is not a converter's")
+    return 10 * np.log10(signal / noise)
