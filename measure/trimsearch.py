@@ -1,0 +1,157 @@
+"""Trim search at typical, then the trimmed converter at the corner (benches trim and accuracy).
+
+The search reads the offset in TEST mode at code 16 under a typical header made from the corner's (same
+seed, so the same mismatch draw), sets the code from the 2.25 mV step, reads again and corrects once if
+the second reading is more than half a step off.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .converter import analyse
+from .wave import MeasureError, main_guard, run_folder
+
+STEP_MV = 2.25
+MIDDLE = 16
+TEST_FRAMES = (4, 4)
+RESIDUAL_FRAMES = (16, 16)
+ACCURACY_FRAMES = (32, 32)
+ROOT = Path(__file__).resolve().parent.parent
+
+VECTORS = ("v(clk800) v(ck100) " + " ".join(f"v(d{path})" for path in range(8)) + " "
+           + " ".join(f"v(xdut.p{path})" for path in range(8))
+           + " v(xdut.int) v(vin_s) v(vref_s) v(vdda_s) v(ibias) i(vvdda) i(vvddd) i(vvref)")
+PROBE = "@n.xdut.xclk.xq1.xtn1.nsg13_lv_nmos[delvto]"
+FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|cannot open")
+
+
+def typical_header(text):
+    """The corner's header moved to typical sections, typical passives, 27 C and 1.2 V, keeping its seed."""
+    sections = {"cornerMOSlv": "mos_tt", "cornerMOShv": "mos_tt", "cornerRES": "res_typ", "cornerCAP": "cap_typ",
+                "cornerHBT": "hbt_typ", "cornerDIO": "dio_tt"}
+    found, lines = set(), []
+    for line in text.split("\n"):
+        match = re.match(r"\.lib\s+(\S*/(corner\w+)\.lib)\s+(\w+?)(_mismatch)?\s*$", line)
+        if match and match[2] in sections:
+            found.add(match[2])
+            line = f".lib {match[1]} {sections[match[2]]}{match[4] or ''}"
+        elif re.match(r"\.temp\s", line):
+            found.add("temp")
+            line = ".temp 27"
+        elif re.match(r"\.param\s+vdd\s*=", line):
+            found.add("vdd")
+            line = ".param vdd=1.2"
+        lines.append(line)
+    if missing := {*sections, "temp", "vdd"} - found:
+        raise MeasureError(f"the corner's header lacks {', '.join(sorted(missing))}")
+    return "\n".join(lines)
+
+
+def clamp(code):
+    return max(0, min(31, code))
+
+
+def first_code(offset_mv):
+    """A positive offset reads high, so the code goes below 16."""
+    return clamp(MIDDLE - round(offset_mv / STEP_MV))
+
+
+def corrected_code(code, residual_mv):
+    """One more step where the residual exceeds half a step, at least one code in the residual's direction."""
+    if abs(residual_mv) <= STEP_MV / 2:
+        return code
+    steps = max(1, round(abs(residual_mv) / STEP_MV))
+    return clamp(code - steps if residual_mv > 0 else code + steps)
+
+
+def deck(name, header, netlist, vin, test, code, frames):
+    return "\n".join([
+        f"* {name}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/kd1s_top.spice",
+        f".include {ROOT}/benches/converter.inc",
+        f".param vin={vin} test={test} code={code} fr1={frames[0]} fr2={frames[1]}",
+        ".tran 0.1n {tend}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {VECTORS}",
+        f"print {PROBE}",
+        ".endc",
+        ".end",
+        ""])
+
+
+def simulate(folder, name, text):
+    """Run one deck in the run folder and return its conversion and the mismatch probe's value."""
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0 or FAILURE.search(output):
+        line = FAILURE.search(output)
+        raise MeasureError(f"ngspice failed in {name} ({line[0] if line else f'exit {done.returncode}'}); see {folder / name}.log")
+    probe = re.search(r"(?m)^\S*delvto\S*\s*=\s*(\S+)", output)
+    return analyse(folder / f"{name}.txt"), float(probe[1]) if probe else float("nan")
+
+
+def reading(folder, name, header, netlist, vref, code, test=1, vin=None, frames=TEST_FRAMES):
+    vin = vref / 2 if vin is None else vin
+    result, probe = simulate(folder, name, deck(name, header, netlist, vin, test, code, frames))
+    if test and abs(result.vin - vref / 2) > 1e-9:
+        raise MeasureError(f"{name}: the bench input is not VREF/2")
+    return result, probe
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("trim", "accuracy"):
+        raise MeasureError("usage: python3 -m measure.trimsearch trim|accuracy")
+    folder = run_folder()
+    header, netlist = (Path(os.environ.get(f"SIGNOFF_{key}", "")) for key in ("HEADER", "NETLIST"))
+    if not header.is_file() or not netlist.is_file():
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+    vref = float(os.environ.get("SIGNOFF_VREF", "nan"))
+    if not vref > 0:
+        raise MeasureError("SIGNOFF_VREF is not set")
+    typical = folder / "typical.spice"
+    typical.write_text(typical_header(header.read_text()))
+
+    # search at typical
+    untrimmed, probe_typical = reading(folder, "search1", typical, netlist, vref, MIDDLE)
+    offset = untrimmed.offset_mv(vref / 2)
+    code = first_code(offset)
+    second, _ = reading(folder, "search2", typical, netlist, vref, code)
+    final = corrected_code(code, second.offset_mv(vref / 2))
+    if final != code:
+        reading(folder, "search3", typical, netlist, vref, final)
+    print(f"untrimmed_mv = {offset:.4f}")
+    print(f"search_residual_mv = {second.offset_mv(vref / 2):.4f}")
+    print(f"trim_code = {final}")
+
+    # the trimmed converter at the corner
+    if mode == "trim":
+        normal, probe_corner = reading(folder, "residual", header, netlist, vref, final, test=0, vin=0.45, frames=RESIDUAL_FRAMES)
+        tested, _ = reading(folder, "residual_test", header, netlist, vref, final)
+        print(f"residual_mv = {normal.offset_mv(0.45):.4f}")
+        print(f"residual_test_mv = {tested.offset_mv(vref / 2):.4f}")
+        print(f"window_spread_mv = {normal.window_mv():.4f}")
+    else:
+        vin = float(os.environ.get("SIGNOFF_VIN", "nan"))
+        if not 0 < vin < vref:
+            raise MeasureError("SIGNOFF_VIN is not set to an input inside the range")
+        normal, probe_corner = reading(folder, "accuracy", header, netlist, vref, final, test=0, vin=vin, frames=ACCURACY_FRAMES)
+        print(f"error_pct = {abs(normal.error_pct):.4f}")
+        print(f"signed_error_pct = {normal.error_pct:.4f}")
+        print(f"window_spread_mv = {normal.window_mv():.4f}")
+    print(f"mismatch_probe_typical_v = {probe_typical:.6e}")
+    print(f"mismatch_probe_corner_v = {probe_corner:.6e}")
+
+
+if __name__ == "__main__":
+    main_guard(main)
