@@ -1,9 +1,11 @@
-* whole converter between two clock holds, windows of fr1 and fr2 frames
+* whole converter: a short run-in, then two windows of fr1 and fr2 frames, each between clock holds
 
-.param vin=0.45 test=0 code=16 fr1=4 fr2=4
-.param period=1.25n t0=8n
-.param ton1={t0-0.35n} toff1={t0+(8*fr1-1)*period+0.9n}
-.param ton2={t0+(8*fr1+5)*period-0.35n} toff2={t0+(8*(fr1+fr2)+4)*period+0.9n}
+.param vin=0.45 test=0 code=16 pre=2 fr1=4 fr2=4
+.param period=1.25n t0=2n
+.param t1={t0+(8*pre+5)*period} t2={t1+(8*fr1+5)*period}
+.param ton0={t0-0.35n} toff0={t0+(8*pre-1)*period+0.9n}
+.param ton1={t1-0.35n} toff1={t1+(8*fr1-1)*period+0.9n}
+.param ton2={t2-0.35n} toff2={t2+(8*fr2-1)*period+0.9n}
 .param tend={toff2+5.6n}
 .param bit0={floor(code)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
@@ -30,9 +32,10 @@ iibias 0 ibias 20u
 ribias ibias 0 1meg
 cibias ibias 0 1p
 
-* clock gated into two windows, always stopped while low
+* clock gated into the run-in and two windows, always stopped while low
 vfree clk_free 0 pulse(0 {vdd} {t0} 50p 50p 575p {period})
-vgate clk_gate 0 pwl(0 0 {ton1} 0 {ton1+10p} 1 {toff1} 1 {toff1+10p} 0 {ton2} 0 {ton2+10p} 1 {toff2} 1 {toff2+10p} 0)
+vgate clk_gate 0 pwl(0 0 {ton0} 0 {ton0+10p} 1 {toff0} 1 {toff0+10p} 0 {ton1} 0 {ton1+10p} 1 {toff1} 1 {toff1+10p} 0
++ {ton2} 0 {ton2+10p} 1 {toff2} 1 {toff2+10p} 0)
 bclk clk_s 0 v=v(clk_free)*v(clk_gate)
 rclk clk_s clk800 50
 
@@ -72,9 +75,9 @@ xcwd7 d7 0 cparasitic c=10f
 xlck ck100_load ck100 vddd 0 sg13g2_inv_4
 xcwck ck100 0 cparasitic c=20f
 
-* design values at the start
-.ic v(xdut.int)=0.6 v(xdut.sum)=0.6 v(xdut.vcm)=0.6 v(xdut.vth)=0.6 v(xdut.vhalf)={vref/2}
+* design values at the start; the run-in brings the loop into regulation before the first hold
+.ic v(xdut.int)=0.6 v(xdut.sum)=0.6 v(xdut.vcm)={vref*2/3} v(xdut.vth)={vref*2/3} v(xdut.vhalf)={vref/2}
 
 .save v(clk800) v(ck100) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
-.save v(xdut.int) v(vin_s) v(vref_s) v(vdda_s) v(ibias) i(vvdda) i(vvddd) i(vvref)
+.save v(xdut.int) v(xdut.sum) v(xdut.vcm) v(vin_s) v(vref_s) v(vdda_s) v(ibias) i(vvdda) i(vvddd) i(vvref)

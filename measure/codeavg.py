@@ -1,7 +1,8 @@
 """Corrected mean code of the converter from its decisions and the integrator's charge.
 
 Over a window that starts and ends in a clock hold, charge balance gives the mean path-sum code
-8/M * (sum of D + (CF/Cs) * (INT_end - INT_start) / VREF) for M decisions strobed inside it.
+8/M * (sum of D + (CF/Cs) * (VF_end - VF_start) / VREF) for M decisions strobed inside it, where VF is
+the voltage across CF (INT less SUM).
 """
 
 import dataclasses
@@ -28,15 +29,18 @@ def value_at(time, signal, when):
 
 
 def hold_reads(time, clock, level, least_hold):
-    """The end of each clock hold: just before the first rising edge after a gap, and the end of the run."""
+    """The end of each clock hold of at least least_hold: just before the edge after it, or the end of the run.
+
+    The stretch before the first edge is a hold only if it is long enough; the run must end in one.
+    """
     edges = crossings(time, clock, level, rising=True)
     if len(edges) == 0:
         raise MeasureError("the clock never rises")
     starts = np.concatenate(([time[0]], edges))
     ends = np.concatenate((edges, [time[-1]]))
     gaps = ends - starts
-    if gaps[0] < least_hold or gaps[-1] < least_hold:
-        raise MeasureError(f"the run must start and end with a clock hold of at least {least_hold * 1e9:g} ns")
+    if gaps[-1] < least_hold:
+        raise MeasureError(f"the run must end with a clock hold of at least {least_hold * 1e9:g} ns")
     # a hold ends just before the edge that follows it; the guard keeps the read off the edge
     reads = [end - min(50e-12, gap / 2) if index < len(gaps) - 1 else end
              for index, (end, gap) in enumerate(zip(ends, gaps)) if gap >= least_hold]
@@ -85,12 +89,15 @@ def window_code(chosen, int_start, int_end, vref, cf_over_cs):
     return PATHS / len(chosen) * (total + cf_over_cs * (int_end - int_start) / vref)
 
 
-def corrected_codes(time, integrator, chosen, reads, vref, cf_over_cs):
-    """The corrected mean code of each window between consecutive holds, with its decision count."""
+def corrected_codes(time, feedback, chosen, reads, vref, cf_over_cs):
+    """The corrected mean code of each window between consecutive holds, with its decision count.
+
+    feedback is the voltage across CF, INT less SUM.
+    """
     found = []
     for start, end in zip(reads[:-1], reads[1:]):
         inside = [decision for decision in chosen if start < decision.strobe < end]
-        code = window_code(inside, value_at(time, integrator, start), value_at(time, integrator, end), vref, cf_over_cs)
+        code = window_code(inside, value_at(time, feedback, start), value_at(time, feedback, end), vref, cf_over_cs)
         found.append((code, len(inside)))
     return found
 

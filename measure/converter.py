@@ -10,6 +10,8 @@ from .wave import MeasureError, column, read_wrdata
 # CF over Cs as drawn, 400 fF over 100 fF
 CF_OVER_CS = 4.0
 LEAST_HOLD = 5e-9
+# output range of the integrator's amplifier
+INT_LINEAR = (0.35, 0.85)
 
 
 @dataclasses.dataclass
@@ -76,6 +78,8 @@ def analyse(path):
     vin = float(np.median(column(table, "v(vin_s)")))
     level = vdd / 2
     integrator = column(table, "v(xdut.int)")
+    # the charge on CF is CF times INT less SUM, so a drift of the virtual ground between holds drops out
+    across = integrator - column(table, "v(xdut.sum)")
     phases = [column(table, f"v(xdut.p{path})") for path in range(codeavg.PATHS)]
     bits = [column(table, f"v(d{path})") for path in range(codeavg.PATHS)]
     frame_clock = column(table, "v(ck100)")
@@ -83,11 +87,15 @@ def analyse(path):
     reads, edges = codeavg.hold_reads(time, column(table, "v(clk800)"), level, LEAST_HOLD)
     if len(reads) < 2:
         raise MeasureError("the run has no window between two clock holds")
+    held = [codeavg.value_at(time, integrator, read) for read in reads]
+    if not all(INT_LINEAR[0] < volts < INT_LINEAR[1] for volts in held):
+        raise MeasureError(f"the integrator is outside its linear range at a hold ({', '.join(f'{v:.3f}' for v in held)} V), "
+                           "so the charge balance does not hold")
     chosen = codeavg.decisions(time, phases, bits, frame_clock, level, reads)
-    windows = codeavg.corrected_codes(time, integrator, chosen, reads, vref, CF_OVER_CS)
+    windows = codeavg.corrected_codes(time, across, chosen, reads, vref, CF_OVER_CS)
     inside = [decision for decision in chosen if reads[0] < decision.strobe < reads[-1]]
-    code = codeavg.window_code(inside, codeavg.value_at(time, integrator, reads[0]),
-                               codeavg.value_at(time, integrator, reads[-1]), vref, CF_OVER_CS)
+    code = codeavg.window_code(inside, codeavg.value_at(time, across, reads[0]),
+                               codeavg.value_at(time, across, reads[-1]), vref, CF_OVER_CS)
     if len(inside) != len(edges[(edges > reads[0]) & (edges < reads[-1])]):
         raise MeasureError(f"{len(inside)} decisions for {len(edges)} clock edges: a strobe was missed or doubled")
 

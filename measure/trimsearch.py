@@ -16,14 +16,15 @@ from .wave import MeasureError, main_guard, run_folder
 
 STEP_MV = 2.25
 MIDDLE = 16
-TEST_FRAMES = (4, 4)
+SEARCH_FRAMES = (1, 1)
+TEST_FRAMES = (2, 2)
 RESIDUAL_FRAMES = (16, 16)
 ACCURACY_FRAMES = (32, 32)
 ROOT = Path(__file__).resolve().parent.parent
 
 VECTORS = ("v(clk800) v(ck100) " + " ".join(f"v(d{path})" for path in range(8)) + " "
            + " ".join(f"v(xdut.p{path})" for path in range(8))
-           + " v(xdut.int) v(vin_s) v(vref_s) v(vdda_s) v(ibias) i(vvdda) i(vvddd) i(vvref)")
+           + " v(xdut.int) v(xdut.sum) v(xdut.vcm) v(vin_s) v(vref_s) v(vdda_s) v(ibias) i(vvdda) i(vvddd) i(vvref)")
 PROBE = "@n.xdut.xclk.xq1.xtn1.nsg13_lv_nmos[delvto]"
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|cannot open")
 
@@ -100,7 +101,7 @@ def simulate(folder, name, text):
     return analyse(folder / f"{name}.txt"), float(probe[1]) if probe else float("nan")
 
 
-def reading(folder, name, header, netlist, vref, code, test=1, vin=None, frames=TEST_FRAMES):
+def reading(folder, name, header, netlist, vref, code, test=1, vin=None, frames=SEARCH_FRAMES):
     vin = vref / 2 if vin is None else vin
     result, probe = simulate(folder, name, deck(name, header, netlist, vin, test, code, frames))
     if test and abs(result.vin - vref / 2) > 1e-9:
@@ -137,7 +138,7 @@ def main():
     # the trimmed converter at the corner
     if mode == "trim":
         normal, probe_corner = reading(folder, "residual", header, netlist, vref, final, test=0, vin=0.45, frames=RESIDUAL_FRAMES)
-        tested, _ = reading(folder, "residual_test", header, netlist, vref, final)
+        tested, _ = reading(folder, "residual_test", header, netlist, vref, final, frames=TEST_FRAMES)
         print(f"residual_mv = {normal.offset_mv(0.45):.4f}")
         print(f"residual_test_mv = {tested.offset_mv(vref / 2):.4f}")
         print(f"window_spread_mv = {normal.window_mv():.4f}")

@@ -130,3 +130,28 @@ def test_missed_strobe_fails(tmp_path):
     synth.write(table, tmp_path / "stuck.txt")
     with pytest.raises(MeasureError):
         converter.analyse(tmp_path / "stuck.txt")
+
+
+def test_run_in_before_the_first_hold_is_not_counted(tmp_path):
+    result, ideal, _ = analysed(tmp_path, vin=0.42, frames=(2, 3, 2), hold=2e-9, int_start=0.45)
+    assert [count for _, count in result.windows] == [24, 16]
+    assert result.code == pytest.approx(ideal, abs=1e-9)
+
+
+def test_integrator_at_a_rail_at_a_hold_fails(tmp_path):
+    table, _ = synth.converter()
+    table["v(xdut.int)"] = table["v(xdut.int)"] * 0 + 0.05
+    synth.write(table, tmp_path / "rail.txt")
+    with pytest.raises(MeasureError):
+        converter.analyse(tmp_path / "rail.txt")
+
+
+def test_virtual_ground_drift_drops_out(tmp_path):
+    result, ideal, table = analysed(tmp_path, vin=0.3)
+    drift = 0.004 * table["time"] / table["time"][-1]
+    moved = dict(table, **{"v(xdut.int)": table["v(xdut.int)"] + drift, "v(xdut.sum)": table["v(xdut.sum)"] + drift})
+    synth.write(moved, tmp_path / "drift.txt")
+    assert converter.analyse(tmp_path / "drift.txt").code == pytest.approx(ideal, abs=1e-9)
+    only_sum = dict(table, **{"v(xdut.sum)": table["v(xdut.sum)"] + drift})
+    synth.write(only_sum, tmp_path / "sum.txt")
+    assert converter.analyse(tmp_path / "sum.txt").code < ideal - 1e-4

@@ -28,7 +28,7 @@ xlck ck100 0 cparasitic c=10f
 * period and duty of p0
 .meas tran p0_rise1 when v(p0)={0.5*vdd} rise=1 td=20n
 .meas tran p0_rise2 when v(p0)={0.5*vdd} rise=2 td=20n
-.meas tran p0_fall1 when v(p0)={0.5*vdd} fall=1 td=20n
+.meas tran p0_fall1 when v(p0)={0.5*vdd} fall=1 td=26n
 .meas tran period_ns param='(p0_rise2-p0_rise1)*1e9'
 .meas tran duty_pct param='100*(p0_fall1-p0_rise1)/(p0_rise2-p0_rise1)'
 

@@ -64,6 +64,8 @@ def converter(vin=0.3, vref=0.9, vdd=1.2, frames=(4, 4), gain=0.25, vth=0.6, int
         table[f"v(xdut.p{path})"] = _levels(time, phase_changes[path], 0 if path < 4 else 1, vdd)
         table[f"v(d{path})"] = _levels(time, bit_changes[path], 0, vdd)
     table["v(xdut.int)"] = integrator
+    table["v(xdut.sum)"] = np.full_like(time, 0.6)
+    table["v(xdut.vcm)"] = np.full_like(time, 0.6)
     ones = np.ones_like(time)
     table |= {"v(vin_s)": vin * ones, "v(vref_s)": vref * ones, "v(vdda_s)": vdd * ones, "v(ibias)": 0.4 * ones,
               "i(vvdda)": -1e-3 * ones, "i(vvddd)": -0.5e-3 * ones, "i(vvref)": -50e-6 * ones}

@@ -1,0 +1,52 @@
+PYTHON ?= python3
+CONFIG := signoff/zappathsense.toml
+VIN ?= 0.45
+CORNER ?= tt
+KIT := $(PDK_ROOT)/ihp-sg13g2
+
+.PHONY: all setup tools convert test pytest signoff pending deadzone stress comparator timing
+
+all: convert
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages numpy pytest
+
+tools:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must hold the ihp-sg13g2 kit"; exit 1; }
+	@test -d "$(KIT)/libs.tech/ngspice" || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH: it is the project's sign-off tool and runs its benches"; exit 1; }
+	@$(PYTHON) -c "import numpy" 2>/dev/null || { echo "numpy is missing: run make setup"; exit 1; }
+
+# main job: one dc conversion at typical
+convert: tools
+	@$(PYTHON) -c "import sys; v = float('$(VIN)'); sys.exit(0 if 0.1 <= v <= 0.8 else 1)" 2>/dev/null \
+	  || { echo "VIN must be a number from 0.1 to 0.8 (volts), not '$(VIN)'"; exit 1; }
+	signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN)
+	@cat build/signoff/zappathsense.sim.convert/spec/convert/*/post.log
+
+test: tools pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# records kept outside ci
+deadzone: tools
+	signoff sim $(CONFIG) convert --corner tt --at vin=0.449,0.450,0.451
+
+stress: tools
+	signoff sim $(CONFIG) switch --corner ff
+
+comparator: tools
+	signoff sim $(CONFIG) blk_comparator --corner ss_cold
+
+timing: tools
+	signoff sim $(CONFIG) convert --corner ss_cold
+	signoff sim $(CONFIG) convert --corner ff

@@ -1,0 +1,71 @@
+kd1s_path input switch resistance and input current
+
+* supplies
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda_l 0.5
+ldda vdda_l vdda 1n
+vddd vddd_src 0 {vdd}
+rddd vddd_src vddd_l 0.5
+lddd vddd_l vddd 1n
+cdecap_a vdda 0 20p
+cdecap_d vddd 0 20p
+
+* references
+vref vref_src 0 {vref}
+rref vref_src vref_l 5
+lref vref_l vref 1n
+vvcm vcm_src 0 0.6
+rvcm vcm_src vcm 2k
+cvcm vcm 0 20p
+vvth vth_src 0 0.6
+rvth vth_src vth 2k
+cvth vth 0 20p
+
+* phases, path 0
+vph ph_src 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
+rph ph_src ph 50
+vps ps_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+rps ps_src ps 50
+
+* int below vth, so d = 0 and the bottom plate starts every track from vss
+vint int_src 0 0.58
+rint int_src int 1k
+cint int 0 400f
+
+* input levels, three frames each, stepped while ph is low
+vvs vs_src 0 pwl(0 0.1 37.5n 0.1 37.55n 0.2 67.5n 0.2 67.55n 0.3 97.5n 0.3 97.55n 0.4
++ 127.5n 0.4 127.55n 0.45 157.5n 0.45 157.55n 0.5 187.5n 0.5 187.55n 0.6
++ 217.5n 0.6 217.55n 0.7 247.5n 0.7 247.55n 0.8)
+vmeter vs_src vs_meter 0
+rvs vs_meter vs 50
+
+* virtual ground of the integrator
+vsum sum_src 0 0.6
+rsum sum_src sum 300
+csum sum 0 400f
+
+xdut vs sum int vth vcm vref ph ps d vdda vddd 0 kd1s_path
+
+* capture flop and its wire
+xflop q qn 0 d vddd vddd 0 sg13g2_dfrbp_1
+xwd d 0 cparasitic c=10f
+
+.ic v(d)=0 v(xdut.qn)={vdd}
+.save v(ph) v(vs) v(xdut.bottom) v(xdut.gate) v(xdut.well) vmeter#branch @n.xdut.xin.nsg13_lv_nmos[ids]
+.tran 0.1n 280n
+
+.control
+run
+let ph = v(ph)
+let vs = v(vs)
+let bottom = v(xdut.bottom)
+let gate = v(xdut.gate)
+let well = v(xdut.well)
+let ids = @n.xdut.xin.nsg13_lv_nmos[ids]
+let ivs = vmeter#branch
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata switch.dat ph vs bottom gate well ids ivs
+.endc
+.end
