@@ -55,25 +55,16 @@ rtrim3 trim3_s trim3 50
 vtrim4 trim4_s 0 {bit4*vdd}
 rtrim4 trim4_s trim4 50
 
-* the logic's capture flops and clock tree as loads
-xld0 d0_load d0 vddd 0 sg13g2_inv_1
-xld1 d1_load d1 vddd 0 sg13g2_inv_1
-xld2 d2_load d2 vddd 0 sg13g2_inv_1
-xld3 d3_load d3 vddd 0 sg13g2_inv_1
-xld4 d4_load d4 vddd 0 sg13g2_inv_1
-xld5 d5_load d5 vddd 0 sg13g2_inv_1
-xld6 d6_load d6 vddd 0 sg13g2_inv_1
-xld7 d7_load d7 vddd 0 sg13g2_inv_1
-xcwd0 d0 0 cparasitic c=10f
-xcwd1 d1 0 cparasitic c=10f
-xcwd2 d2 0 cparasitic c=10f
-xcwd3 d3 0 cparasitic c=10f
-xcwd4 d4 0 cparasitic c=10f
-xcwd5 d5 0 cparasitic c=10f
-xcwd6 d6 0 cparasitic c=10f
-xcwd7 d7 0 cparasitic c=10f
-xlck ck100_load ck100 vddd 0 sg13g2_inv_4
-xcwck ck100 0 cparasitic c=20f
+* the logic's flop inputs and clock tree, with their wires, as loads
+xld0 d0 0 cparasitic c=13f
+xld1 d1 0 cparasitic c=13f
+xld2 d2 0 cparasitic c=13f
+xld3 d3 0 cparasitic c=13f
+xld4 d4 0 cparasitic c=13f
+xld5 d5 0 cparasitic c=13f
+xld6 d6 0 cparasitic c=13f
+xld7 d7 0 cparasitic c=13f
+xlck ck100 0 cparasitic c=30f
 
 * design values at the start; the run-in brings the loop into regulation before the first hold
 .ic v(xdut.int)=0.6 v(xdut.sum)=0.6 v(xdut.vcm)={vref*2/3} v(xdut.vth)={vref*2/3} v(xdut.vhalf)={vref/2}

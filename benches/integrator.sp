@@ -137,7 +137,8 @@ izm 0 int_margin dc 0 ac 0
 * the trim groups that are off leave floating plates, which stall the operating point without a shunt
 .options rshunt=1e12
 
-* the strobed latches start from a defined decision
+* a strobed latch has no unique dc point, so the nodesets steer it
+* the done_bar prints below show whether each sum switch came out as intended
 .nodeset v(xspeed.xpath0.out_int)=0 v(xspeed.xpath0.out_vth)=1 v(xspeed.d0)=0
 .nodeset v(xspeed.xpath5.out_int)=0 v(xspeed.xpath5.out_vth)=1 v(xspeed.d5)=0
 .nodeset v(xspeed.xpath6.out_int)=0 v(xspeed.xpath6.out_vth)=1 v(xspeed.d6)=0

@@ -41,16 +41,16 @@ rtrim3 trim3_s trim3 50
 vtrim4 trim4_s 0 pwl(0 0 {tramp} {vdd})
 rtrim4 trim4_s trim4 50
 
-* loads of the logic
-xld0 d0_load d0 vddd 0 sg13g2_inv_1
-xld1 d1_load d1 vddd 0 sg13g2_inv_1
-xld2 d2_load d2 vddd 0 sg13g2_inv_1
-xld3 d3_load d3 vddd 0 sg13g2_inv_1
-xld4 d4_load d4 vddd 0 sg13g2_inv_1
-xld5 d5_load d5 vddd 0 sg13g2_inv_1
-xld6 d6_load d6 vddd 0 sg13g2_inv_1
-xld7 d7_load d7 vddd 0 sg13g2_inv_1
-xlck ck100_load ck100 vddd 0 sg13g2_inv_4
+* the logic's flop inputs and clock tree, with their wires, as loads
+xld0 d0 0 cparasitic c=13f
+xld1 d1 0 cparasitic c=13f
+xld2 d2 0 cparasitic c=13f
+xld3 d3 0 cparasitic c=13f
+xld4 d4 0 cparasitic c=13f
+xld5 d5 0 cparasitic c=13f
+xld6 d6 0 cparasitic c=13f
+xld7 d7 0 cparasitic c=13f
+xlck ck100 0 cparasitic c=30f
 
 .save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 .save v(xdut.int) v(xdut.vcm) v(xdut.vth) v(xdut.vhalf) v(vdda_s) v(rst_n)

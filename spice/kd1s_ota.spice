@@ -25,6 +25,10 @@ xncascn OUT vbnc sinkn VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.
 xsinkp sinkp mirror VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ 110 ua at 0.25 v, 65 ff of gate
 xsinkn sinkn mirror VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ 110 ua at 0.25 v, 65 ff of gate
 
+* compensation
+* a small fixed load keeps 58 deg at ss_cold with three paths on sum, where the switches are slow
+xcomp OUT VSS cap_cmim w=4.4u l=4.4u $ 30 ff, costs 10 % of the ugf at ss
+
 * wiring
 xwfoldp foldp VSS cparasitic c=3f
 xwfoldn foldn VSS cparasitic c=3f
