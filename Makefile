@@ -22,8 +22,8 @@ tools:
 convert: tools
 	@$(PYTHON) -c "import sys; v = float('$(VIN)'); sys.exit(0 if 0.1 <= v <= 0.8 else 1)" 2>/dev/null \
 	  || { echo "VIN must be a number from 0.1 to 0.8 (volts), not '$(VIN)'"; exit 1; }
-	signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN)
-	@cat build/signoff/zappathsense.sim.convert/spec/convert/*/post.log
+	signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --out build/main
+	@cat build/main/spec/convert/*/post.log
 
 test: tools pytest signoff pending
 

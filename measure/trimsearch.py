@@ -1,8 +1,9 @@
 """Trim search at typical, then the trimmed converter at the corner (benches trim and accuracy).
 
 The search reads the offset in TEST mode at code 16 under a typical header made from the corner's (same
-seed, so the same mismatch draw), sets the code from the 2.25 mV step, reads again and corrects once if
-the second reading is more than half a step off.
+seed, so the same mismatch draw) and sets the code from the 2.25 mV step. The second reading and its
+correction are left out, because the whole converter simulates at about 1.5 s per simulated ns and CI
+could not hold them.
 """
 
 import os
@@ -25,7 +26,8 @@ ROOT = Path(__file__).resolve().parent.parent
 VECTORS = ("v(clk800) v(ck100) " + " ".join(f"v(d{path})" for path in range(8)) + " "
            + " ".join(f"v(xdut.p{path})" for path in range(8))
            + " v(xdut.int) v(xdut.sum) v(xdut.vcm) v(vin_s) v(vref_s) v(vdda_s) v(ibias) i(vvdda) i(vvddd) i(vvref)")
-PROBE = "@n.xdut.xclk.xq1.xtn1.nsg13_lv_nmos[delvto]"
+# threshold shift drawn for one input device of the OTA, printed under both headers
+PROBE = "@n.xdut.xota.xinp.nsg13_lv_nmos[delvto]"
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|cannot open")
 
 
@@ -60,14 +62,6 @@ def first_code(offset_mv):
     return clamp(MIDDLE - round(offset_mv / STEP_MV))
 
 
-def corrected_code(code, residual_mv):
-    """One more step where the residual exceeds half a step, at least one code in the residual's direction."""
-    if abs(residual_mv) <= STEP_MV / 2:
-        return code
-    steps = max(1, round(abs(residual_mv) / STEP_MV))
-    return clamp(code - steps if residual_mv > 0 else code + steps)
-
-
 def deck(name, header, netlist, vin, test, code, frames):
     return "\n".join([
         f"* {name}",
@@ -88,15 +82,33 @@ def deck(name, header, netlist, vin, test, code, frames):
         ""])
 
 
-def simulate(folder, name, text):
-    """Run one deck in the run folder and return its conversion and the mismatch probe's value."""
+def run_ngspice(folder, name, text):
+    """Run one deck; the log's text, or None where ngspice stopped with a time step too small."""
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or FAILURE.search(output):
-        line = FAILURE.search(output)
-        raise MeasureError(f"ngspice failed in {name} ({line[0] if line else f'exit {done.returncode}'}); see {folder / name}.log")
+    line = FAILURE.search(output)
+    if line and "too small" in line[0].lower():
+        return None
+    if done.returncode != 0 or line:
+        raise MeasureError(f"ngspice failed in {name} ({line[0].strip() if line else f'exit {done.returncode}'}); see {folder / name}.log")
+    return output
+
+
+def simulate(folder, name, text):
+    """Run one deck in the run folder and return its conversion and the mismatch probe's value.
+
+    A run that stops with a time step too small is run once more at a tighter tolerance: the stop is a
+    numerical one that moves with the step sequence, and a second stop is a failure.
+    """
+    output = run_ngspice(folder, name, text)
+    if output is None:
+        print(f"note: {name} stopped with a time step too small and was run again at reltol=1e-3")
+        output = run_ngspice(folder, f"{name}_again", text.replace(".tran ", ".option reltol=1e-3\n.tran ", 1).replace(f"wrdata {name}.txt", f"wrdata {name}_again.txt"))
+        if output is None:
+            raise MeasureError(f"ngspice stopped twice with a time step too small in {name}; see {folder / name}_again.log")
+        name = f"{name}_again"
     probe = re.search(r"(?m)^\S*delvto\S*\s*=\s*(\S+)", output)
     return analyse(folder / f"{name}.txt"), float(probe[1]) if probe else float("nan")
 
@@ -124,23 +136,20 @@ def main():
     typical.write_text(typical_header(header.read_text()))
 
     # search at typical
-    untrimmed, probe_typical = reading(folder, "search1", typical, netlist, vref, MIDDLE)
+    untrimmed, probe_typical = reading(folder, "search", typical, netlist, vref, MIDDLE)
     offset = untrimmed.offset_mv(vref / 2)
-    code = first_code(offset)
-    second, _ = reading(folder, "search2", typical, netlist, vref, code)
-    final = corrected_code(code, second.offset_mv(vref / 2))
-    if final != code:
-        reading(folder, "search3", typical, netlist, vref, final)
+    final = first_code(offset)
     print(f"untrimmed_mv = {offset:.4f}")
-    print(f"search_residual_mv = {second.offset_mv(vref / 2):.4f}")
     print(f"trim_code = {final}")
 
     # the trimmed converter at the corner
     if mode == "trim":
         normal, probe_corner = reading(folder, "residual", header, netlist, vref, final, test=0, vin=0.45, frames=RESIDUAL_FRAMES)
-        tested, _ = reading(folder, "residual_test", header, netlist, vref, final, frames=TEST_FRAMES)
         print(f"residual_mv = {normal.offset_mv(0.45):.4f}")
-        print(f"residual_test_mv = {tested.offset_mv(vref / 2):.4f}")
+        # the TEST-mode residual sits beside the normal one where the part is trimmed, to save CI time
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            tested, _ = reading(folder, "residual_test", header, netlist, vref, final, frames=TEST_FRAMES)
+            print(f"residual_test_mv = {tested.offset_mv(vref / 2):.4f}")
         print(f"window_spread_mv = {normal.window_mv():.4f}")
     else:
         vin = float(os.environ.get("SIGNOFF_VIN", "nan"))

@@ -35,8 +35,9 @@ xwvth VTH VSS cparasitic c=20f
 xwvref VREF VSS cparasitic c=30f
 
 * supply decaps, damped against the package inductance
+* the 1.75 ohm damping resistors are 200 um wide for the decap's current spikes
 xdca VDDA DCA cap_cmim w=316u l=316u
-xrda DCA VSS VSS rsil w=20u l=5u
+xrda DCA VSS VSS rsil w=200u l=50u
 xdcd VDDD DCD cap_cmim w=316u l=316u
-xrdd DCD VSS VSS rsil w=20u l=5u
+xrdd DCD VSS VSS rsil w=200u l=50u
 .ends

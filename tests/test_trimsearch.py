@@ -1,6 +1,9 @@
+import os
 from pathlib import Path
 
 import pytest
+
+from cases import synth
 
 from measure import trimsearch
 from measure.wave import MeasureError
@@ -32,18 +35,59 @@ def test_first_code_opposes_the_offset(offset, code):
     assert trimsearch.first_code(offset) == code
 
 
-@pytest.mark.parametrize("residual, code", [(1.0, 20), (-1.1, 20), (1.2, 19), (-1.2, 21), (5.0, 18), (-5.0, 22)])
-def test_correction_steps_against_the_residual(residual, code):
-    assert trimsearch.corrected_code(20, residual) == code
-
-
-def test_correction_stays_inside_the_range():
-    assert trimsearch.corrected_code(0, 3.0) == 0
-    assert trimsearch.corrected_code(31, -3.0) == 31
-
-
 def test_deck_sets_mode_code_and_windows():
     text = trimsearch.deck("search1", "/h.spice", "/n.spice", 0.45, 1, 17, (4, 4))
     assert ".param vin=0.45 test=1 code=17 fr1=4 fr2=4" in text
     assert "wrdata search1.txt" in text
     assert text.index(".include /h.spice") < text.index(".include /n.spice")
+
+
+FAKE = """#!/bin/sh
+# stands in for ngspice: stops the first run, passes a rerun, and can fail with another error
+deck="$2"
+case "$deck" in
+  *_again.sp) [ -f fail_twice ] && { echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-9'; exit 1; }
+              cp converter.txt "${deck%.sp}.txt"; echo '@n.xdut.xota.xinp.nsg13_lv_nmos[delvto] = 1.5e-03'; exit 0 ;;
+  *) [ -f fail_other ] && { echo 'Error: unknown subckt'; exit 1; }
+     echo 'doAnalyses: TRAN:  Timestep too small; time = 2e-9'; exit 1 ;;
+esac
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    table, ideal = synth.converter(vin=0.45)
+    synth.write(table, folder / "converter.txt")
+    return folder, ideal
+
+
+def test_numerical_stop_is_run_again_once(fake_ngspice, capsys):
+    folder, ideal = fake_ngspice
+    deck = trimsearch.deck("search", "/h.spice", "/n.spice", 0.45, 1, 16, (1, 1))
+    result, probe = trimsearch.simulate(folder, "search", deck)
+    assert result.code == pytest.approx(ideal, abs=1e-9)
+    assert probe == pytest.approx(1.5e-3)
+    assert ".option reltol=1e-3" in (folder / "search_again.sp").read_text()
+    assert "run again" in capsys.readouterr().out
+
+
+def test_second_numerical_stop_fails(fake_ngspice):
+    folder, _ = fake_ngspice
+    (folder / "fail_twice").write_text("")
+    with pytest.raises(MeasureError):
+        trimsearch.simulate(folder, "search", trimsearch.deck("search", "/h", "/n", 0.45, 1, 16, (1, 1)))
+
+
+def test_other_ngspice_error_fails_at_once(fake_ngspice):
+    folder, _ = fake_ngspice
+    (folder / "fail_other").write_text("")
+    with pytest.raises(MeasureError):
+        trimsearch.simulate(folder, "search", trimsearch.deck("search", "/h", "/n", 0.45, 1, 16, (1, 1)))
+    assert not (folder / "search_again.sp").exists()

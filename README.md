@@ -109,3 +109,24 @@ clock for two frames before its first hold so that the loop is in regulation.
 | noise | deck, .noise | sampling_noise |
 
 Block benches under benches/blocks are design aids run with `signoff sim` and gate nothing.
+
+## Simulation
+
+Every run uses the kit's PSP models through ngspice on one thread, with Gear integration at
+reltol=2e-3 and rshunt=1e12 (1 TΩ from every node to ground, which keeps floating capacitor plates
+defined at the operating point). Tighter tolerances made the operating point fail, and looser ones or
+the trapezoidal method stopped runs with "Timestep too small" (doc/failures.md). The trim search
+reruns a converter run once at reltol=1e-3 when it stops that way, and prints a note when it does.
+
+SPEED_NOTE
+
+## Records outside CI
+
+RECORDS_NOTE
+
+## Open items
+
+signoff/pending lists every row of the specification that is not met yet, with its reason and best
+figure, and every part not built yet: the real-number model and its agreement bench, kd1s_logic with
+its bench and flow, the slice layout, the four planted faults, the 16-path version, the datasheet and
+the crossing runs. CI prints the list at the end of every run.

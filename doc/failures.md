@@ -23,13 +23,107 @@ A deliberately slow inverter now holds it at VSS until the gate is near VDD.
 and the boost capacitor never recharged (top plate stuck at 0.57 V, switch, tt). The pull-up is now a
 PMOS from VDDA gated by the turn-on signal.
 
+## kd1s_ota
+
+**Transconductance 0.77 mS in the first cut.** The PMOS current sources were in triode and the bias
+diodes were mis-sized (blk_ota, ss). The sources were widened and the vbpc and vbnc diodes re-sized.
+
+**Unity-gain frequency 136 MHz at ss.** The transconductance was too low (integrator, ss). The tail was
+raised from 230 to 300 µA and the input pair narrowed to keep β up.
+
+**Transconductance rolled off at 300 to 500 MHz.** The gate capacitance of the output mirror's sinks
+(2 × 240 fF) set a pole (blk_ota, tt). The sinks are now 24 µm by 0.5 µm, which moves it to 0.65 to
+1.05 GHz.
+
+**Phase margin 55.7° in the margin state at ss_cold.** The slice switches are slowest there
+(integrator, ss_cold). A 30 fF compensation capacitor on OUT gives 59.3° at the cost of UGF at ss
+(244 to 224 MHz).
+
+## kd1s_clkgen
+
+**Complementary phases 41 to 55 ps apart at ss.** Inside the flop Q comes one inverter after Q_N
+(blk_clkgen, ss). The Q side now has a 4x predriver and the Q_N side an 8x one.
+
+**P0/P4 and P3/P7 pairs 10 to 20 ps worse than the rest.** The flops' D inputs loaded q1 and qn4
+unequally. Each flop now takes its D from the buffered phase, so every q and q_n carries the same load.
+
+**CK100 one CLK800 cycle late at ss.** Its flop sampled P0, which arrives after the falling CLK800 edge
+(blk_clkgen, ss, 1.8 ns after P0). It now samples q1 from a clock one inverter after clk.
+
+**Phase edges 80 to 92 ps at ss.** An inv_8 final stage was too weak (blk_clkgen, ss). The final stage
+is now inv_16, giving 66 ps.
+
+## kd1s_divider and kd1s_testmux
+
+**VTEST ratio error.** The top and bottom switches of the VTEST string did not match. Only the bottom is
+switched now, and with TEST low the string draws no current.
+
+**VCM jumped ±20 mV at reset release.** One end of the 1.3 mA precharge string opened about 0.3 ns before
+the other (blk_divider, tt). The NMOS gates now take rst and the PMOS gates the later rstd.
+
+**VTH 41 mV behind VCM at release.** A 1.64 kΩ by 4 pF filter sat in cascade with the VCM precharge
+(blk_divider, tt). The filter resistor is now 0.8 kΩ.
+
+**VTEST string plus mux 97.5 Ω at ss.** The mux's VTEST NMOS was doubled to 240 µm, giving 78.6 Ω
+(blk_divider and blk_testmux, ss).
+
+## kd1s_trim
+
+**Top plates stuck at ss_cold.** An NMOS with its source on 0.6 V could not pull a top plate down from
+1.05 V, so the steps were 1.87 mV and the reach 19.9 mV (blk_trim, ss_cold). PMOS halves were added to
+the top-plate switches.
+
+**248 transistors.** The first cell used kit gates for the decode and six kit gates per group, and cost
+a third of the converter's simulation time. It was rewritten with 98 hand-sized transistors: pass-gate
+decode, one gated SUM switch per group and shared, ungated VCM-switch control.
+
+**Group 0 enable undriven.** In the rewrite the VHALF switch of the smallest group was wired to an
+undriven node, so its bottom plate reached only 0.21 V and the steps were 1.06 and 1.49 mV
+(blk_trim, tt). That switch is now gated from TRIM0.
+
+**Idle groups pumped.** A series SUM path in idle groups left a floating middle node that P0 pumped to
+1.25 V, and its leakage into SUM made the 16 to 15 step 2.64 mV (blk_trim, tt). Each group now has one
+SUM switch whose gate is driven by a P4 inverter sourced from the group's disable.
+
+**Idle plates dragged by switch charge.** Floating top and bottom plates of idle groups moved ±0.45 V,
+forward-biasing the switch wells (blk_trim, tt). A static NMOS now holds every disabled bottom plate on
+VSS.
+
+**Steps skewed by switch charge.** The SUM switch takes charge from SUM and the VCM switch leaves charge
+on the top plate, so the 15 and 17 steps came out 2.11 and 2.34 mV (blk_trim, tt). Each VCM switch is
+now 1.3 times its SUM switch, giving 2.21 and 2.24 mV.
+
 ## Benches
 
 **ngspice measures inside .control.** The comparator bench used `max()`, which ngspice lacks, and read
 `.meas` results as vectors, which they are not inside `.control`. The measures moved into `.control`
 and the slower edge is taken with abs().
 
+**Trim bench without an operating point.** Inactive top plates float and SUM sat on a bare capacitor,
+so the bench had no DC solution. The bench runs with `uic`, and the capacitors take their own `ic`
+because `.ic` does not reach the cap_cmim's inner node.
+
+**Testmux bench lost its AC measures.** They vanished silently when `.dc` and `.ac` stood in one deck.
+Both now run inside a `.control` block.
+
+**Integrator bench operating point at ff.** It ran for over 5 minutes and ended with "Transient op
+failed", because switched-off trim groups leave floating plates. The configuration now sets
+`rshunt=1e12` (1 TΩ from every node to ground, 0.6 pA at 0.6 V), which keeps every node defined.
+
 ## Whole converter
+
+**Operating point failed at tight tolerance.** With reltol=1e-4 the converter's operating point failed
+in gmin stepping, source stepping and the transient fallback, and every run stopped at its first time
+point with "Timestep too small" (convert, tt, outside CI). Floating plates and metastable latches made
+the DC problem singular. `rshunt=1e12` fixes it.
+
+**Runs stop at loose tolerances.** With the trapezoidal method at reltol 2e-3 or 5e-3, with Gear at
+reltol 5e-3, or with trtol=20, runs stopped 7 to 75 ns in with "Timestep too small" (convert, startup
+and trim at tt, ss_cold and ff, outside CI). The node ngspice names, the testmux's testb, is only the
+first node of the netlist: the whole solution had gone to NaN after the r3_cmc resistors warned of
+voltages and current densities beyond their model limits. The supply decaps' 20 µm damping resistors
+were one trigger at ff, so they are now 200 µm wide for the same 1.75 Ω. The configuration keeps Gear
+integration at reltol=2e-3 with trtol=10, which ran every bench and corner tried to the end.
 
 **Integrator at the rail after the first hold.** The first converter run started from an operating point
 with four paths in transfer and metastable comparators. When they resolved, INT fell from 0.6 V to
