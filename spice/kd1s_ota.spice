@@ -10,7 +10,7 @@ xnsource vbnc vbp VDDA VDDA sg13_lv_pmos w=7.5u l=0.5u ng=1 ad=2.55p as=2.55p pd
 xndiode vbnc vbnc VSS VSS sg13_lv_nmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ dense, leaves 0.2 to 0.3 v on the sinks
 
 * input pair
-xtail tail IBIAS VSS VSS sg13_lv_nmos w=96u l=1u ng=16 ad=18.24p as=20.04p pd=102.1u ps=114.7u $ 16 times the pin, 300 ua, 0.17 v drop at ss_cold
+xtail tail IBIAS VSS VSS sg13_lv_nmos w=108u l=1u ng=18 ad=20.52p as=22.32p pd=114.8u ps=127.4u $ 18 times the pin, 340 ua, for 200 mhz at ss with the slices on int
 xinp foldp INP tail VSS sg13_lv_nmos w=48u l=0.5u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ gm 1.7 ms at ss for 150 ua, about 110 ff on inn
 xinn foldn INN tail VSS sg13_lv_nmos w=48u l=0.5u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ gm 1.7 ms at ss for 150 ua, about 110 ff on inn
 
