@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete
 cases through it by hand and with small behavioural calculations. A second reading of the plan added
 R13. Each finding below was checked against the plan, and the plan carries its fix. The last column
-says what covers the finding now and what that run showed; STATUS_NOTE
+says what covers the finding now and what that run showed; figures name the run that made them, and CI means the local CI run of commit c47a01f on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ says what covers the finding now and what that run showed; STATUS_NOTE
      - VTEST is a separate low-resistance string, on only in TEST mode, at most 100 Ω with the mux.
        VHALF serves the trim alone. The residual is measured in normal mode at 0.45 V through
        50 Ω, with the TEST-mode residual beside it.
-     - trim_range prints each step and VHALF; the trim bench prints both residuals. R1_STATUS
+     - trim_range prints each step and VHALF; the trim bench prints both residuals. Open. In CI the reach is 28.9 mV at ss and 36.0 mV at tt, but the 2+2-frame TEST readings scatter by about 3 mV, so single steps read 1.0 to 7.7 mV and VHALF is not the limit. At tt the TEST-mode residuals differ from the normal-mode ones by up to 2.4 mV, against 0.5 mV.
    * - R2
      - The integrator budget left out the trim array, the wcs capacitors and the input pair, so
        gm = 1.0 mS gave 160 to 183 MHz against 200 MHz.
@@ -31,7 +31,7 @@ says what covers the finding now and what that run showed; STATUS_NOTE
      - gm at least 1.3 mS at ss and ss_cold, tail at least 150 µA, every capacitor on SUM counted
        at wcs, folding pole placed against the highest-β state at ff.
      - integrator bench, two frozen states at every corner, β and load printed beside each UGF.
-       R2_STATUS
+       Met at every corner in CI: UGF at least 213.1 MHz (ss) and PM at least 58.8° (ff), with β 0.31 to 0.33 in the speed state and 0.37 to 0.39 in the margin state, and 406 fF of speed-state load at ff.
    * - R3
      - The trim bottom plates stepped on the edge on which path 4 leaves SUM, so path 4 could carry
        part of the trim charge away (reach 28.7 mV at code 31), and the trim's release left a dead
@@ -39,7 +39,7 @@ says what covers the finding now and what that run showed; STATUS_NOTE
      - serious
      - Only the abs(code − 16) active units switch, and their step follows path 4's release.
      - trim_range at codes 0 and 31 at every corner; `make deadzone` runs 0.449, 0.450 and 0.451 V
-       at tt. R3_STATUS
+       at tt. Open. trim_range runs at every corner in CI (reach above). DEADZONE_REVIEW
    * - R4
      - 20 pF of decap behind 2 to 3 kΩ took 40 to 66 ns per time constant, so VCM reached only
        0.47 V at 100 ns at ss.
@@ -47,7 +47,7 @@ says what covers the finding now and what that run showed; STATUS_NOTE
      - A low-resistance rsil precharge string sets VCM, VTH and VHALF while RST_N is low. The
        startup deck ramps VDD and VREF together from 0 V.
      - startup bench at every corner, VIN 0.15 and 0.75 V, printing VCM, VTH and VHALF at reset
-       release. R4_STATUS
+       release. Open. In CI the converter is ready at 73.6 and 79.7 ns at tt but 112.3 and 117.0 ns at ss, where VTH is still 0.44 V at release behind its filter, and the ss_cold and ff runs stop with a time step too small.
    * - R5
      - INT read while four transfers were in flight carried 26 to 84 % of a recent step, 0.9 to
        3 mV over 32 frames.
@@ -55,49 +55,49 @@ says what covers the finding now and what that run showed; STATUS_NOTE
      - The benches stop CLK800 low for at least 5 ns at both ends of each window, read the voltage
        across CF at the end of each hold and count exactly the decisions strobed in between.
      - tests/test_codeavg.py (pending charge, swapped sign, swapped edge); every converter run
-       computes two windows and prints their spread. R5_STATUS
+       computes two windows and prints their spread. The two 16-frame windows of convert agree within 0.073 mV at tt, 1.04 mV at ss, 3.11 mV at ss_cold and 0.35 mV at ff (CI), so the 0.2 mV bar holds at tt only.
    * - R6
      - Each bootstrap turn-on draws about 4 fF·(VIN + VDD) from VS, which a series resistance turns
        into an input-dependent error (6 to 20 mV through a 2 kΩ mux).
      - serious
      - The average VS current times the mux and VTEST resistance stays below 0.5 mV in both modes.
      - switch bench prints the VS current at 0.1, 0.45 and 0.8 V; blk_testmux prints the mux
-       resistance. R6_STATUS
+       resistance. Open. One slice with D held at 0 draws 1.60, 5.80 and 9.39 µA from VS at 0.1, 0.45 and 0.8 V at ss_cold (switch bench, run while the slice was designed), most of it the Cs charge that nets to zero in the loop. The mux is 58 Ω at ss_cold (blk_testmux). The loop's net VS current has not been extracted from a converter run yet.
    * - R7
      - CI time was underestimated: 400 to 480 core-minutes at 0.5 s per simulated ns.
      - serious
      - Runs start from design values by .ic, TEST readings are short with the exact correction,
        the search is one reading, one step and at most one correction.
      - the first whole-converter runs report seconds per simulated ns; the README records it and
-       the CI wall time. R7_STATUS
+       the CI wall time. 1.43 s per simulated ns at tt under CI load, against the 0.35 s/ns target; CI took 100.6 minutes. The search was cut to one TEST reading and one step.
    * - R8
      - D[4] had 0.325 ns of setup at CK100.
      - minor
      - D[0] to D[3] are captured on CK100 rising and D[4] to D[7] on its falling edge.
      - convert prints the least setup and hold of each bit; `make timing` runs it at ss_cold and ff.
-       R8_STATUS
+       In CI the least setup is 1.62 ns (D7 at ss_cold) and the least hold 4.46 ns (D0 at ff).
    * - R9
      - The boosted gate can reach 2.1 V while the bottom plate sits at VSS, beyond 1.65 V.
      - minor
      - Two-step turn-on: gate to VDD first, boost after the bottom plate has followed VIN.
      - switch bench prints the largest gate-to-terminal voltage; `make stress` runs it at ff.
-       R9_STATUS
+       Met: at most 1.114 V at ff (`make stress` on commit c47a01f).
    * - R10
      - The comparator's speed target was set at ss, but its input pair is slowest at ss_cold.
      - minor
      - Decision at most 250 ps for 10 mV at ss_cold.
-     - blk_comparator at ss_cold (`make comparator`). R10_STATUS
+     - blk_comparator at ss_cold (`make comparator`). Met: 239.8 ps (`make comparator` on commit c47a01f).
    * - R11
      - The divider current target ignored rsil's temperature coefficient (147 µA at ff, bcs,
        −40 °C).
      - minor
      - The 100 µA target holds at tt, and the 3100 ppm/K TC enters every divider budget.
-     - blk_divider prints the VREF current at each corner. R11_STATUS
+     - blk_divider prints the VREF current at each corner. blk_divider gave 90.6 µA at tt and 133 µA at ff (run while the divider was designed).
    * - R12
      - A 4 fF unit sized by area alone is 4.26 fF with its perimeter.
      - minor
      - The unit is drawn 1.58 µm square for 4.0 fF.
-     - kd1s_trim uses w = l = 1.58 µm. R12_STATUS
+     - kd1s_trim uses w = l = 1.58 µm. Done.
    * - R13
      - The plan left open what the logic does after the first TEST total. A tester that keeps TEST
        high and moves TRIM 500 frames later either reads a second total partly summed at the old

@@ -18,14 +18,40 @@ Design, section 9.1).
 ```
 
 Each path has a bootstrapped NMOS input switch onto a 100 fF MIM sampling capacitor and a clocked
-comparator (double-tail latch, set-reset latch and driver) whose decision switches that capacitor's
-bottom plate to VREF or to ground. The shared integrator is a single-stage folded-cascode OTA with a
+double-tail comparator whose outputs switch that capacitor's bottom plate to VREF or to ground and set
+D, which a weak keeper holds for the frame. The input switch and its boost node sit in an isolated
+p-well that follows VS while tracking. The shared integrator is a single-stage folded-cascode OTA with a
 400 fF feedback capacitor, for a gain of 0.25. An rsil divider on VREF sets the virtual ground, the
 comparator threshold and the trim reference. A Johnson counter of four sg13g2_dfrbp_1 makes the eight
 phases from the 800 MHz clock. A 5-bit offset-binary MIM array with a 4 fF unit trims the offset in
 2.25 mV steps.
 
-RESULTS_TABLE
+## Results
+
+All figures are on the schematic (no layout is drawn yet) and come from the local CI run of commit
+c47a01f on a clean clone (`make test`, which runs `signoff run signoff/zappathsense.toml`). That run
+ended SIGNOFF FAIL because signoff/pending did not yet list the startup and trim_range rows, which
+failed as shown below. The list has since been completed from that run's report, and a second full run
+was not made. Only SIGNOFF PASS is signed off.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| convert_tt | at most 5 %FS | 0.084 %FS | tt | met |
+| convert | at most 5 %FS | 1.147 %FS | ss_cold (0.0015 at ff) | met |
+| power | at most 2.5 mW | 1.488 mW | tt | met |
+| startup | at most 100 ns | 79.7 ns at tt, 117.0 ns at ss | ss_cold and ff stop with a time step too small | open |
+| accuracy | at most 1 %FS | 1.580 %FS | ss_cold, 0.15 V (0.44 at tt and ff) | open, no value at 0.75 V at ss and ss_cold |
+| trim_range | at least 30 mV | 28.90 mV | ss (35.98 at tt) | open |
+| offset_untrimmed | reported | −11.89 to 1.07 mV | tt, ten samples | stretch |
+| residual_offset | ±4 mV | 12.31 mV | ss_cold, sample 6 (−2.85 to 5.54 at tt) | open |
+| residual_offset_stretch | ±2 mV | 12.31 mV | ss_cold, sample 6 | stretch, missed |
+| switch_ron | at most 1250 Ω | 1152 Ω | ss_cold | met |
+| integrator_ugf | at least 200 MHz | 213.1 MHz | ss | met |
+| integrator_pm | at least 55° | 58.8° | ff | met |
+| sampling_noise | reported | 134.8 µV rms (113.4 to 147.9) | tt (all corners) | stretch, a .noise estimate |
+| sndr, sndr_stretch, model_agreement | | not measured | | open, the model is not built |
+| logic_failures, logic_reset_unknowns | | not measured | | open, the logic is not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | | not measured | | open, the logic is not built |
 
 ## Blocks
 
@@ -40,7 +66,7 @@ RESULTS_TABLE
 | kd1s_top | spice/kd1s_top.spice | the converter: the cells above, CF, supply decaps and wire loads |
 
 The register-transfer logic (kd1s_logic), the real-number model and the layout of the slice are not
-built yet; doc/logic.md fixes the logic's behaviour, and signoff/pending lists every part still open.
+built yet. doc/logic.md fixes the logic's behaviour, and signoff/pending lists every part still open.
 
 ## Ports of kd1s_top
 
@@ -118,11 +144,24 @@ defined at the operating point). Tighter tolerances made the operating point fai
 the trapezoidal method stopped runs with "Timestep too small" (doc/failures.md). The trim search
 reruns a converter run once at reltol=1e-3 when it stops that way, and prints a note when it does.
 
-SPEED_NOTE
+The whole converter has 697 MOS devices, 352 of them in the eight slices and 212 in the clock generator.
+At tt its convert run took 515 s for 359.75 ns of simulated time, 1.43 s per simulated ns with eight
+runs sharing the machine's 8 cores (local CI run of commit c47a01f on a clean clone). That is four times
+the plan's target of 0.35 s/ns and above the 0.5 s/ns at which the plan changes, so the trim search was
+cut to one TEST reading and one step, and the TEST-mode residual is taken at tt only. The whole CI run
+took 100.6 minutes (1:40:36) on this 8-core machine, most of it in the trim bench's 40 runs, against a
+limit of 120 minutes. A machine with 2 cores would need about four times as long.
 
 ## Records outside CI
 
-RECORDS_NOTE
+These runs are make targets and gate nothing. Each was run once on commit c47a01f.
+
+| Target | Run | Result |
+|---|---|---|
+| `make comparator` | blk_comparator at ss_cold, 10 mV input | decision in 239.8 ps, against at most 250 ps |
+| `make stress` | switch at ff | largest gate-to-terminal voltage 1.114 V, against 1.65 V; on resistance at most 493 Ω |
+| `make timing` | convert at ss_cold and ff | taken from the CI run instead: least setup 1.62 ns (D7, ss_cold), least hold 4.46 ns (D0, ff) |
+| `make deadzone` | convert at 0.449, 0.450 and 0.451 V at tt | DEADZONE_RESULT |
 
 ## Open items
 

@@ -23,6 +23,36 @@ A deliberately slow inverter now holds it at VSS until the gate is near VDD.
 and the boost capacitor never recharged (top plate stuck at 0.57 V, switch, tt). The pull-up is now a
 PMOS from VDDA gated by the turn-on signal.
 
+**Comparator 622 ps at ss_cold and 63 transistors.** The first slice missed the 250 ps decision target
+(blk_comparator, ss_cold) and its eight copies held most of the converter's devices, which set the
+simulation time. It was rewritten with 44 transistors: the double-tail outputs drive the DAC switches
+and D directly, and D is held by a weak keeper.
+
+**Half-discharged dac_high_bar.** In the rewrite a precharged dac_high_bar was pulled to 0.33 V when the
+losing latch output rose to 0.55 V, which left the VREF switch half on beside the VSS switch
+(blk_comparator, tt). A static pull-up gated by out_int now restores it, and the latch is sized so the
+losing output stays at or below 0.34 V at every corner.
+
+**Wrong decision at ss.** A −10 mV input gave D = 1 because the first stage finished before the second
+stage regenerated, so the second stage's own offset from unequal output loads decided (blk_comparator,
+ss). The first stage was slowed (1 µm tail), the clear devices made 3 µm and both outputs given equal
+1 µm loads.
+
+**Weak regeneration at ss_cold.** Both latch outputs sat near 0.5 V, where both halves barely conduct at
+1.08 V, and the decision took 388 ps (blk_comparator, ss_cold). The second tail and PMOS pair were
+widened and the output nodes put on the inner drains of two fingers, giving 240 ps.
+
+**Merged well at −0.22 V at turn-off.** With the switch well merged into the boost capacitor's bottom
+plate, the well floated while the gate was drained (switch, ff). A clamp gated by track_bar was added.
+
+**Input switch 1776 Ω at ss_cold.** A 3 µm long hold device delayed the boost past the settling window
+and a single-finger cascode loaded the gate (switch, ss_cold). The hold device went back to 1 µm and the
+cascode to two fingers, giving 1152 Ω.
+
+**VSS DAC switch closing while the input switch was on.** The faster comparator fires about 100 ps
+after PH falls, while the gate was still 0.5 V above VS (switch, tt). The gate turn-off path was made
+stronger so that the gate is below VS + 0.3 V in 0.12 ns at ss_cold.
+
 ## kd1s_ota
 
 **Transconductance 0.77 mS in the first cut.** The PMOS current sources were in triode and the bias
@@ -34,6 +64,10 @@ raised from 230 to 300 µA and the input pair narrowed to keep β up.
 **Transconductance rolled off at 300 to 500 MHz.** The gate capacitance of the output mirror's sinks
 (2 × 240 fF) set a pole (blk_ota, tt). The sinks are now 24 µm by 0.5 µm, which moves it to 0.65 to
 1.05 GHz.
+
+**Unity-gain frequency 199.7 MHz at ss with the new slices.** The 44-transistor slice puts a wider input
+pair on INT, which raised the speed-state load to about 450 fF (integrator, ss). The tail went from 16
+to 18 times the bias current (340 µA), giving 213 MHz at ss.
 
 **Phase margin 55.7° in the margin state at ss_cold.** The slice switches are slowest there
 (integrator, ss_cold). A 30 fF compensation capacitor on OUT gives 59.3° at the cost of UGF at ss
@@ -130,3 +164,24 @@ with four paths in transfer and metastable comparators. When they resolved, INT 
 0.04 V within 3 ns and stayed there through the first hold, so the first window read 2.04 codes against
 2.67 (smoke run at tt, 0.30 V, outside CI). The bench now runs the clock for two frames before the first
 hold, and the code averaging refuses a window whose holds find INT outside 0.35 to 0.85 V.
+
+## Open after the first whole-converter run
+
+These were met in the local CI run of commit c47a01f and are not mended yet. They stand in
+signoff/pending.
+
+**Start-up 117 ns at ss.** VTH reaches only 0.44 V at reset release, because it is precharged through
+its 0.8 kΩ filter from VCM, and VCM itself is at 0.54 V. The fix is a precharge tap on VTH and a
+precharge string that holds VCM at its final value.
+
+**INT beyond the OTA's range at 0.75 V at ss and ss_cold.** The OTA swings only 0.37 to 0.645 V at ss
+(blk_ota), so with a high input INT sits above 0.85 V at a hold and the charge balance fails. The fix is
+a wider output swing at 1.08 V, which needs lower saturation voltages in the PMOS source and cascode.
+
+**Residual offset drifts +3 to +7 mV from tt to ss_cold.** Every mismatch sample moves the same way, so
+the drift is systematic, most likely charge injection of the top-plate switches and comparator
+kickback changing with the corner. It has not been traced to a device yet.
+
+**TEST readings scatter by about 3 mV in 2+2 frames.** Paths leave SUM while later transfers are still
+settling, so each window carries a pattern-dependent charge error. Single trim steps read 1.0 to 7.7 mV
+at the corners. Longer readings cost CI time that the simulation speed does not allow.
