@@ -39,7 +39,7 @@ says what covers the finding now and what that run showed; figures name the run 
      - serious
      - Only the abs(code − 16) active units switch, and their step follows path 4's release.
      - trim_range at codes 0 and 31 at every corner; `make deadzone` runs 0.449, 0.450 and 0.451 V
-       at tt. Open. trim_range runs at every corner in CI (reach above). DEADZONE_REVIEW
+       at tt. Open. trim_range runs at every corner in CI (reach above). `make deadzone` on commit c47a01f read 446.65, 447.25 and 448.86 mV for 449, 450 and 451 mV, steps of 0.60 and 1.61 mV against 1 mV, with windows that spread by up to 2.0 mV, so the 0.5 mV bar is not shown.
    * - R4
      - 20 pF of decap behind 2 to 3 kΩ took 40 to 66 ns per time constant, so VCM reached only
        0.47 V at 100 ns at ss.

@@ -160,8 +160,8 @@ These runs are make targets and gate nothing. Each was run once on commit c47a01
 |---|---|---|
 | `make comparator` | blk_comparator at ss_cold, 10 mV input | decision in 239.8 ps, against at most 250 ps |
 | `make stress` | switch at ff | largest gate-to-terminal voltage 1.114 V, against 1.65 V; on resistance at most 493 Ω |
-| `make timing` | convert at ss_cold and ff | taken from the CI run instead: least setup 1.62 ns (D7, ss_cold), least hold 4.46 ns (D0, ff) |
-| `make deadzone` | convert at 0.449, 0.450 and 0.451 V at tt | DEADZONE_RESULT |
+| `make timing` | convert at ss_cold and ff | not run as a target; the CI run's convert bench printed the same figures: least setup 1.62 ns (D7, ss_cold), least hold 4.46 ns (D0, ff) |
+| `make deadzone` | convert at 0.449, 0.450 and 0.451 V at tt | input-referred readings 446.65, 447.25 and 448.86 mV, so 1 mV steps read 0.60 and 1.61 mV; the windows of each run spread by up to 2.0 mV, so the 0.5 mV tracking bar is neither shown nor ruled out |
 
 ## Open items
 
