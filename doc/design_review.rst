@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete
-cases through it by hand and with small behavioural calculations. A second reading of the plan added
-R13. Each finding below was checked against the plan, and the plan carries its fix. The last column
+The architecture (zappathsense architecture) was reviewed before design work by reviewers who had no
+part in it and who worked concrete cases through it by hand and with small behavioural calculations.
+A second reading of it added R13. Each finding below was checked against the architecture, which
+carries its fix. The last column
 says what covers the finding now and what that run showed; figures name the run that made them, and CI means the local CI run of commit c47a01f on a clean clone.
 
 .. list-table::
@@ -99,7 +100,7 @@ says what covers the finding now and what that run showed; figures name the run 
      - The unit is drawn 1.58 µm square for 4.0 fF.
      - kd1s_trim uses w = l = 1.58 µm. Done.
    * - R13
-     - The plan left open what the logic does after the first TEST total. A tester that keeps TEST
+     - The architecture left open what the logic does after the first TEST total. A tester that keeps TEST
        high and moves TRIM 500 frames later either reads a second total partly summed at the old
        code (about 8.5 mV of offset that was already removed) or never gets a second total.
      - serious

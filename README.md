@@ -147,10 +147,11 @@ reruns a converter run once at reltol=1e-3 when it stops that way, and prints a 
 The whole converter has 697 MOS devices, 352 of them in the eight slices and 212 in the clock generator.
 At tt its convert run took 515 s for 359.75 ns of simulated time, 1.43 s per simulated ns with eight
 runs sharing the machine's 8 cores (local CI run of commit c47a01f on a clean clone). That is four times
-the plan's target of 0.35 s/ns and above the 0.5 s/ns at which the plan changes, so the trim search was
-cut to one TEST reading and one step, and the TEST-mode residual is taken at tt only. The whole CI run
-took 100.6 minutes (1:40:36) on this 8-core machine, most of it in the trim bench's 40 runs, against a
-limit of 120 minutes. A machine with 2 cores would need about four times as long.
+the target of 0.35 s/ns in the zappathsense architecture (section Budgets) and above the 0.5 s/ns at
+which that document calls for a change of plan, so the trim search was cut to one TEST reading and one
+step, and the TEST-mode residual is taken at tt only. The whole CI run took 100.6 minutes (1:40:36) on
+this 8-core machine, most of it in the trim bench's 40 runs, against a limit of 120 minutes. A machine
+with 2 cores would need about four times as long.
 
 ## Records outside CI
 
