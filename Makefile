@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/zappathsense.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools convert test pytest signoff pending deadzone stress comparator timing
+.PHONY: all setup tools convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
 
 all: convert
 
@@ -31,7 +32,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -46,6 +47,20 @@ stress: tools
 
 comparator: tools
 	signoff sim $(CONFIG) blk_comparator --corner ss_cold
+
+# cpu seconds per simulated ns of the convert deck at tt; run it on an idle machine
+speed: tools
+	$(PYTHON) -m measure.speed build/speed
+
+# ten seeds at every corner, outside ci
+mismatch: tools
+	signoff run sweeps/mismatch.toml
+
+# each block's shortest bench once at the crossings, outside ci
+CROSSINGS := ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_wcs
+crossings: tools
+	signoff sim sweeps/crossings.toml switch blk_comparator blk_ota integrator blk_divider blk_trim blk_testmux blk_clkgen \
+	  --corner $(CROSSINGS) --out build/crossings
 
 timing: tools
 	signoff sim $(CONFIG) convert --corner ss_cold

@@ -1,6 +1,6 @@
 * whole converter: a short run-in, then two windows of fr1 and fr2 frames, each between clock holds
 
-.param vin=0.45 test=0 code=16 pre=2 fr1=4 fr2=4
+.param vin=0.45 test=0 code=16 pre=1 fr1=4 fr2=4
 .param period=1.25n t0=2n
 .param t1={t0+(8*pre+5)*period} t2={t1+(8*fr1+5)*period}
 .param ton0={t0-0.35n} toff0={t0+(8*pre-1)*period+0.9n}

@@ -12,6 +12,9 @@ CF_OVER_CS = 4.0
 LEAST_HOLD = 5e-9
 # output range of the integrator's amplifier
 INT_LINEAR = (0.35, 0.85)
+# largest virtual-ground error at a hold: the amplifier's offset and finite gain stay well inside it, and
+# 10 mV on the five plates then on SUM moves a 256-decision code by at most 0.02 %FS
+SUM_BOUND = 10e-3
 
 
 @dataclasses.dataclass
@@ -25,6 +28,7 @@ class Conversion:
     power_mw: float
     timing: dict
     int_range: tuple
+    departures: np.ndarray
 
     @property
     def ideal(self):
@@ -37,6 +41,13 @@ class Conversion:
     def offset_mv(self, nominal):
         """Input-referred offset against a nominal input, in mV."""
         return 1e3 * (self.code * self.vref / codeavg.PATHS - nominal)
+
+    def departure_mv(self):
+        """Mean and worst (largest in size, with its sign) virtual-ground error as the paths leave SUM, in mV."""
+        if len(self.departures) == 0:
+            raise MeasureError("no path left SUM inside the windows")
+        worst = self.departures[np.argmax(np.abs(self.departures))]
+        return 1e3 * float(np.mean(self.departures)), 1e3 * float(worst)
 
     def window_mv(self):
         """Spread of the windows' corrected codes, input-referred, in mV."""
@@ -56,6 +67,13 @@ def frame_codes(chosen):
         if {decision.path for decision in early} == {0, 1, 2, 3} and {decision.path for decision in late} == {4, 5, 6, 7}:
             codes.append(sum(decision.value for decision in early + late))
     return codes
+
+
+def departures(time, phases, error, level, start, stop):
+    """The virtual-ground error at each rise of a phase between two times: there the path's SUM switch opens."""
+    found = [codeavg.value_at(time, error, when)
+             for phase in phases for when in codeavg.crossings(time, phase, level, rising=True) if start < when < stop]
+    return np.array(found)
 
 
 def supply_power(time, table, start, stop):
@@ -80,6 +98,7 @@ def analyse(path):
     integrator = column(table, "v(xdut.int)")
     # the charge on CF is CF times INT less SUM, so a drift of the virtual ground between holds drops out
     across = integrator - column(table, "v(xdut.sum)")
+    ground_error = column(table, "v(xdut.sum)") - column(table, "v(xdut.vcm)")
     phases = [column(table, f"v(xdut.p{path})") for path in range(codeavg.PATHS)]
     bits = [column(table, f"v(d{path})") for path in range(codeavg.PATHS)]
     frame_clock = column(table, "v(ck100)")
@@ -91,6 +110,10 @@ def analyse(path):
     if not all(INT_LINEAR[0] < volts < INT_LINEAR[1] for volts in held):
         raise MeasureError(f"the integrator is outside its linear range at a hold ({', '.join(f'{v:.3f}' for v in held)} V), "
                            "so the charge balance does not hold")
+    unsettled = [codeavg.value_at(time, ground_error, read) for read in reads]
+    if not all(abs(volts) <= SUM_BOUND for volts in unsettled):
+        raise MeasureError(f"SUM is off VCM by more than {SUM_BOUND * 1e3:g} mV at a hold "
+                           f"({', '.join(f'{1e3 * v:.2f}' for v in unsettled)} mV), so the charge balance does not hold")
     chosen = codeavg.decisions(time, phases, bits, frame_clock, level, reads)
     windows = codeavg.corrected_codes(time, across, chosen, reads, vref, CF_OVER_CS)
     inside = [decision for decision in chosen if reads[0] < decision.strobe < reads[-1]]
@@ -104,7 +127,8 @@ def analyse(path):
     running = (time > reads[0]) & (time < reads[-1])
     return Conversion(vin, vref, windows, code, len(inside), frame_codes(chosen), power,
                       codeavg.setup_hold(time, bits, frame_clock, level, chosen),
-                      (float(integrator[running].min()), float(integrator[running].max())))
+                      (float(integrator[running].min()), float(integrator[running].max())),
+                      departures(time, phases, ground_error, level, reads[0], reads[-1]))
 
 
 def report(result):
@@ -113,6 +137,8 @@ def report(result):
     lines += [f"code_w{number} = {code:.6f}" for number, (code, _) in enumerate(result.windows, 1)]
     lines += [f"window_spread_mv = {result.window_mv():.4f}"]
     lines += [f"int_min = {result.int_range[0]:.4f}", f"int_max = {result.int_range[1]:.4f}"]
+    mean, worst = result.departure_mv()
+    lines += [f"departure_mean_mv = {mean:.3f}", f"departure_worst_mv = {worst:.3f}"]
     for path, (setup, hold) in result.timing.items():
         lines += [f"setup_ns_d{path} = {setup * 1e9:.3f}", f"hold_ns_d{path} = {hold * 1e9:.3f}"]
     return lines

@@ -1,9 +1,8 @@
 """Trim search at typical, then the trimmed converter at the corner (benches trim and accuracy).
 
 The search reads the offset in TEST mode at code 16 under a typical header made from the corner's (same
-seed, so the same mismatch draw) and sets the code from the 2.25 mV step. The second reading and its
-correction are left out, because the whole converter simulates at about 1.5 s per simulated ns and CI
-could not hold them.
+seed, so the same mismatch draw), sets the code from the 2.25 mV step, reads again at that code, and
+corrects once where the second reading is more than half a step off.
 """
 
 import os
@@ -57,9 +56,22 @@ def clamp(code):
     return max(0, min(31, code))
 
 
+def steps(offset_mv):
+    """Whole trim steps that cancel an offset, rounded half away from zero."""
+    count = int(abs(offset_mv) / STEP_MV + 0.5)
+    return count if offset_mv >= 0 else -count
+
+
 def first_code(offset_mv):
     """A positive offset reads high, so the code goes below 16."""
-    return clamp(MIDDLE - round(offset_mv / STEP_MV))
+    return clamp(MIDDLE - steps(offset_mv))
+
+
+def corrected_code(code, offset_mv):
+    """The code after the second reading: moved only where that reading is more than half a step off."""
+    if abs(offset_mv) <= STEP_MV / 2:
+        return code
+    return clamp(code - steps(offset_mv))
 
 
 def deck(name, header, netlist, vin, test, code, frames):
@@ -138,8 +150,13 @@ def main():
     # search at typical
     untrimmed, probe_typical = reading(folder, "search", typical, netlist, vref, MIDDLE)
     offset = untrimmed.offset_mv(vref / 2)
-    final = first_code(offset)
+    first = first_code(offset)
+    second, _ = reading(folder, "search_second", typical, netlist, vref, first)
+    second_offset = second.offset_mv(vref / 2)
+    final = corrected_code(first, second_offset)
     print(f"untrimmed_mv = {offset:.4f}")
+    print(f"first_code = {first}")
+    print(f"second_reading_mv = {second_offset:.4f}")
     print(f"trim_code = {final}")
 
     # the trimmed converter at the corner

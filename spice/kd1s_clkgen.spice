@@ -15,12 +15,11 @@ xff2 q2 qn2 clk P0 RST_N VDDD VSS sg13g2_dfrbp_1
 xff3 q3 qn3 clk P1 RST_N VDDD VSS sg13g2_dfrbp_1
 xff4 q4 qn4 clk P2 RST_N VDDD VSS sg13g2_dfrbp_1
 
-* ck100 on the falling clk800 edge
-* it samples q1 from a clock one inverter later than clk, because at ss the
-* counter's clock-to-q takes most of the half period
-xclk100 clkn clk VDDD VSS sg13g2_inv_1
-xff100 ck100q ck100qn clkn q1 RST_N VDDD VSS sg13g2_dfrbp_1
-xck100 CK100 ck100q VDDD VSS sg13g2_buf_2
+* frame clock
+* ck100 follows p1, 1.25 ns after p0, so d0 to d3 have 2.2 ns of setup at
+* its rising edge and d4 to d7 the same at its falling edge, with about 4 ns of hold
+xck100a ck100b P1 VDDD VSS sg13g2_inv_1
+xck100b CK100 ck100b VDDD VSS sg13g2_inv_4
 
 * phase drivers
 * q_n is one inverter ahead of q inside the flop, so its 8x predriver loads

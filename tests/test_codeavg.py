@@ -155,3 +155,50 @@ def test_virtual_ground_drift_drops_out(tmp_path):
     only_sum = dict(table, **{"v(xdut.sum)": table["v(xdut.sum)"] + drift})
     synth.write(only_sum, tmp_path / "sum.txt")
     assert converter.analyse(tmp_path / "sum.txt").code < ideal - 1e-4
+
+
+def test_unsettled_virtual_ground_at_a_hold_fails(tmp_path):
+    result, ideal, table = analysed(tmp_path, vin=0.3)
+    reads = codeavg.hold_reads(table["time"], table["v(clk800)"], 0.6, 5e-9)[0]
+    for offset, fails in ((9e-3, False), (-9e-3, False), (11e-3, True), (-11e-3, True)):
+        moved = dict(table)
+        moved["v(xdut.sum)"] = table["v(xdut.sum)"] + offset * (np.abs(table["time"] - reads[1]) < 1e-9)
+        moved["v(xdut.int)"] = table["v(xdut.int)"] + moved["v(xdut.sum)"] - table["v(xdut.sum)"]
+        synth.write(moved, tmp_path / "unsettled.txt")
+        if fails:
+            with pytest.raises(MeasureError):
+                converter.analyse(tmp_path / "unsettled.txt")
+        else:
+            assert converter.analyse(tmp_path / "unsettled.txt").code == pytest.approx(ideal, abs=1e-9)
+
+
+def test_departure_error_is_read_at_the_rising_phase_edges(tmp_path):
+    _, _, table = analysed(tmp_path, vin=0.3)
+    time, level = table["time"], 0.6
+    reads = codeavg.hold_reads(time, table["v(clk800)"], level, 5e-9)[0]
+    rises = codeavg.crossings(time, table["v(xdut.p2)"], level, True)
+    inside = rises[(rises > reads[0]) & (rises < reads[-1])]
+    # a 3 mV bump on SUM at every rise of P2, and -7 mV at the second one
+    bump = np.zeros_like(time)
+    for when in inside:
+        bump += 3e-3 * (np.abs(time - when) < 0.1e-9)
+    bump += -10e-3 * (np.abs(time - inside[1]) < 0.1e-9)
+    for sign in (1, -1):
+        moved = dict(table, **{"v(xdut.sum)": table["v(xdut.sum)"] + sign * bump})
+        moved["v(xdut.int)"] = table["v(xdut.int)"] + sign * bump
+        synth.write(moved, tmp_path / "bumps.txt")
+        result = converter.analyse(tmp_path / "bumps.txt")
+        count = sum(len([w for w in codeavg.crossings(time, table[f"v(xdut.p{k})"], level, True) if reads[0] < w < reads[-1]])
+                    for k in range(8))
+        mean, worst = result.departure_mv()
+        assert worst == pytest.approx(sign * -7.0, abs=1e-6)
+        assert mean == pytest.approx(sign * (3.0 * len(inside) - 10.0) / count, abs=1e-6)
+
+
+def test_worst_departure_keeps_its_sign_in_either_order(tmp_path):
+    result, _, _ = analysed(tmp_path, vin=0.3)
+    for values, worst in (([2e-3, -5e-3, 4e-3], -5.0), ([-2e-3, 5e-3, -4e-3], 5.0), ([5e-3, -2e-3], 5.0)):
+        moved = dataclasses.replace(result, departures=np.array(values))
+        assert moved.departure_mv()[1] == pytest.approx(worst)
+    with pytest.raises(MeasureError):
+        dataclasses.replace(result, departures=np.array([])).departure_mv()

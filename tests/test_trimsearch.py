@@ -35,6 +35,17 @@ def test_first_code_opposes_the_offset(offset, code):
     assert trimsearch.first_code(offset) == code
 
 
+@pytest.mark.parametrize("code, offset, final", [(14, 1.0, 14), (14, -1.1, 14), (14, 1.2, 13), (14, -1.2, 15),
+                                                  (14, 3.4, 12), (14, -3.4, 16), (18, 2.25, 17), (0, 5.0, 0), (31, -5.0, 31)])
+def test_second_reading_corrects_once_beyond_half_a_step(code, offset, final):
+    assert trimsearch.corrected_code(code, offset) == final
+
+
+@pytest.mark.parametrize("offset, count", [(1.125, 1), (-1.125, -1), (1.12, 0), (-1.12, 0), (3.375, 2), (-3.375, -2)])
+def test_steps_round_half_away_from_zero(offset, count):
+    assert trimsearch.steps(offset) == count
+
+
 def test_deck_sets_mode_code_and_windows():
     text = trimsearch.deck("search1", "/h.spice", "/n.spice", 0.45, 1, 17, (4, 4))
     assert ".param vin=0.45 test=1 code=17 fr1=4 fr2=4" in text

@@ -77,7 +77,7 @@ xlck ck100 0 cparasitic c=10f
 .meas tran skew_rise_fall_ps param='1e12*max(max(abs(r0-f4),abs(r1-f5)),max(abs(r2-f6),abs(r3-f7)))'
 .meas tran skew_sign_ps param='1e12*(r4-f0)'
 
-* ck100 after p0
+* ck100 after p0, one phase step late
 .meas tran ck_rise when v(ck100)={0.5*vdd} rise=1 td=24n
 .meas tran ck100_delay_ns param='(ck_rise-p0_rise1)*1e9'
 

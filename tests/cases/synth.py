@@ -42,7 +42,7 @@ def converter(vin=0.3, vref=0.9, vdd=1.2, frames=(4, 4), gain=0.25, vth=0.6, int
                 phase_changes[path].append((when + strobe_delay, level))
                 if level == 0:
                     strobes.append((when + strobe_delay, path))
-    frame_clock = [(when + strobe_delay + PERIOD / 2, level)
+    frame_clock = [(when + strobe_delay + PERIOD, level)
                    for when, level in [(change, lvl) for change, lvl in phase_changes[0]]]
 
     integrator_steps, bit_changes = [], {path: [] for path in range(8)}
