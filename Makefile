@@ -23,8 +23,12 @@ tools:
 convert: tools
 	@$(PYTHON) -c "import sys; v = float('$(VIN)'); sys.exit(0 if 0.1 <= v <= 0.8 else 1)" 2>/dev/null \
 	  || { echo "VIN must be a number from 0.1 to 0.8 (volts), not '$(VIN)'"; exit 1; }
-	signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --out build/main
-	@cat build/main/spec/convert/*/post.log
+	@mkdir -p build
+	@echo "converting $(VIN) V at $(CORNER), about 4 minutes at tt"
+	@signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --out build/main > build/main.log 2>&1 \
+	  || { tail -n 5 build/main.log; echo "the run failed: see build/main.log"; exit 1; }
+	@test -f build/main/spec/convert/$(CORNER)/post.log || { tail -n 5 build/main.log; echo "no result: see build/main.log"; exit 1; }
+	@grep -v " = " build/main/spec/convert/$(CORNER)/post.log
 
 test: tools pytest signoff pending
 

@@ -202,3 +202,13 @@ def test_worst_departure_keeps_its_sign_in_either_order(tmp_path):
         assert moved.departure_mv()[1] == pytest.approx(worst)
     with pytest.raises(MeasureError):
         dataclasses.replace(result, departures=np.array([])).departure_mv()
+
+
+def test_summary_names_input_code_and_offset(tmp_path):
+    from measure import convert
+    result, ideal, _ = analysed(tmp_path, vin=0.45)
+    moved = dataclasses.replace(result, code=ideal + 0.016)
+    lines = convert.summary(moved)
+    assert lines[0].startswith("input 0.4500 V against a 0.9000 V reference")
+    assert "error +0.200 %FS, input-referred +1.80 mV" in lines[1]
+    assert not any(" = " in line for line in lines)
