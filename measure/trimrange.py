@@ -23,17 +23,19 @@ def shifts(offsets):
 
 def main():
     folder = run_folder()
-    offsets, halves = {}, {}
+    offsets, halves, spreads = {}, {}, {}
     for code in CODES:
         path = folder / f"trim_c{code}.txt"
         result = analyse(path)
         offsets[code] = result.offset_mv(result.vref / 2)
+        spreads[code] = result.window_mv()
         halves[code] = float(np.mean(column(read_wrdata(path), "v(xdut.vhalf)")))
     moved, steps, reach = shifts(offsets)
     for code in CODES:
         print(f"offset_mv_c{code} = {offsets[code]:.4f}")
         print(f"shift_mv_c{code} = {moved[code]:.4f}")
         print(f"vhalf_v_c{code} = {halves[code]:.5f}")
+        print(f"window_spread_mv_c{code} = {spreads[code]:.4f}")
     print(f"step_mv_15 = {steps[15]:.4f}")
     print(f"step_mv_17 = {steps[17]:.4f}")
     print(f"reach_mv = {reach:.4f}")
