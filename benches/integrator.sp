@@ -87,15 +87,23 @@ rhold INT SUM 1meg
 
 xtrim SUM VCM VHALF TRIMP0 TRIMP4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VDDD 0 kd1s_trim
 
-* eight paths
-xpath0 VS SUM INT VTH VCM VREF PH0 PS0 D0 VDDA VDDD 0 kd1s_path
-xpath1 VS SUM INT VTH VCM VREF PH1 PS1 D1 VDDA VDDD 0 kd1s_path
-xpath2 VS SUM INT VTH VCM VREF PH2 PS2 D2 VDDA VDDD 0 kd1s_path
-xpath3 VS SUM INT VTH VCM VREF PH3 PS3 D3 VDDA VDDD 0 kd1s_path
-xpath4 VS SUM INT VTH VCM VREF PH4 PS4 D4 VDDA VDDD 0 kd1s_path
-xpath5 VS SUM INT VTH VCM VREF PH5 PS5 D5 VDDA VDDD 0 kd1s_path
-xpath6 VS SUM INT VTH VCM VREF PH6 PS6 D6 VDDA VDDD 0 kd1s_path
-xpath7 VS SUM INT VTH VCM VREF PH7 PS7 D7 VDDA VDDD 0 kd1s_path
+* eight paths, each with its well junction as in kd1s_top
+xpath0 VS SUM INT VTH VCM VREF PH0 PS0 D0 WELL0 VDDA VDDD 0 kd1s_path
+xwell0 WELL0 VDDA 0 isolbox w=5.38u l=7.0u
+xpath1 VS SUM INT VTH VCM VREF PH1 PS1 D1 WELL1 VDDA VDDD 0 kd1s_path
+xwell1 WELL1 VDDA 0 isolbox w=5.38u l=7.0u
+xpath2 VS SUM INT VTH VCM VREF PH2 PS2 D2 WELL2 VDDA VDDD 0 kd1s_path
+xwell2 WELL2 VDDA 0 isolbox w=5.38u l=7.0u
+xpath3 VS SUM INT VTH VCM VREF PH3 PS3 D3 WELL3 VDDA VDDD 0 kd1s_path
+xwell3 WELL3 VDDA 0 isolbox w=5.38u l=7.0u
+xpath4 VS SUM INT VTH VCM VREF PH4 PS4 D4 WELL4 VDDA VDDD 0 kd1s_path
+xwell4 WELL4 VDDA 0 isolbox w=5.38u l=7.0u
+xpath5 VS SUM INT VTH VCM VREF PH5 PS5 D5 WELL5 VDDA VDDD 0 kd1s_path
+xwell5 WELL5 VDDA 0 isolbox w=5.38u l=7.0u
+xpath6 VS SUM INT VTH VCM VREF PH6 PS6 D6 WELL6 VDDA VDDD 0 kd1s_path
+xwell6 WELL6 VDDA 0 isolbox w=5.38u l=7.0u
+xpath7 VS SUM INT VTH VCM VREF PH7 PS7 D7 WELL7 VDDA VDDD 0 kd1s_path
+xwell7 WELL7 VDDA 0 isolbox w=5.38u l=7.0u
 
 * flop load on every decision
 xwd0 D0 0 cparasitic c=5f

@@ -27,15 +27,17 @@ rph ph_src ph 50
 vps ps_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rps ps_src ps 50
 
-* int below vth, so d = 0 and the bottom plate starts every track from vss
-vint int_src 0 0.58
+* int below vth for the resistance levels, so d = 0 and the bottom plate starts every track from vss
+* then d = 1 and d = 0 for two frames each at 0.15 and 0.75 v, the second frame after a transfer of its own kind
+vint int_src 0 pwl(0 0.58 277.5n 0.58 277.55n 0.62 297.5n 0.62 297.55n 0.58
++ 317.5n 0.58 317.55n 0.62 337.5n 0.62 337.55n 0.58)
 rint int_src int 1k
 cint int 0 400f
 
-* input levels, three frames each, stepped while ph is low
+* input levels, stepped while ph is low
 vvs vs_src 0 pwl(0 0.1 37.5n 0.1 37.55n 0.2 67.5n 0.2 67.55n 0.3 97.5n 0.3 97.55n 0.4
 + 127.5n 0.4 127.55n 0.45 157.5n 0.45 157.55n 0.5 187.5n 0.5 187.55n 0.6
-+ 217.5n 0.6 217.55n 0.7 247.5n 0.7 247.55n 0.8)
++ 217.5n 0.6 217.55n 0.7 247.5n 0.7 247.55n 0.8 277.5n 0.8 277.55n 0.15 317.5n 0.15 317.55n 0.75)
 vmeter vs_src vs_meter 0
 rvs vs_meter vs 50
 
@@ -44,15 +46,19 @@ vsum sum_src 0 0.6
 rsum sum_src sum 300
 csum sum 0 400f
 
-xdut vs sum int vth vcm vref ph ps d vdda vddd 0 kd1s_path
+xdut vs sum int vth vcm vref ph ps d well vdda vddd 0 kd1s_path
+* junction of the isolated p-well to its ring, 3.3 by 4.9 um of well inside the model's 1.05 um ring
+xwell well vdda 0 isolbox w=5.38u l=7.0u
 
 * capture flop and its wire
 xflop q qn 0 d vddd vddd 0 sg13g2_dfrbp_1
 xwd d 0 cparasitic c=10f
 
-.ic v(d)=0 v(xdut.qn)={vdd}
-.save v(ph) v(vs) v(xdut.bottom) v(xdut.gate) v(xdut.well) vmeter#branch @n.xdut.xin.nsg13_lv_nmos[ids]
-.tran 0.1n 280n
+* the boosted gate island has no dc path, so it starts from its tracking value
+.ic v(d)=0 v(xdut.d_bar)={vdd} v(xdut.gate)={vdd} v(xdut.boost_high)={vdd}
+.save v(ph) v(vs) v(xdut.bottom) v(xdut.gate) v(well) vmeter#branch @n.xdut.xin.nsg13_lv_nmos[ids]
++ v(xdut.top) v(vcm) v(sum) v(d)
+.tran 0.1n 362n
 
 .control
 run
@@ -60,12 +66,16 @@ let ph = v(ph)
 let vs = v(vs)
 let bottom = v(xdut.bottom)
 let gate = v(xdut.gate)
-let well = v(xdut.well)
+let well = v(well)
+let top = v(xdut.top)
+let vcm = v(vcm)
+let sum = v(sum)
+let d = v(d)
 let ids = @n.xdut.xin.nsg13_lv_nmos[ids]
 let ivs = vmeter#branch
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata switch.dat ph vs bottom gate well ids ivs
+wrdata switch.dat ph vs bottom gate well ids ivs top vcm sum d
 .endc
 .end

@@ -1,12 +1,16 @@
-.subckt kd1s_path VS SUM INT VTH VCM VREF PH PS D VDDA VDDD VSS
+.subckt kd1s_path VS SUM INT VTH VCM VREF PH PS D WELL VDDA VDDD VSS
 
 * sampling capacitor
 xcs top bottom cap_cmim w=8.11u l=8.11u $ 100 fF with its perimeter
 
 * top-plate switches
-* the well sits on vcm, so there is no body effect at 0.6 v
+* a plate kicked below 0.6 v leaves the pmos with 0.6 v of gate drive at ss_cold, so an nmos sits beside it
+* the nmos is long because its vth falls with length, and narrow because it loads sum in four transferring paths
+* the pmos well sits on vcm, so there is no body effect at 0.6 v
 xvcm top track_bar VCM VCM sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ about 4 kohm at ss_cold, l=0.2u has the lowest vth
+xvcmn top on VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ plate within 1.3 mV of vcm after tracking at ss_cold
 xsum top done_bar SUM VCM sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ about 4 kohm at ss_cold, transfer tau 0.4 ns
+xsumn top done SUM VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xvcmn, so the sample and the release inject alike
 
 * bottom-plate dac
 xdach bottom dac_high_bar VREF VDDA sg13_lv_pmos w=1u l=0.13u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u $ about 1.8 kohm to vref, tau 0.2 ns, light load on dac_high_bar
@@ -14,17 +18,19 @@ xdacl bottom out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 
 * bootstrapped input switch
 * the switch and the boost tie share one isolated p-well, which is also cb bottom, so it follows vs while tracking
-xin VS gate bottom well sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ 1.15 kohm at ss_cold and 0.8 v
-xcb boost_high well cap_cmim w=5.1u l=5.1u $ 40 fF, about five times the gate load
-* keep the boost tie weak, so the gate sits near vdd until the bottom plate has followed vs
-xboost VS gate well well sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ lifts cb bottom over about 0.3 ns
+* its junction to the ring (isolbox) is placed by the parent, because a listed cell must not hold one
+xin VS gate bottom WELL sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ 1.15 kohm at ss_cold and 0.8 v
+xcb boost_high WELL cap_cmim w=5.1u l=5.1u $ 40 fF, about five times the gate load
+* keep the boost tie narrow, so the gate sits near vdd until the bottom plate has followed vs
+* its gate loads the boosted gate, so it is made shorter rather than wider to lift the well junction in time
+xboost VS gate WELL WELL sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ lifts cb bottom and about 20 fF of well junction
 xprecharge boost_high gate VDDA boost_high sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ recharges cb in 5 ns
 xconnect gate pass_gate boost_high boost_high sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1u keeps the gate load small
 xpassoff pass_gate on VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, parks pass_gate at vdd while off
-xpasson pass_gate on well VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ starts the turn-on
+xpasson pass_gate on WELL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ starts the turn-on
 * hold cb bottom at vss until the gate has reached vdd, then let the boost tie lift it
-xboostoff well hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds cb bottom through step one
-xwelloff well track_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ clamps the well as soon as the gate starts to fall
+xboostoff WELL hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds cb bottom through step one
+xwelloff WELL track_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ clamps the well as soon as the gate starts to fall
 * the cascode keeps gate-to-drain below 1.65 v while the gate is boosted
 xcascode gate VDDA cascode VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ inner drain keeps the gate load small
 xgateoff cascode track_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ gate below vs+0.3 v in 0.12 ns at ss_cold, before the dac turns on
@@ -32,17 +38,17 @@ xgateoff cascode track_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.
 * double-tail latch
 * the second stage starts from low outputs, so its pmos pair regenerates with the full supply at 1.08 v
 * ph is the complement of ps and clocks the second tail, so no clock buffer is needed
-* out_int rises when int is above vth, out_vth drives the vss switch and d low directly
-xtail1 tail PS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u $ weak on purpose, a slower first stage integrates more input
+* out_int rises when int is above vth, out_vth drives the vss switch directly
+xtail1 tail PS VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u $ weak, a slower first stage integrates more input
 xpairint fall_int INT tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ vth 0.42 v at ss_cold, wide for gain at 10 mv
 xpairvth fall_vth VTH tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ vth 0.42 v at ss_cold, wide for gain at 10 mv
 xprechint fall_int PS VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ reset in 5 ns is easy
 xprechvth fall_vth PS VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ reset in 5 ns is easy
-xtail2 latch_top PH VDDA VDDA sg13_lv_pmos w=14u l=0.13u ng=2 ad=2.38p as=4.76p pd=14.68u ps=29.36u $ feeds both inverters during regeneration, sized for ss_cold
-xlatchpi out_int out_vth latch_top VDDA sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ regeneration, pulls the winner up
-xlatchpv out_vth out_int latch_top VDDA sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ regeneration, pulls the winner up
-xlatchni out_int out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, keeps the loser low once decided
-xlatchnv out_vth out_int VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small, keeps the loser low once decided
+xtail2 latch_top PH VDDA VDDA sg13_lv_pmos w=24u l=0.13u ng=2 ad=4.08p as=8.16p pd=24.68u ps=49.36u $ feeds both halves during regeneration, sized for ss_cold
+xlatchpi out_int out_vth latch_top VDDA sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ regeneration, pulls the winner up
+xlatchpv out_vth out_int latch_top VDDA sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ regeneration, pulls the winner up
+xlatchni out_int out_vth VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, keeps the loser low once decided
+xlatchnv out_vth out_int VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, keeps the loser low once decided
 xclearint out_int fall_int VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ holds out_int low until fall_int drops, loser stays below 0.35 v
 xclearvth out_vth fall_vth VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ holds out_vth low until fall_vth drops, loser stays below 0.35 v
 
@@ -53,17 +59,24 @@ xclearvth out_vth fall_vth VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.
 xdonen1 done_bar out_int VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same load on both outputs
 xdonen2 done_bar out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same load on both outputs
 xdonep done_bar PS VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, resets done_bar in 5 ns
-xhighn dac_high_bar out_int VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ l=0.2u switches early on a rising out_int
+xdoneinvn done done_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns xsumn off one gate after xsum
+xdoneinvp done done_bar VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives xsumn
+xhighn dac_high_bar out_int VSS VSS sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ l=0.2u has a lower vth, so it switches early on a rising out_int
 xhighp dac_high_bar out_int VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, opens the vref switch after the sum switch
 
 * decision output
-* d is set and cleared from the latch outputs and held by a weak keeper for the frame
-xdset D dac_high_bar VDDD VDDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ d rises in 50 ps into the flop and 10 fF
-xdclear D out_vth VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ d falls in 50 ps into the flop and 10 fF
-xkeepn qn D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min size
-xkeepp qn D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min size
-xweakn D qn VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper, overridden by the decision
-xweakp D qn VDDD VDDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper, overridden by the decision
+* nand set-reset latch, set through dac_high_bar and cleared through reset_bar, holds d for the frame
+* d is taken straight from the set nand, whose pull-up and series pull-down are sized to drive the flop and wire
+xresetn reset_bar out_vth VSS VSS sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ mirrors xhighn, so both latch outputs carry the same load
+xresetp reset_bar out_vth VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors xhighp
+xsetp D dac_high_bar VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ d rises in 60 ps into the flop and 10 fF
+xkeepd D d_bar VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds d high, min size
+xsetn1 D d_bar setmid VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ d falls in 40 ps, d_bar arrives last
+xsetn2 setmid dac_high_bar VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ already on when d_bar rises
+xclearp1 d_bar reset_bar VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ starts every clear, d_bar carries only xsetn1
+xclearp2 d_bar D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds d_bar high only
+xclearn1 d_bar D resetmid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on d
+xclearn2 resetmid reset_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on reset_bar
 
 * tracking control
 * nand of ph and done_bar without the done_bar pull-up, because ph is already low whenever done_bar is

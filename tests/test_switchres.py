@@ -5,31 +5,54 @@ import sys
 import numpy as np
 import pytest
 
+from cases import synth
 from measure import switchres
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "switchres")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# worst plate error in a tracking figure and positive, the reverse of the default case
+FALLING_PLATE = {(0.15, 1): (5.5e-3, -3.0e-3), (0.15, 0): (0.4e-3, -0.7e-3),
+                 (0.75, 1): (-0.2e-3, 2.2e-3), (0.75, 0): (0.9e-3, -1.1e-3)}
+BENCHES = {
+    "rising.dat": {},
+    "falling.dat": {"ron": lambda level: 1000 - 625 * (level - 0.1), "gate_over": 1.1, "plate": FALLING_PLATE},
+    "missing_level.dat": {"levels": (0.1, 0.2, 0.3, 0.4, 0.45, 0.5, 0.7, 0.8)},
+    "no_plate.dat": {"plate": {key: value for key, value in synth.PLATE_ERRORS.items() if key != (0.75, 0)}},
+}
 
-def case(name):
-    return switchres.read_table(os.path.join(CASES, name))
+
+@pytest.fixture(scope="module")
+def benches(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("switchres")
+    for name, settings in BENCHES.items():
+        synth.write(synth.switch_bench(**settings), folder / name)
+    return folder
 
 
-def test_worst_resistance_at_high_input():
+@pytest.fixture
+def case(benches):
+    def read(name):
+        folder = benches if name in BENCHES else CASES
+        return switchres.read_table(os.path.join(folder, name))
+    return read
+
+
+def test_worst_resistance_at_high_input(case):
     out = switchres.figures(case("rising.dat"))
     assert out["ron_max_ohm"] == pytest.approx(1000, rel=1e-3)
     assert out["ron_ohm_0p10"] == pytest.approx(562.5, rel=1e-3)
     assert out["ron_ohm_0p80"] == pytest.approx(1000, rel=1e-3)
 
 
-def test_worst_resistance_at_low_input():
+def test_worst_resistance_at_low_input(case):
     out = switchres.figures(case("falling.dat"))
     assert out["ron_max_ohm"] == pytest.approx(1000, rel=1e-3)
     assert out["ron_ohm_0p10"] == pytest.approx(1000, rel=1e-3)
     assert out["ron_ohm_0p80"] == pytest.approx(562.5, rel=1e-3)
 
 
-def test_input_current_sign_and_scale():
+def test_input_current_sign_and_scale(case):
     out = switchres.figures(case("rising.dat"))
     # the synthetic ph edges are one sample wide, so a frame catches a sliver of the next level
     assert out["vs_ua_0p10"] == pytest.approx(0.2, rel=1e-2)
@@ -37,7 +60,7 @@ def test_input_current_sign_and_scale():
     assert out["vs_ua_0p80"] == pytest.approx(1.6, rel=1e-2)
 
 
-def test_gate_stress():
+def test_gate_stress(case):
     assert switchres.figures(case("rising.dat"))["vgt_max_v"] == pytest.approx(1.7, rel=1e-3)
     assert switchres.figures(case("falling.dat"))["vgt_max_v"] == pytest.approx(1.9, rel=1e-3)
 
@@ -76,14 +99,45 @@ def test_rising_and_falling_edges():
 
 
 @pytest.mark.parametrize("name", ["garbled.dat", "empty.dat", "columns.dat", "absent.dat"])
-def test_bad_files_fail(name):
+def test_bad_files_fail(case, name):
     with pytest.raises(switchres.BenchDataError):
         case(name)
 
 
-def test_missing_level_fails():
+def test_missing_level_fails(case):
     with pytest.raises(switchres.BenchDataError):
         switchres.figures(case("missing_level.dat"))
+
+
+def test_plate_errors_from_the_held_frames(case):
+    out = switchres.figures(case("rising.dat"))
+    # the first frame of each case carries +50 and -50 mV, the vcm and sum columns differ by 9 mV
+    for (level, decision), (track, transfer) in synth.PLATE_ERRORS.items():
+        suffix = "d%d_%s" % (decision, switchres.label(level))
+        assert out["track_error_mv_" + suffix] == pytest.approx(1e3 * track, abs=0.01)
+        assert out["transfer_error_mv_" + suffix] == pytest.approx(1e3 * transfer, abs=0.01)
+
+
+def test_worst_plate_error_either_kind_and_sign(case):
+    assert switchres.figures(case("rising.dat"))["plate_error_max_mv"] == pytest.approx(4.1, abs=0.01)
+    assert switchres.figures(case("falling.dat"))["plate_error_max_mv"] == pytest.approx(5.5, abs=0.01)
+
+
+def test_plate_errors_read_before_the_edges():
+    table = synth.switch_bench()
+    # a plate kicked for 0.5 ns as ph crosses must not change the figures
+    time = table["time"]
+    for rising in (True, False):
+        for edge in switchres.edges(time, table["ph"], 0.6, rising):
+            table["top"] = table["top"] + 0.1 * ((time > edge) & (time < edge + 0.5e-9))
+    out = switchres.figures(table)
+    assert out["track_error_mv_d1_0p15"] == pytest.approx(-3.0, abs=0.01)
+    assert out["transfer_error_mv_d0_0p75"] == pytest.approx(-4.1, abs=0.01)
+
+
+def test_missing_plate_case_fails(case):
+    with pytest.raises(switchres.BenchDataError, match="0.75 V with d held at 0"):
+        switchres.figures(case("no_plate.dat"))
 
 
 def run_script(folder):
@@ -92,13 +146,14 @@ def run_script(folder):
                           capture_output=True, text=True)
 
 
-def test_script_prints_figures(tmp_path):
-    with open(os.path.join(CASES, "rising.dat")) as source:
+def test_script_prints_figures(tmp_path, benches):
+    with open(os.path.join(benches, "rising.dat")) as source:
         (tmp_path / "switch.dat").write_text(source.read())
     result = run_script(str(tmp_path))
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["ron_max_ohm"]) == pytest.approx(1000, rel=1e-3)
+    assert float(lines["plate_error_max_mv"]) == pytest.approx(4.1, abs=0.01)
 
 
 def test_script_fails_without_file(tmp_path):

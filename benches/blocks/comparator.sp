@@ -39,13 +39,16 @@ vsum sum_src 0 0.6
 rsum sum_src sum 300
 csum sum 0 400f
 
-xdut vs sum int vth vcm vref ph ps d vdda vddd 0 kd1s_path
+xdut vs sum int vth vcm vref ph ps d well vdda vddd 0 kd1s_path
+* junction of the isolated p-well to its ring, as in kd1s_top
+xwell well vdda 0 isolbox w=5.38u l=7.0u
 
 * capture flop and its wire
 xflop q qn 0 d vddd vddd 0 sg13g2_dfrbp_1
 xwd d 0 cparasitic c=10f
 
-.ic v(d)=0 v(xdut.qn)={vdd}
+* the boosted gate island has no dc path, so it starts from its tracking value
+.ic v(d)=0 v(xdut.d_bar)={vdd} v(xdut.gate)={vdd} v(xdut.boost_high)={vdd}
 .save v(ps) v(d) v(vddd)
 .tran 0.1n 40n
 
