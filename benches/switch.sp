@@ -1,4 +1,4 @@
-kd1s_path input switch resistance and input current
+kd1s_path input switch resistance, input current and top-plate settling
 
 * supplies
 vdda vdda_src 0 {vdd}
