@@ -22,6 +22,7 @@ vboot gate vs 0.87
 xin vs gate bottom vs sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
 xcs top bottom cap_cmim w=8.11u l=8.11u
 xvcm top 0 vcm vcm sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+xvcmn top vdda vcm 0 sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xwtop top 0 cparasitic c=3f
 xwbottom bottom 0 cparasitic c=3f
 
@@ -41,19 +42,23 @@ rhold int sum 1meg noisy=0
 
 * four transferring paths, decision 0 so each bottom plate sits on vss
 xsum1 top1 0 sum vcm_t sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+xsum1n top1 vdda_t sum 0 sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcs1 top1 bottom1 cap_cmim w=8.11u l=8.11u
 xdac1 bottom1 vdda_t 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsum2 top2 0 sum vcm_t sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+xsum2n top2 vdda_t sum 0 sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcs2 top2 bottom2 cap_cmim w=8.11u l=8.11u
 xdac2 bottom2 vdda_t 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsum3 top3 0 sum vcm_t sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+xsum3n top3 vdda_t sum 0 sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcs3 top3 bottom3 cap_cmim w=8.11u l=8.11u
 xdac3 bottom3 vdda_t 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsum4 top4 0 sum vcm_t sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+xsum4n top4 vdda_t sum 0 sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xcs4 top4 bottom4 cap_cmim w=8.11u l=8.11u
 xdac4 bottom4 vdda_t 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* trim group of 16 on sum, 64 ff
+* sixteen active trim units on sum at code 0, 64 ff
 xtrimsw sum vdda_t trimtop 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xtrimcap trimtop 0 cap_cmim w=6.4u l=6.4u
 
@@ -61,6 +66,9 @@ xtrimcap trimtop 0 cap_cmim w=6.4u l=6.4u
 xwsum sum 0 cparasitic c=40f
 xwint int 0 cparasitic c=50f
 
+
+* klu has no noise analysis, so this deck keeps the sparse solver
+.option sparse
 
 .control
 op

@@ -39,13 +39,15 @@ vsum sum_src 0 0.6
 rsum sum_src sum 1g
 csum sum 0 100p
 
-xdut vs sum int vth vcm vref ph ps d vdda vddd 0 kd1s_path
+xdut vs sum int vth vcm vref ph ps d well vdda vddd 0 kd1s_path
+* its isolated well's junction, as kd1s_top places it
+xwell well vdda 0 isolbox w=5.38u l=7.0u
 
 * capture flop and its wire
 xflop q qn 0 d vddd vddd 0 sg13g2_dfrbp_1
 xwd d 0 cparasitic c=10f
 
-.ic v(d)=0 v(sum)=0.6
+.ic v(d)=0 v(xdut.d_bar)={vdd} v(xdut.gate)={vdd} v(xdut.boost_high)={vdd} v(sum)=0.6
 .save v(sum)
 .tran 0.1n 110n
 
