@@ -53,6 +53,30 @@ cascode to two fingers, giving 1152 Ω.
 after PH falls, while the gate was still 0.5 V above VS (switch, tt). The gate turn-off path was made
 stronger so that the gate is below VS + 0.3 V in 0.12 ns at ss_cold.
 
+**Top-plate switches stalled at ss_cold.** The PMOS-only xvcm and xsum had 0.6 V of gate drive when a
+plate was kicked below VCM or SUM, so a plate ended 47.6 mV below VCM after tracking a D = 1 frame at
+0.15 V and 39.8 mV off SUM after a D = 0 transfer at 0.75 V (switch, ss_cold). A 1/0.5 µm NMOS now sits
+beside each, gated by `on` and by a new `done` inverter, giving −1.27 and −0.31 mV.
+
+**Integrator UGF 201.0 MHz at ss with 2 µm NMOS halves.** Their channels loaded SUM in the four
+transferring paths (integrator, ss). Halving them to 1/0.5 µm gave 214.1 MHz.
+
+**NAND set-reset latch made D slow.** The clear edge crossed three gates where one NMOS had pulled D down
+before, and the decision took 287 ps (blk_comparator, ss_cold). The second tail went from 14 to 24 µm, the
+PMOS pair from 8 to 12 µm, the NMOS pair from 1 to 0.5 µm and the first tail from 1 to 1.5 µm, and the
+NAND devices were sized for their critical edges, giving 245.3 ps.
+
+**A wider boost tie raised the switch resistance.** At 0.6 and 1 µm wide the tie's gate loaded the
+boosted gate, and ron_max at ss_cold was 1514 and 1914 Ω (switch, ss_cold). A 0.3/0.3 µm tie lifts the
+well and its 20 fF junction in time, giving 1129 Ω with the junction.
+
+**False operating point with the well junction.** The gate and boost_high island has no DC path, so the
+operating point put the gate at 2.77 V or stopped with a time step too small in the isolbox diode
+(switch, ss_cold). The slice benches start both nodes at VDD by `.ic`.
+
+**Plate error read on the phase edge.** Reading at the crossing caught the edge's feedthrough (−8.1 mV
+against −1.2 mV). The switch bench reads 50 ps before the edge.
+
 ## kd1s_ota
 
 **Transconductance 0.77 mS in the first cut.** The PMOS current sources were in triode and the bias
@@ -127,6 +151,12 @@ VSS.
 on the top plate, so the 15 and 17 steps came out 2.11 and 2.34 mV (blk_trim, tt). Each VCM switch is
 now 1.3 times its SUM switch, giving 2.21 and 2.24 mV.
 
+**Runs stopped at reset release after the trim decode was rewritten.** trim_range at codes 0 and 16
+stopped at 1.23 ns with a time step too small (tt), while the same deck with the older decode ran.
+The four comparators that reset leaves strobed sat metastable at the operating point, because INT and
+VTH both started at 0.6 V, and the solution went to NaN when they resolved. The benches now start INT
+10 mV below VTH, and every code runs.
+
 ## Benches
 
 **ngspice measures inside .control.** The comparator bench used `max()`, which ngspice lacks, and read
@@ -143,6 +173,10 @@ Both now run inside a `.control` block.
 **Integrator bench operating point at ff.** It ran for over 5 minutes and ended with "Transient op
 failed", because switched-off trim groups leave floating plates. The configuration now sets
 `rshunt=1e12` (1 TΩ from every node to ground, 0.6 pA at 0.6 V), which keeps every node defined.
+
+**Noise bench lost its figure under KLU.** With `klu` in the configuration's options ngspice refused the
+noise analysis ("not yet supported with option KLU"), so sampling_noise had no value (noise, tt). The
+noise deck selects the sparse solver for itself.
 
 ## Whole converter
 
