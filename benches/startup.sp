@@ -54,8 +54,6 @@ xlck ck100 0 cparasitic c=30f
 
 .save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 .save v(xdut.int) v(xdut.vcm) v(xdut.vth) v(xdut.vhalf) v(vdda_s) v(rst_n)
-* the ramp from 0 V stopped with a time step too small at reltol=2e-3
-.option reltol=1e-3
 .tran 0.1n 140n 0 0.5n uic
 
 .control

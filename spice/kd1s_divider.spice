@@ -10,40 +10,22 @@ xr5 ref2 ref1 VSS rsil w=1u l=238u
 xr6 ref1 VSS VSS rsil w=1u l=238u
 
 * vth filter
-* 0.8 kohm and 4 pf keep comparator kickback off the virtual ground and
-* still let vth follow the vcm precharge within a few ns
 xrth VCM VTH VSS rsil w=1u l=115u
-xcth VTH VSS cap_cmim w=52u l=52u
 
-* decoupling, 20 pf each
-xcref VREF VSS cap_cmim w=116u l=116u
-xccm VCM VSS cap_cmim w=116u l=116u
-xchalf VHALF VSS cap_cmim w=116u l=116u
-
-* reset precharge
-* the nmos gates take rst and the pmos gates the later rstd, so both ends of
-* each string open together on release: with one end open first, 1.3 ma
-* would run into or out of vcm for that gap
-xrstinv rst RST_N VDDA VSS sg13g2_inv_2
-xrstbuf rstd rst VDDA VSS sg13g2_inv_4
-
-* vcm precharge: 150 ohm thevenin, 3 ns into 20 pf at tt
-* each pmos sits in its own well on vref, so it has no body effect and turns
-* fully off once rstd rises above vref
-xpcm pcmt rstd VREF VREF sg13_lv_pmos w=160u l=0.13u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
-* 205 ohm plus the 20 ohm pmos
-xrcmt pcmt VCM VSS rsil w=2u l=57.7u
-* 435 ohm plus the 15 ohm nmos
-xrcmb VCM pcmb VSS rsil w=2u l=123.6u
-xncm pcmb rst VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-
-* vhalf precharge: 200 ohm thevenin
-xphf phft rstd VREF VREF sg13_lv_pmos w=120u l=0.13u ng=12 ad=22.8p as=25.8p pd=124.6u ps=145.2u
-* 374 ohm plus the 26 ohm pmos
-xrhft phft VHALF VSS rsil w=2u l=106.1u
-* 385 ohm plus the 15 ohm nmos
-xrhfb VHALF phfb VSS rsil w=2u l=109.3u
-xnhf phfb rst VSS VSS sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* decoupling split in the string's ratio
+* every tap has caps to vref and to vss in the ratio of the string, so it
+* follows the supply ramp and any vref step at once and the string only sets
+* dc. this replaces a reset precharge. each cap to vss is short by the load
+* that the converter puts on its tap. bottom plates go on vref or vss.
+xccm1 VCM VREF cap_cmim w=94.9u l=94.9u $ 13.5 pf unit, 40 pf in all halves the start-up kick of the first transfers
+xccm2 VCM VREF cap_cmim w=94.9u l=94.9u
+xccm3 VCM VSS cap_cmim w=94u l=94u $ one unit less 0.25 pf of ota input, plates and wells
+xchf1 VHALF VREF cap_cmim w=81.6u l=81.6u $ 10 pf unit
+xchf2 VHALF VSS cap_cmim w=81.4u l=81.4u $ one unit less 0.05 pf of trim switches
+xcth1 VTH VREF cap_cmim w=30u l=30u $ 1.36 pf unit
+xcth2 VTH VREF cap_cmim w=30u l=30u
+xcth3 VTH VSS cap_cmim w=28.6u l=28.6u $ one unit less 0.12 pf of comparator inputs
+xcref VREF VSS cap_cmim w=116u l=116u $ 20 pf
 
 * vtest string, 40 ohm thevenin at tt
 * only the bottom is switched: with test low no current flows and vtest
