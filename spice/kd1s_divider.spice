@@ -15,8 +15,9 @@ xrth VCM VTH VSS rsil w=1u l=115u
 * decoupling split in the string's ratio
 * every tap has caps to vref and to vss in the ratio of the string, so it
 * follows the supply ramp and any vref step at once and the string only sets
-* dc. this replaces a reset precharge. each cap to vss is short by the load
-* that the converter puts on its tap. bottom plates go on vref or vss.
+* dc. this replaces a reset precharge, so rst_n and vdda are no longer used
+* here. each cap to vss is short by the load that the converter puts on its
+* tap. bottom plates go on vref or vss.
 xccm1 VCM VREF cap_cmim w=94.9u l=94.9u $ 13.5 pf unit, 40 pf in all halves the start-up kick of the first transfers
 xccm2 VCM VREF cap_cmim w=94.9u l=94.9u
 xccm3 VCM VSS cap_cmim w=94u l=94u $ one unit less 0.25 pf of ota input, plates and wells
@@ -28,6 +29,8 @@ xcth3 VTH VSS cap_cmim w=28.6u l=28.6u $ one unit less 0.12 pf of comparator inp
 xcref VREF VSS cap_cmim w=116u l=116u $ 20 pf
 
 * vtest string, 40 ohm thevenin at tt
+* in test mode it draws 5.5 ma at tt and 8 ma at ff from vref. the pin drops by
+* up to 39 mv through its 5 ohm source, which the ratiometric taps follow
 * only the bottom is switched: with test low no current flows and vtest
 * rests at vref behind the off test switch of the mux
 xrtst VREF VTEST VSS rsil w=10u l=113.1u
