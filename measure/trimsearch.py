@@ -16,7 +16,7 @@ from .wave import MeasureError, main_guard, run_folder
 
 STEP_MV = 2.25
 MIDDLE = 16
-SEARCH_FRAMES = (1, 1)
+SEARCH_FRAMES = (2, 2)
 TEST_FRAMES = (2, 2)
 RESIDUAL_FRAMES = (16, 16)
 ACCURACY_FRAMES = (32, 32)
