@@ -66,10 +66,10 @@ xld6 d6 0 cparasitic c=13f
 xld7 d7 0 cparasitic c=13f
 xlck ck100 0 cparasitic c=30f
 
-* design values at the start; the run-in brings the loop into regulation before the first hold
-* int starts 10 mV below vth, because the four comparators that reset leaves strobed sat metastable at
-* the operating point and stopped some runs with a time step too small at reset release
-.ic v(xdut.int)=0.59 v(xdut.sum)=0.6 v(xdut.vcm)={vref*2/3} v(xdut.vth)={vref*2/3} v(xdut.vhalf)={vref/2}
+* int and sum have no dc path, so they start at design values, int 10 mV below vth to keep the
+* comparators that reset leaves strobed off metastability. the divider's taps come from the operating
+* point, because a clamp against a tap pulled down by the test current railed the integrator
+.ic v(xdut.int)=0.59 v(xdut.sum)=0.6
 
 .save v(clk800) v(ck100) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)

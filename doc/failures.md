@@ -199,6 +199,12 @@ with four paths in transfer and metastable comparators. When they resolved, INT 
 2.67 (smoke run at tt, 0.30 V, outside CI). The bench now runs the clock for two frames before the first
 hold, and the code averaging refuses a window whose holds find INT outside 0.35 to 0.85 V.
 
+**Integrator railed through the first hold in TEST mode.** The benches clamped VCM, VTH and VHALF to
+their design values by `.ic`, while in TEST mode the VTEST string's current pulls the VREF pin and every
+tap about 3 % low. The operating point came out inconsistent, the phases and SUM jumped at the first
+time step, and SUM was still 236 mV off VCM at the first hold (trim, tt, sample 3, TEST-mode residual).
+Only INT and SUM, which have no DC path, are set by `.ic` now, and the taps come from the operating point.
+
 ## Open after the first whole-converter run
 
 These were met in the local CI run of commit c47a01f and are not mended yet. They stand in
