@@ -16,8 +16,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# 0.26 um contact areas give the cut 0.035 um of metal on every side
 proc via {type x y} {
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $type [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 set pitch 0.5
@@ -155,6 +156,8 @@ set iso_devices {
     {mos xin nmos 1 0.13 2 {bottom VS bottom} gate}
     {mos xboost nmos 0.3 0.3 1 {VS WELL} gate}
 }
+# xboost sits higher than xin, so that its widened contacts clear xin's drain
+set iso_offsets {0 1.5}
 
 set ports {VS SUM INT VTH VCM VREF PH PS D WELL VDDA VDDD VSS}
 
@@ -187,9 +190,9 @@ proc stub {channel band net x y_from} {
     if {!$drawing} return
     set ty $track_y($channel,$band,$net)
     if {$ty > $y_from} {
-        rect metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$ty + 0.15}]
+        rect metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$ty + 0.2}]
     } else {
-        rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $y_from
+        rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.2}] [expr {$x + 0.1}] $y_from
     }
     via via2 $x $ty
 }
@@ -234,19 +237,35 @@ proc place_mos {k part x base} {
         incr i
     }
 
+    # a 0.3 um finger leaves too little metal1 on its contacts, so widen it outwards
+    if {$w < 0.45} {
+        set sx [expr {$cx - $nf / 2.0 * $step}]
+        rect metal1 [expr {$sx - 0.3}] [expr {$cy - 0.105}] $sx [expr {$cy + 0.105}]
+        set sx [expr {$cx + $nf / 2.0 * $step}]
+        rect metal1 $sx [expr {$cy - 0.105}] [expr {$sx + 0.3}] [expr {$cy + 0.105}]
+    }
+
     # gate leaves in metal1 past the poly contact, then through via1
     set gx [expr {$cx - ($nf - 1) / 2.0 * $step}]
     if {[lindex $styles $k] eq "n"} {
         set gy [expr {$cy - $w / 2.0 - 0.22}]
-        rect metal1 [expr {$gx - 0.1}] [expr {$base - 0.35}] [expr {$gx + 0.1}] $gy
+        rect metal1 [expr {$gx - 0.13}] [expr {$base - 0.4}] [expr {$gx + 0.13}] $gy
         via via1 $gx [expr {$base - 0.2}]
-        gate_stub $k $gate $gx [expr {$base - 0.05}]
+        gate_stub $k $gate $gx [expr {$base - 0.02}]
+        if {$nf == 1} {
+            set spare [expr {$cy + $w / 2.0 + 0.14}]
+            rect metal1 [expr {$gx - 0.13}] $spare [expr {$gx + 0.13}] [expr {$spare + 0.4}]
+        }
     } else {
         set top [expr {$base + $height}]
         set gy [expr {$cy + $w / 2.0 + 0.22}]
-        rect metal1 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] [expr {$top + 0.35}]
+        rect metal1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] [expr {$top + 0.4}]
         via via1 $gx [expr {$top + 0.2}]
-        gate_stub $k $gate $gx [expr {$top + 0.05}]
+        gate_stub $k $gate $gx [expr {$top + 0.02}]
+        if {$nf == 1} {
+            set spare [expr {$cy - $w / 2.0 - 0.14}]
+            rect metal1 [expr {$gx - 0.13}] [expr {$spare - 0.4}] [expr {$gx + 0.13}] $spare
+        }
     }
     return [expr {$x + $width}]
 }
@@ -255,22 +274,22 @@ proc place_tap {k type net x base} {
     global styles
     if {$type eq "psd"} {set contact psc} else {set contact nsc}
     set cx [expr {$x + 0.18}]
-    rect $type [expr {$cx - 0.15}] [expr {$base + 0.45}] [expr {$cx + 0.15}] [expr {$base + 1.05}]
-    rect $contact [expr {$cx - 0.08}] [expr {$base + 0.52}] [expr {$cx + 0.08}] [expr {$base + 0.98}]
+    rect $type [expr {$cx - 0.15}] [expr {$base + 0.45}] [expr {$cx + 0.15}] [expr {$base + 1.35}]
+    rect $contact [expr {$cx - 0.08}] [expr {$base + 0.52}] [expr {$cx + 0.08}] [expr {$base + 1.28}]
     if {[lindex $styles $k] eq "n"} {
-        rect metal1 [expr {$cx - 0.13}] [expr {$base + 0.47}] [expr {$cx + 0.13}] [expr {$base + 1.45}]
-        via via1 $cx [expr {$base + 1.3}]
-        sd_stub $k $net $cx [expr {$base + 1.15}]
+        rect metal1 [expr {$cx - 0.13}] [expr {$base + 0.47}] [expr {$cx + 0.13}] [expr {$base + 1.8}]
+        via via1 $cx [expr {$base + 1.6}]
+        sd_stub $k $net $cx [expr {$base + 1.42}]
     } else {
-        rect metal1 [expr {$cx - 0.13}] [expr {$base + 0.15}] [expr {$cx + 0.13}] [expr {$base + 1.03}]
+        rect metal1 [expr {$cx - 0.13}] [expr {$base + 0.12}] [expr {$cx + 0.13}] [expr {$base + 1.33}]
         via via1 $cx [expr {$base + 0.3}]
-        sd_stub $k $net $cx [expr {$base + 0.45}]
+        sd_stub $k $net $cx [expr {$base + 0.48}]
     }
     return [expr {$x + 0.36}]
 }
 
 proc place_iso {k x base} {
-    global iso_inner_w iso_inner_h iso_ring iso_lift iso_devices
+    global iso_inner_w iso_inner_h iso_ring iso_lift iso_devices iso_offsets
     set x0 $x
     set y0 $base
     set x1 [expr {$x0 + $iso_inner_w + 2 * $iso_ring}]
@@ -304,8 +323,8 @@ proc place_iso {k x base} {
 
     # devices side by side, active 0.39 um inside the ring
     set dx $ax0
-    foreach part $iso_devices {
-        set dx [expr {[place_mos $k $part $dx [expr {$base + $iso_lift}]] + 0.21}]
+    foreach part $iso_devices offset $iso_offsets {
+        set dx [expr {[place_mos $k $part $dx [expr {$base + $iso_lift + $offset}]] + 0.21}]
     }
     return $x1
 }
@@ -411,8 +430,8 @@ foreach key [array names stubs] {
     set xs $stubs($key)
     if {[info exists trunk($net)]} {lappend xs $trunk($net)}
     set xs [lsort -real $xs]
-    set left [expr {[lindex $xs 0] - 0.15}]
-    set right [expr {[lindex $xs end] + 0.15}]
+    set left [expr {[lindex $xs 0] - 0.2}]
+    set right [expr {[lindex $xs end] + 0.2}]
     if {$right - $left < 0.8} {set right [expr {$left + 0.8}]}
     lappend band_items($channel,$band) [list $net $left $right]
 }
@@ -467,7 +486,7 @@ foreach key [array names extent] {
     lassign [split $key ,] channel band net
     lassign $extent($key) left right
     set ty $track_y($key)
-    rect metal3 $left [expr {$ty - 0.1}] $right [expr {$ty + 0.1}]
+    rect metal3 $left [expr {$ty - 0.13}] $right [expr {$ty + 0.13}]
     if {[info exists trunk($net)]} {
         via via3 $trunk($net) $ty
         lappend trunk_ys($net) $ty
@@ -477,12 +496,12 @@ foreach key [array names extent] {
 set cap_base [expr {$channel_top($row_count) + 3.5}]
 foreach net [array names trunk] {
     set ys [lsort -real $trunk_ys($net)]
-    set low [expr {[lindex $ys 0] - 0.15}]
-    set high [expr {[lindex $ys end] + 0.15}]
+    set low [expr {[lindex $ys 0] - 0.2}]
+    set high [expr {[lindex $ys end] + 0.2}]
     if {[lsearch -exact $cap_nets $net] >= 0} {set high [expr {$cap_base - 2.25}]}
     if {$high - $low < 0.8} {set high [expr {$low + 0.8}]}
     set tx $trunk($net)
-    rect metal4 [expr {$tx - 0.1}] $low [expr {$tx + 0.1}] $high
+    rect metal4 [expr {$tx - 0.13}] $low [expr {$tx + 0.13}] $high
 }
 
 proc place_cap {name size x0 top_net bottom_net base} {
