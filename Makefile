@@ -5,7 +5,7 @@ VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
+.PHONY: all setup tools layout convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
 
 all: convert
 
@@ -19,6 +19,15 @@ tools:
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH: it is the project's sign-off tool and runs its benches"; exit 1; }
 	@$(PYTHON) -c "import numpy" 2>/dev/null || { echo "numpy is missing: run make setup"; exit 1; }
 
+# the slice layout, written to build/layout
+layout:
+	@command -v magic >/dev/null || { echo "magic is not on PATH: it draws the slice layout"; exit 1; }
+	@rm -rf build/layout
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/kd1s_path.tcl < /dev/null > build/layout.log 2>&1 \
+	  || { tail -n 5 build/layout.log; echo "the layout script failed: see build/layout.log"; exit 1; }
+	@test -f build/layout/kd1s_path.mag || { tail -n 5 build/layout.log; echo "no kd1s_path.mag: see build/layout.log"; exit 1; }
+
 # main job: one dc conversion at typical
 convert: tools
 	@$(PYTHON) -c "import sys; v = float('$(VIN)'); sys.exit(0 if 0.1 <= v <= 0.8 else 1)" 2>/dev/null \
@@ -30,7 +39,7 @@ convert: tools
 	@test -f build/main/spec/convert/$(CORNER)/post.log || { tail -n 5 build/main.log; echo "no result: see build/main.log"; exit 1; }
 	@grep -v " = " build/main/spec/convert/$(CORNER)/post.log
 
-test: tools pytest signoff pending
+test: tools layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
