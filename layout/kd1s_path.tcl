@@ -28,7 +28,8 @@ set spacing 0.4
 
 # rows from the bottom
 # style n: sources and drains leave upwards, gates downwards; style p the other way round
-# {mos name type w l nf {source and drain nets, left to right} gate}, w is one finger
+# {mos name type w l nf {source and drain nets, left to right} gate ?flip?}, w is one finger
+# flip turns one device of a row the other way, to keep the boosted gate in one channel
 # {tap type net}, {gap dx}, {well net} ... {endwell}, {iso}
 set rows {}
 set styles {}
@@ -68,7 +69,6 @@ lappend rows {
     {well VDDA}
     {tap nsd VDDA}
     {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar}
-    {mos xpassoff pmos 0.5 0.13 1 {VDDA pass_gate} on}
     {mos xprechint pmos 0.5 0.13 1 {VDDA fall_int} PS}
     {mos xlatchpi_a pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
     {mos xlatchpv_a pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
@@ -133,10 +133,14 @@ lappend rows {
     {iso}
     {gap 2.4}
     {well boost_high}
+    {mos xprecharge pmos 0.5 0.13 1 {VDDA boost_high} gate flip}
+    {mos xconnect pmos 1 0.13 1 {gate boost_high} pass_gate}
     {tap nsd boost_high}
-    {mos xprecharge pmos 0.5 0.13 1 {VDDA boost_high} gate}
-    {mos xconnect pmos 1 0.13 1 {boost_high gate} pass_gate}
-    {tap nsd boost_high}
+    {endwell}
+    {gap 2.0}
+    {well VDDA}
+    {mos xpassoff pmos 0.5 0.13 1 {pass_gate VDDA} on}
+    {tap nsd VDDA}
     {endwell}
     {gap 2.0}
     {well VCM}
@@ -151,10 +155,10 @@ lappend rows {
 set iso_inner_w 3.3
 set iso_inner_h 4.9
 set iso_ring 1.05
-set iso_lift 2.03
+set iso_lift 2.35
 set iso_devices {
-    {mos xin nmos 1 0.13 2 {bottom VS bottom} gate}
-    {mos xboost nmos 0.3 0.3 1 {VS WELL} gate}
+    {mos xin nmos 1 0.13 2 {bottom VS bottom} gate flip}
+    {mos xboost nmos 0.3 0.3 1 {VS WELL} gate flip}
 }
 # xboost sits higher than xin, so that its widened contacts clear xin's drain
 set iso_offsets {0 1.5}
@@ -198,17 +202,19 @@ proc stub {channel band net x y_from} {
 }
 
 # source and drain stubs go to the channel on the style's side, the gate to the other
-proc sd_stub {k net x y} {
+proc sd_stub {k net x y {style ""}} {
     global styles
-    if {[lindex $styles $k] eq "n"} {
+    if {$style eq ""} {set style [lindex $styles $k]}
+    if {$style eq "n"} {
         stub [expr {$k + 1}] lo $net $x $y
     } else {
         stub $k hi $net $x $y
     }
 }
-proc gate_stub {k net x y} {
+proc gate_stub {k net x y {style ""}} {
     global styles
-    if {[lindex $styles $k] eq "n"} {
+    if {$style eq ""} {set style [lindex $styles $k]}
+    if {$style eq "n"} {
         stub $k hi $net $x $y
     } else {
         stub [expr {$k + 1}] lo $net $x $y
@@ -217,7 +223,9 @@ proc gate_stub {k net x y} {
 
 proc place_mos {k part x base} {
     global drawing styles
-    lassign $part kind name type w l nf strips gate
+    lassign $part kind name type w l nf strips gate flip
+    set style [lindex $styles $k]
+    if {$flip eq "flip"} {set style [expr {$style eq "n" ? "p" : "n"}]}
     if {$drawing} {
         box [f $x] [f $base] [f $x] [f $base]
         if {$nf > 1} {
@@ -233,7 +241,7 @@ proc place_mos {k part x base} {
     set step [expr {$l + 0.38}]
     set i 0
     foreach net $strips {
-        sd_stub $k $net [expr {$cx + ($i - $nf / 2.0) * $step}] $cy
+        sd_stub $k $net [expr {$cx + ($i - $nf / 2.0) * $step}] $cy $style
         incr i
     }
 
@@ -247,11 +255,11 @@ proc place_mos {k part x base} {
 
     # gate leaves in metal1 past the poly contact, then through via1
     set gx [expr {$cx - ($nf - 1) / 2.0 * $step}]
-    if {[lindex $styles $k] eq "n"} {
+    if {$style eq "n"} {
         set gy [expr {$cy - $w / 2.0 - 0.22}]
         rect metal1 [expr {$gx - 0.13}] [expr {$base - 0.4}] [expr {$gx + 0.13}] $gy
         via via1 $gx [expr {$base - 0.2}]
-        gate_stub $k $gate $gx [expr {$base - 0.02}]
+        gate_stub $k $gate $gx [expr {$base - 0.02}] $style
         if {$nf == 1} {
             set spare [expr {$cy + $w / 2.0 + 0.14}]
             rect metal1 [expr {$gx - 0.13}] $spare [expr {$gx + 0.13}] [expr {$spare + 0.4}]
@@ -261,7 +269,7 @@ proc place_mos {k part x base} {
         set gy [expr {$cy + $w / 2.0 + 0.22}]
         rect metal1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] [expr {$top + 0.4}]
         via via1 $gx [expr {$top + 0.2}]
-        gate_stub $k $gate $gx [expr {$top + 0.02}]
+        gate_stub $k $gate $gx [expr {$top + 0.02}] $style
         if {$nf == 1} {
             set spare [expr {$cy - $w / 2.0 - 0.14}]
             rect metal1 [expr {$gx - 0.13}] [expr {$spare - 0.4}] [expr {$gx + 0.13}] $spare
