@@ -54,9 +54,18 @@ xwell well vdda 0 isolbox w=5.38u l=7.0u
 xflop q qn 0 d vddd vddd 0 sg13g2_dfrbp_1
 xwd d 0 cparasitic c=10f
 
+* shadow of the input switch, for its channel current
+* an extracted slice renames its devices, so the switch's own current probe is lost there
+* the shadow is the schematic's xin with its terminals driven from the switch's nodes, which it only senses
+eshadowd shadow_d 0 vs 0 1
+eshadowg shadow_g 0 xdut.gate 0 1
+eshadows shadow_s 0 xdut.bottom 0 1
+eshadowb shadow_b 0 well 0 1
+xshadow shadow_d shadow_g shadow_s shadow_b sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
+
 * the boosted gate island has no dc path, so it starts from its tracking value
 .ic v(d)=0 v(xdut.d_bar)={vdd} v(xdut.gate)={vdd} v(xdut.boost_high)={vdd}
-.save v(ph) v(vs) v(xdut.bottom) v(xdut.gate) v(well) vmeter#branch @n.xdut.xin.nsg13_lv_nmos[ids]
+.save v(ph) v(vs) v(xdut.bottom) v(xdut.gate) v(well) vmeter#branch @n.xshadow.nsg13_lv_nmos[ids]
 + v(xdut.top) v(vcm) v(sum) v(d)
 .tran 0.1n 362n
 
@@ -71,7 +80,7 @@ let top = v(xdut.top)
 let vcm = v(vcm)
 let sum = v(sum)
 let d = v(d)
-let ids = @n.xdut.xin.nsg13_lv_nmos[ids]
+let ids = @n.xshadow.nsg13_lv_nmos[ids]
 let ivs = vmeter#branch
 set wr_singlescale
 set wr_vecnames

@@ -84,6 +84,21 @@ def test_resistance_uses_the_settling_tail_only():
     assert switchres.on_resistance(time, vs, bottom, ids, 0, 5e-9) == pytest.approx(800, rel=1e-6)
 
 
+def test_resistance_follows_the_current_scale():
+    table = synth.switch_bench()
+    table["ids"] = 2 * table["ids"]
+    out = switchres.figures(table)
+    assert out["ron_max_ohm"] == pytest.approx(500, rel=1e-3)
+    assert out["ron_ohm_0p10"] == pytest.approx(281.25, rel=1e-3)
+
+
+def test_swapped_current_sign_fails():
+    table = synth.switch_bench()
+    table["ids"] = -table["ids"]
+    with pytest.raises(switchres.BenchDataError, match="no settling samples"):
+        switchres.figures(table)
+
+
 def test_average_current_over_partial_samples():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     current = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
