@@ -34,45 +34,58 @@ set spacing 0.4
 set rows {}
 set styles {}
 
-# comparator, dac and top-plate nmos
+# comparator nmos, each half the mirror image of the other about the input pair
+# the clear devices sit on both sides of the pair, int outside and vth inside
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
+    {gap 1.71}
     {mos xhighn nmos 3 0.2 1 {VSS dac_high_bar} out_int}
     {mos xdonen1 nmos 1 0.13 1 {VSS done_bar} out_int}
     {mos xlatchni nmos 0.5 0.13 1 {VSS out_int} out_vth}
     {tap psd VSS}
     {mos xclearint_a nmos 1.5 0.13 1 {VSS out_int} fall_int}
     {mos xclearvth_a nmos 1.5 0.13 1 {out_vth VSS} fall_vth}
-    {mos xclearvth_b nmos 1.5 0.13 1 {VSS out_vth} fall_vth}
-    {mos xclearint_b nmos 1.5 0.13 1 {out_int VSS} fall_int}
     {tap psd VSS}
     {mos xdummy1 nmos 3 0.3 1 {VSS VSS} VSS}
     {mos xpairint_a nmos 3 0.3 1 {fall_int tail} INT}
+    {axis begin}
     {mos xpairvth_a nmos 3 0.3 1 {tail fall_vth} VTH}
     {mos xpairvth_b nmos 3 0.3 1 {fall_vth tail} VTH}
+    {axis end}
     {mos xpairint_b nmos 3 0.3 1 {tail fall_int} INT}
     {mos xdummy2 nmos 3 0.3 1 {VSS VSS} VSS}
     {tap psd VSS}
-    {mos xtail1 nmos 0.75 0.13 2 {VSS tail VSS} PS}
+    {mos xclearvth_b nmos 1.5 0.13 1 {VSS out_vth} fall_vth}
+    {mos xclearint_b nmos 1.5 0.13 1 {out_int VSS} fall_int}
+    {tap psd VSS}
     {mos xlatchnv nmos 0.5 0.13 1 {out_vth VSS} out_int}
     {mos xdonen2 nmos 1 0.13 1 {done_bar VSS} out_vth}
     {mos xresetn nmos 3 0.2 1 {reset_bar VSS} out_vth}
     {mos xdoneinvn nmos 1 0.13 1 {done VSS} done_bar}
     {tap psd VSS}
+    {mos xtail1 nmos 0.75 0.13 2 {VSS tail VSS} PS}
+    {tap psd VSS}
 }
 
-# comparator pmos on vdda, its gates on vddd
+# comparator pmos on vdda between the vddd pull-ups of both halves
 lappend styles p
 lappend rows {
+    {well VDDD}
+    {tap nsd VDDD}
+    {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
+    {mos xdonep pmos 0.5 0.13 1 {done_bar VDDD} PS}
+    {tap nsd VDDD}
+    {endwell}
+    {gap 2.0}
     {well VDDA}
     {tap nsd VDDA}
-    {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar}
     {mos xprechint pmos 0.5 0.13 1 {VDDA fall_int} PS}
     {mos xlatchpi_a pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
     {mos xlatchpv_a pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
+    {axis begin}
     {mos xtail2 pmos 3 0.13 8 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
+    {axis end}
     {mos xlatchpv_b pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
     {mos xlatchpi_b pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
     {mos xprechvth pmos 0.5 0.13 1 {fall_vth VDDA} PS}
@@ -81,10 +94,8 @@ lappend rows {
     {gap 2.0}
     {well VDDD}
     {tap nsd VDDD}
-    {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
-    {mos xdonep pmos 0.5 0.13 1 {done_bar VDDD} PS}
-    {mos xresetp pmos 0.3 0.13 1 {VDDD reset_bar} out_vth}
     {mos xdoneinvp pmos 1 0.13 1 {VDDD done} done_bar}
+    {mos xresetp pmos 0.3 0.13 1 {VDDD reset_bar} out_vth}
     {tap nsd VDDD}
     {endwell}
 }
@@ -108,6 +119,8 @@ lappend rows {
     {mos xpasson nmos 0.5 0.13 1 {WELL pass_gate} on}
     {mos xgateoff nmos 2 0.13 1 {VSS cascode} track_bar}
     {mos xcascode nmos 1 0.13 2 {cascode gate cascode} VDDA}
+    {tap psd VSS}
+    {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
     {tap psd VSS}
     {mos xvcmn nmos 1 0.5 1 {VCM top} on}
     {mos xsumn nmos 1 0.5 1 {top SUM} done}
@@ -140,6 +153,7 @@ lappend rows {
     {gap 2.0}
     {well VDDA}
     {mos xpassoff pmos 0.5 0.13 1 {pass_gate VDDA} on}
+    {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar flip}
     {tap nsd VDDA}
     {endwell}
     {gap 2.0}
@@ -338,10 +352,10 @@ proc place_iso {k x base} {
 }
 
 proc place_rows {} {
-    global rows row_base spacing drawing
+    global rows row_base spacing drawing row_shift axis_marks
     set k 0
     foreach row $rows {
-        set x 1.0
+        set x [expr {1.0 + $row_shift($k)}]
         set base $row_base($k)
         set height [row_height $row]
         foreach item $row {
@@ -349,6 +363,13 @@ proc place_rows {} {
                 mos {set x [expr {[place_mos $k $item $x $base] + $spacing}]}
                 tap {set x [expr {[place_tap $k [lindex $item 1] [lindex $item 2] $x $base] + $spacing}]}
                 gap {set x [expr {$x + [lindex $item 1]}]}
+                axis {
+                    if {[lindex $item 1] eq "begin"} {
+                        lappend axis_marks($k) $x
+                    } else {
+                        lappend axis_marks($k) [expr {$x - $spacing}]
+                    }
+                }
                 iso {set x [place_iso $k $x $base]}
                 well {
                     set well_start $x
@@ -367,9 +388,21 @@ proc place_rows {} {
     return [array get row_right]
 }
 
-# first pass: stub positions only
+# first pass: stub positions only, after the comparator rows are shifted onto one axis
 set row_count [llength $rows]
-for {set k 0} {$k < $row_count} {incr k} {set row_base($k) 0}
+for {set k 0} {$k < $row_count} {incr k} {
+    set row_base($k) 0
+    set row_shift($k) 0
+}
+place_rows
+set axis 0
+foreach k [array names axis_marks] {
+    set centre($k) [expr {([lindex $axis_marks($k) 0] + [lindex $axis_marks($k) 1]) / 2.0}]
+    if {$centre($k) > $axis} {set axis $centre($k)}
+}
+foreach k [array names axis_marks] {set row_shift($k) [expr {$axis - $centre($k)}]}
+array unset stubs
+array unset axis_marks
 set row_right [place_rows]
 
 # capacitors over the bootstrap end of the top row, plates taken down on their own trunks
@@ -409,27 +442,52 @@ proc spans_overlap {a b} {
     expr {[lindex $a 0] <= [lindex $b 1] && [lindex $b 0] <= [lindex $a 1]}
 }
 
+# both halves of the comparator are wired as mirror images about the axis
+set pairs {out_int out_vth fall_int fall_vth dac_high_bar reset_bar}
+foreach {left right} $pairs {
+    set partner($left) $right
+    set partner($right) $left
+}
+proc mirror {x} {
+    global axis
+    expr {2 * $axis - $x}
+}
+
+proc trunk_clear {x net} {
+    global taken span
+    foreach use $taken {
+        if {abs([lindex $use 0] - $x) < 0.5 && [spans_overlap [lindex $use 1] $span($net)]} {return 0}
+    }
+    return 1
+}
+
 # trunks keep 0.5 um apart where their spans overlap
 set taken {}
 foreach net $cap_nets {lappend taken [list $trunk($net) $span($net)]}
+foreach {left right} $pairs {
+    set low [expr {min([lindex $span($left) 0], [lindex $span($right) 0])}]
+    set high [expr {max([lindex $span($left) 1], [lindex $span($right) 1])}]
+    set span($left) [list $low $high]
+    set span($right) [list $low $high]
+}
 foreach entry [lsort -real -index 1 $trunk_list] {
     lassign $entry net want
     if {[info exists trunk($net)]} continue
     set want [expr {round($want * 4) / 4.0}]
+    set paired [info exists partner($net)]
+    if {$paired && $want > $axis} {set want [mirror $want]}
     for {set i 0} {$i < 400} {incr i} {
         set offset [expr {($i % 2 ? 1 : -1) * (($i + 1) / 2) * 0.25}]
         set x [expr {$want + $offset}]
-        set clear 1
-        foreach use $taken {
-            if {abs([lindex $use 0] - $x) < 0.5 && [spans_overlap [lindex $use 1] $span($net)]} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} break
+        if {$paired && ($x > $axis - 0.25 || ![trunk_clear [mirror $x] $partner($net)])} continue
+        if {[trunk_clear $x $net]} break
     }
     set trunk($net) $x
     lappend taken [list $x $span($net)]
+    if {$paired} {
+        set trunk($partner($net)) [mirror $x]
+        lappend taken [list [mirror $x] $span($partner($net))]
+    }
 }
 
 # track intervals, packed by left edge within each band
@@ -441,6 +499,16 @@ foreach key [array names stubs] {
     set left [expr {[lindex $xs 0] - 0.2}]
     set right [expr {[lindex $xs end] + 0.2}]
     if {$right - $left < 0.8} {set right [expr {$left + 0.8}]}
+    set reach($channel,$band,$net) [list $left $right]
+}
+foreach key [array names reach] {
+    lassign [split $key ,] channel band net
+    lassign $reach($key) left right
+    if {[info exists partner($net)] && [info exists reach($channel,$band,$partner($net))]} {
+        lassign $reach($channel,$band,$partner($net)) other_left other_right
+        set left [expr {min($left, [mirror $other_right])}]
+        set right [expr {max($right, [mirror $other_left])}]
+    }
     lappend band_items($channel,$band) [list $net $left $right]
 }
 foreach key [array names band_items] {
