@@ -89,4 +89,16 @@ xonp on track_bar VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 xholdn hold on VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ slow fall holds cb bottom during step one
 xholdp hold on VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fast rise at turn-off
 
+* wiring
+xwsum SUM VSS cparasitic c=2.5f
+xwint INT VSS cparasitic c=2.5f
+xwvth VTH VSS cparasitic c=2.5f
+xwvcm VCM VSS cparasitic c=2.5f
+xwvs VS VSS cparasitic c=2.5f
+xwph PH VSS cparasitic c=5f
+xwps PS VSS cparasitic c=5f
+xwtop top VSS cparasitic c=3f
+xwbottom bottom VSS cparasitic c=3f
+xwgate gate VSS cparasitic c=1f
+
 .ends kd1s_path
