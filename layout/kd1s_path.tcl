@@ -118,7 +118,6 @@ lappend rows {
     {mos xwelloff nmos 1 0.13 1 {VSS WELL} track_bar}
     {mos xpasson nmos 0.5 0.13 1 {WELL pass_gate} on}
     {mos xgateoff nmos 2 0.13 1 {VSS cascode} track_bar}
-    {mos xcascode nmos 1 0.13 2 {cascode gate cascode} VDDA}
     {tap psd VSS}
     {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
     {tap psd VSS}
@@ -142,18 +141,24 @@ lappend rows {
     {mos xholdp pmos 1 0.13 1 {VDDD hold} on}
     {tap nsd VDDD}
     {endwell}
+    {gap 2.0}
+    {well VDDA}
+    {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar flip}
+    {tap nsd VDDA}
+    {endwell}
     {gap 2.4}
     {iso}
-    {gap 2.4}
+    {gap 0.8}
+    {mos xcascode nmos 1 0.13 2 {cascode gate cascode} VDDA}
+    {gap 0.8}
     {well boost_high}
-    {mos xprecharge pmos 0.5 0.13 1 {VDDA boost_high} gate flip}
     {mos xconnect pmos 1 0.13 1 {gate boost_high} pass_gate}
+    {mos xprecharge pmos 0.5 0.13 1 {VDDA boost_high} gate flip}
     {tap nsd boost_high}
     {endwell}
     {gap 2.0}
     {well VDDA}
     {mos xpassoff pmos 0.5 0.13 1 {pass_gate VDDA} on}
-    {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar flip}
     {tap nsd VDDA}
     {endwell}
     {gap 2.0}
@@ -405,16 +410,21 @@ array unset stubs
 array unset axis_marks
 set row_right [place_rows]
 
-# capacitors over the bootstrap end of the top row, plates taken down on their own trunks
-set cap_left [expr {[dict get $row_right 3] - 22.0}]
+# cb sits low over the bootstrap devices, with its top-plate trunk between their boost_high contacts
+# cs sits above it, with its bottom-plate trunk over the input switch
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / [llength $values]}
+}
 set cs_plate [expr {8.11 + 1.2}]
 set cb_plate [expr {5.1 + 1.2}]
-set cs_x $cap_left
-set cb_x [expr {$cs_x + $cs_plate + 2.0}]
-set trunk(top) [expr {$cs_x + $cs_plate / 2.0 - 1.5}]
-set trunk(bottom) [expr {$cs_x + $cs_plate / 2.0 + 1.5}]
-set trunk(boost_high) [expr {$cb_x + $cb_plate / 2.0 - 1.5}]
-set trunk(WELL) [expr {$cb_x + $cb_plate / 2.0 + 1.5}]
+set boost_xs {}
+foreach key [array names stubs *,boost_high] {lappend boost_xs {*}$stubs($key)}
+set trunk(boost_high) [expr {round([mean $boost_xs] * 4) / 4.0}]
+set trunk(WELL) [expr {$trunk(boost_high) - 3.0}]
+set cb_x [expr {$trunk(boost_high) - 1.5 - $cb_plate / 2.0}]
+set trunk(bottom) [expr {round([mean $stubs(4,lo,bottom)] * 4) / 4.0}]
+set trunk(top) [expr {$trunk(bottom) + 3.0}]
+set cs_x [expr {$trunk(bottom) + 1.5 - $cs_plate / 2.0}]
 set cap_nets {top bottom boost_high WELL}
 
 # nets that reach more than one band get an m4 trunk near the middle of their stubs
@@ -570,11 +580,13 @@ foreach key [array names extent] {
 }
 
 set cap_base [expr {$channel_top($row_count) + 3.5}]
+set cb_base [expr {$row_base(3) + 2.5}]
+array set cap_height [list top $cap_base bottom $cap_base boost_high $cb_base WELL $cb_base]
 foreach net [array names trunk] {
     set ys [lsort -real $trunk_ys($net)]
     set low [expr {[lindex $ys 0] - 0.2}]
     set high [expr {[lindex $ys end] + 0.2}]
-    if {[lsearch -exact $cap_nets $net] >= 0} {set high [expr {$cap_base - 2.25}]}
+    if {[lsearch -exact $cap_nets $net] >= 0} {set high [expr {max($high, $cap_height($net) - 2.25)}]}
     if {$high - $low < 0.8} {set high [expr {$low + 0.8}]}
     set tx $trunk($net)
     rect metal4 [expr {$tx - 0.13}] $low [expr {$tx + 0.13}] $high
@@ -598,7 +610,7 @@ proc place_cap {name size x0 top_net bottom_net base} {
     via via4 $tx [expr {$base - 2.4}]
 }
 place_cap xcs 8.11 $cs_x top bottom $cap_base
-place_cap xcb 5.1 $cb_x boost_high WELL $cap_base
+place_cap xcb 5.1 $cb_x boost_high WELL $cb_base
 
 # port labels on the first track of each port net
 set index 1
