@@ -118,6 +118,7 @@ lappend rows {
     {mos xwelloff nmos 1 0.13 1 {VSS WELL} track_bar}
     {mos xpasson nmos 0.5 0.13 1 {WELL pass_gate} on}
     {mos xgateoff nmos 2 0.13 1 {VSS cascode} track_bar}
+    {gap 1.72}
     {tap psd VSS}
     {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
     {tap psd VSS}
@@ -141,11 +142,6 @@ lappend rows {
     {mos xholdp pmos 1 0.13 1 {VDDD hold} on}
     {tap nsd VDDD}
     {endwell}
-    {gap 2.0}
-    {well VDDA}
-    {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar flip}
-    {tap nsd VDDA}
-    {endwell}
     {gap 2.4}
     {iso}
     {gap 0.8}
@@ -159,6 +155,7 @@ lappend rows {
     {gap 2.0}
     {well VDDA}
     {mos xpassoff pmos 0.5 0.13 1 {pass_gate VDDA} on}
+    {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar flip}
     {tap nsd VDDA}
     {endwell}
     {gap 2.0}
@@ -422,7 +419,7 @@ foreach key [array names stubs *,boost_high] {lappend boost_xs {*}$stubs($key)}
 set trunk(boost_high) [expr {round([mean $boost_xs] * 4) / 4.0}]
 set trunk(WELL) [expr {$trunk(boost_high) - 3.0}]
 set cb_x [expr {$trunk(boost_high) - 1.5 - $cb_plate / 2.0}]
-set trunk(bottom) [expr {round([mean $stubs(4,lo,bottom)] * 4) / 4.0}]
+set trunk(bottom) [expr {round([mean [lrange [lsort -real $stubs(4,lo,bottom)] 0 1]] * 4) / 4.0}]
 set trunk(top) [expr {$trunk(bottom) + 3.0}]
 set cs_x [expr {$trunk(bottom) + 1.5 - $cs_plate / 2.0}]
 set cap_nets {top bottom boost_high WELL}
