@@ -205,6 +205,37 @@ tap about 3 % low. The operating point came out inconsistent, the phases and SUM
 time step, and SUM was still 236 mV off VCM at the first hold (trim, tt, sample 3, TEST-mode residual).
 Only INT and SUM, which have no DC path, are set by `.ic` now, and the taps come from the operating point.
 
+## Slice layout
+
+**Ideal elements refused by LVS.** The slice's estimated wire loads (cparasitic) cannot be drawn, so the
+drawn slice only matches its schematic without them (signoff run of signoff/kd1s_path.toml). They stay in
+the schematic while the converter simulates it, and the lvs item stands in signoff/pending until the
+extracted slice replaces it.
+
+**Via enclosure (V1.c, V1.c1).** 0.20 µm contact pads left 0.005 µm of metal around the cut. Every via
+pad is 0.26 µm with 0.05 µm end extensions.
+
+**Metal notches and areas (M1.d, M3.b, pSD.k).** 0.2 µm wires met 0.26 µm via pads, lone poly-contact
+patches and the contacts of 0.3 µm fingers had too little Metal1, and 0.3 by 0.6 µm substrate ties were
+under the minimum area. Wires are 0.26 µm, the patches were widened, and the ties are 0.3 by 0.9 µm.
+
+**Wrong decisions after extraction.** out_vth carried 5.3 fF more wiring than out_int, so the
+comparator decided D = 1 with INT 20 mV below VTH and stayed there (comparator bench on the extracted
+slice, tt). The comparator rows and the pair routing were mirrored about the input pair, and a move of
+xdach that coupled fall_int to out_vth was undone. Decisions are now correct at tt and ss_cold, but
+take 307 and 527 ps against 169 and 245 ps on the schematic. Open.
+
+**Boost short after extraction.** The gate island shares its charge with about 10 fF of wiring, so the
+gate rose only 0.58 V above VS at 0.8 V (switch bench on the extracted slice, tt) and the switch read
+1978 Ω at tt. On the schematic each fF of added gate load costs about 30 mV of boost at ss_cold (1131 Ω
+with 1 fF, 1336 Ω with 2 fF), so the circuit has less margin than its layout needs. Open: more boost
+(a larger Cb or a lighter gate) and a hand-placed bootstrap group.
+
+**Switch current probe lost after extraction.** Extraction renames devices, so the switch bench's
+probe on xin did not exist. The bench reads a sensing copy of the switch whose terminals follow the
+real switch's nodes, which agrees with the real probe to 0.00 % on the schematic at tt, ss_cold and ff.
+Reading the VS source current instead would have read 2 to 5 % low.
+
 ## Open after the first whole-converter run
 
 These were met in the local CI run of commit c47a01f and are not mended yet. They stand in
