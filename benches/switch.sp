@@ -29,15 +29,19 @@ rps ps_src ps 50
 
 * int below vth for the resistance levels, so d = 0 and the bottom plate starts every track from vss
 * then d = 1 and d = 0 for two frames each at 0.15 and 0.75 v, the second frame after a transfer of its own kind
+* then d = 1 again for the resistance levels, so the bottom plate starts every track from vref
 vint int_src 0 pwl(0 0.58 277.5n 0.58 277.55n 0.62 297.5n 0.62 297.55n 0.58
-+ 317.5n 0.58 317.55n 0.62 337.5n 0.62 337.55n 0.58)
++ 317.5n 0.58 317.55n 0.62 337.5n 0.62 337.55n 0.58 357.5n 0.58 357.55n 0.62)
 rint int_src int 1k
 cint int 0 400f
 
 * input levels, stepped while ph is low
 vvs vs_src 0 pwl(0 0.1 37.5n 0.1 37.55n 0.2 67.5n 0.2 67.55n 0.3 97.5n 0.3 97.55n 0.4
 + 127.5n 0.4 127.55n 0.45 157.5n 0.45 157.55n 0.5 187.5n 0.5 187.55n 0.6
-+ 217.5n 0.6 217.55n 0.7 247.5n 0.7 247.55n 0.8 277.5n 0.8 277.55n 0.15 317.5n 0.15 317.55n 0.75)
++ 217.5n 0.6 217.55n 0.7 247.5n 0.7 247.55n 0.8 277.5n 0.8 277.55n 0.15 317.5n 0.15 317.55n 0.75
++ 357.5n 0.75 357.55n 0.15 367.5n 0.15 367.55n 0.1 387.5n 0.1 387.55n 0.2 407.5n 0.2 407.55n 0.3
++ 427.5n 0.3 427.55n 0.4 447.5n 0.4 447.55n 0.5 467.5n 0.5 467.55n 0.6 487.5n 0.6 487.55n 0.7
++ 507.5n 0.7 507.55n 0.8)
 vmeter vs_src vs_meter 0
 rvs vs_meter vs 50
 
@@ -67,7 +71,7 @@ xshadow shadow_d shadow_g shadow_s shadow_b sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.
 .ic v(d)=0 v(xdut.d_bar)={vdd} v(xdut.gate)={vdd} v(xdut.boost_high)={vdd}
 .save v(ph) v(vs) v(xdut.bottom) v(xdut.gate) v(well) vmeter#branch @n.xshadow.nsg13_lv_nmos[ids]
 + v(xdut.top) v(vcm) v(sum) v(d)
-.tran 0.1n 362n
+.tran 0.1n 536n
 
 .control
 run

@@ -413,7 +413,7 @@ proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / [llength $values]}
 }
 set cs_plate [expr {8.11 + 1.2}]
-set cb_plate [expr {5.1 + 1.2}]
+set cb_plate [expr {7.2 + 1.2}]
 set boost_xs {}
 foreach key [array names stubs *,boost_high] {lappend boost_xs {*}$stubs($key)}
 set trunk(boost_high) [expr {round([mean $boost_xs] * 4) / 4.0}]
@@ -607,7 +607,7 @@ proc place_cap {name size x0 top_net bottom_net base} {
     via via4 $tx [expr {$base - 2.4}]
 }
 place_cap xcs 8.11 $cs_x top bottom $cap_base
-place_cap xcb 5.1 $cb_x boost_high WELL $cb_base
+place_cap xcb 7.2 $cb_x boost_high WELL $cb_base
 
 # port labels on the first track of each port net
 set index 1

@@ -67,11 +67,17 @@ def window_level(time, vs, start, end):
 
 
 def on_resistance(time, vs, bottom, ids, start, end, vds_min=VDS_MIN, vds_max=VDS_MAX):
-    """Median of (vs - bottom) / ids over the settling tail of one tracking window."""
+    """Median of (vs - bottom) / ids over the settling tail of one tracking window.
+
+    The tail starts where vs - bottom last enters the band of vds_max, because a floating plate can pass
+    through the band while the switch is still off, before the gate turns on.
+    """
     inside = (time >= start) & (time <= end)
     vds = vs[inside] - bottom[inside]
     current = ids[inside]
-    usable = (np.abs(vds) >= vds_min) & (np.abs(vds) <= vds_max) & (vds * current > 0)
+    outside = np.flatnonzero(np.abs(vds) > vds_max)
+    tail = np.arange(len(vds)) > (outside[-1] if len(outside) else -1)
+    usable = tail & (np.abs(vds) >= vds_min) & (vds * current > 0)
     if not np.any(usable):
         raise BenchDataError("no settling samples between %g and %g V in the window at %.3g s"
                              % (vds_min, vds_max, start))
@@ -92,26 +98,29 @@ def gate_stress(gate, vs, bottom, well):
 
 
 def frames_by_level(table):
-    """For every input level, the tracking windows and frame averages of the input current."""
+    """For every input level and decision before the track, the tracking windows and frame averages of the
+    input current. The decision is that of the last transfer, so 1 means the bottom plate starts from VREF."""
     time = table["time"]
     windows = track_windows(time, table["ph"])
     if len(windows) < 3:
         raise BenchDataError("fewer than three tracking windows")
+    half = 0.5 * (np.max(table["ph"]) + np.min(table["ph"]))
     result = {}
     for number, (start, end) in enumerate(windows[:-1]):
         period = windows[number + 1][0] - start
         level = window_level(time, table["vs"], start, end)
-        entry = result.setdefault(round(level, 3), {"windows": [], "currents": []})
+        before = int(np.interp(start, time, table["d"]) > half)
+        entry = result.setdefault((round(level, 3), before), {"windows": [], "currents": []})
         entry["windows"].append((start, end))
         entry["currents"].append(average_current(time, table["ivs"], start, start + period))
     return result
 
 
-def find_level(levels, target):
-    for level in levels:
-        if abs(level - target) <= LEVEL_TOLERANCE:
-            return level
-    raise BenchDataError("no tracking window at %.2f V" % target)
+def find_level(levels, target, before=0):
+    for level, decision in levels:
+        if abs(level - target) <= LEVEL_TOLERANCE and decision == before:
+            return level, decision
+    raise BenchDataError("no tracking window at %.2f V after d = %d" % (target, before))
 
 
 def figures(table):
@@ -119,17 +128,18 @@ def figures(table):
     levels = frames_by_level(table)
     out = {}
     worst = None
-    for target in RON_LEVELS:
-        entry = levels[find_level(levels, target)]
-        if len(entry["windows"]) < 2:
-            raise BenchDataError("only one tracking window at %.2f V" % target)
-        # the last window of a level has settled from the step
-        start, end = entry["windows"][-1]
-        ron = on_resistance(time, table["vs"], table["bottom"], table["ids"], start, end)
-        if ron <= 0:
-            raise BenchDataError("non-positive resistance at %.2f V" % target)
-        out["ron_ohm_%s" % label(target)] = ron
-        worst = ron if worst is None else max(worst, ron)
+    for before, prefix in ((0, "ron_ohm_"), (1, "ron_ohm_d1_")):
+        for target in RON_LEVELS:
+            entry = levels[find_level(levels, target, before)]
+            if len(entry["windows"]) < 2:
+                raise BenchDataError("only one tracking window at %.2f V after d = %d" % (target, before))
+            # the last window of a level has settled from the step
+            start, end = entry["windows"][-1]
+            ron = on_resistance(time, table["vs"], table["bottom"], table["ids"], start, end)
+            if ron <= 0:
+                raise BenchDataError("non-positive resistance at %.2f V" % target)
+            out[prefix + label(target)] = ron
+            worst = ron if worst is None else max(worst, ron)
     out["ron_max_ohm"] = worst
     for target in CURRENT_LEVELS:
         entry = levels[find_level(levels, target)]

@@ -84,6 +84,19 @@ def test_resistance_uses_the_settling_tail_only():
     assert switchres.on_resistance(time, vs, bottom, ids, 0, 5e-9) == pytest.approx(800, rel=1e-6)
 
 
+def test_plate_passing_the_band_before_turn_on_does_not_count():
+    time = np.linspace(0, 5e-9, 500)
+    vs = np.full_like(time, 0.8)
+    # the plate starts at vref, is dragged through the band while the switch is off, then settles
+    bottom = 0.8 + 0.1 * np.exp(-np.clip(time - 1e-9, 0, None) / 0.4e-9)
+    glitch = (time > 0.3e-9) & (time < 0.5e-9)
+    bottom[glitch] = 0.79
+    ids = (vs - bottom) / 700.0
+    ids[time < 1e-9] = 1e-25 * np.sign(vs - bottom)[time < 1e-9]
+    assert switchres.on_resistance(time, vs, bottom, ids, 0, 5e-9) == pytest.approx(700, rel=1e-6)
+    assert switchres.on_resistance(time, vs, 2 * vs - bottom, -ids, 0, 5e-9) == pytest.approx(700, rel=1e-6)
+
+
 def test_resistance_follows_the_current_scale():
     table = synth.switch_bench()
     table["ids"] = 2 * table["ids"]
@@ -175,3 +188,20 @@ def test_script_fails_without_file(tmp_path):
     result = run_script(str(tmp_path))
     assert result.returncode != 0
     assert "missing file" in result.stderr
+
+
+@pytest.mark.parametrize("high_worse", [True, False])
+def test_worst_resistance_over_both_starting_plates(high_worse):
+    low = lambda level: 600.0
+    high = lambda level: 600.0 + (250.0 if level == 0.3 else 0.0)
+    settings = {"ron": low, "ron_high": high} if high_worse else {"ron": high, "ron_high": low}
+    out = switchres.figures(synth.switch_bench(**settings))
+    assert out["ron_max_ohm"] == pytest.approx(850, rel=1e-3)
+    assert out["ron_ohm_d1_0p30" if high_worse else "ron_ohm_0p30"] == pytest.approx(850, rel=1e-3)
+    assert out["ron_ohm_0p30" if high_worse else "ron_ohm_d1_0p30"] == pytest.approx(600, rel=1e-3)
+
+
+def test_missing_high_level_fails():
+    table = synth.switch_bench(high_levels=(0.1, 0.2, 0.3, 0.4, 0.5, 0.7, 0.8))
+    with pytest.raises(switchres.BenchDataError, match="0.60 V after d = 1"):
+        switchres.figures(table)

@@ -73,7 +73,7 @@ xcs_31 sum_31 0 cap_cmim w=81.6u l=81.6u ic=0.6
 xdut_31 sum_31 vcm_31 vhalf_31 p0_31 p4_31 hi hi hi hi hi vdd vdd 0 kd1s_trim
 
 .ic v(sum_0)=0.6 v(vcm_0)=0.6 v(vhalf_0)=0.45 v(sum_15)=0.6 v(vcm_15)=0.6 v(vhalf_15)=0.45 v(sum_16)=0.6 v(vcm_16)=0.6 v(vhalf_16)=0.45 v(sum_17)=0.6 v(vcm_17)=0.6 v(vhalf_17)=0.45 v(sum_31)=0.6 v(vcm_31)=0.6 v(vhalf_31)=0.45
-.save v(sum_0) v(vhalf_0) v(sum_15) v(vhalf_15) v(sum_16) v(vhalf_16) v(sum_17) v(vhalf_17) v(sum_31) v(vhalf_31) v(p0_0) v(xdut_0.bot4) v(xdut_31.bot3)
+.save v(sum_0) v(vhalf_0) v(sum_15) v(vhalf_15) v(sum_16) v(vhalf_16) v(sum_17) v(vhalf_17) v(sum_31) v(vhalf_31) v(p0_0) v(xdut_0.bot3) v(xdut_31.bot3)
 * uic: the inactive top plates float and sum sits on a bare capacitor, so
 * there is no dc solution to find; the .ic lines and the logic's own settling
 * in the first frame set the start
@@ -109,7 +109,7 @@ xdut_31 sum_31 vcm_31 vhalf_31 p0_31 p4_31 hi hi hi hi hi vdd vdd 0 kd1s_trim
 
 * bottom plate step after p0 falls, code 0 (rising) and code 31 (falling)
 .meas tran p0_fall when v(p0_0)={0.5*vdd} fall=1 td=25n
-.meas tran b0_rise when v(xdut_0.bot4)=0.225 rise=1 td=25n
+.meas tran b0_rise when v(xdut_0.bot3)=0.225 rise=1 td=25n
 .meas tran b31_fall when v(xdut_31.bot3)=0.225 fall=1 td=25n
 .meas tran bottom_delay_ns param='(max(b0_rise,b31_fall)-p0_fall)*1e9'
 .meas tran bottom_delay_min_ns param='(min(b0_rise,b31_fall)-p0_fall)*1e9'

@@ -77,6 +77,14 @@ operating point put the gate at 2.77 V or stopped with a time step too small in 
 **Plate error read on the phase edge.** Reading at the crossing caught the edge's feedthrough (−8.1 mV
 against −1.2 mV). The switch bench reads 50 ps before the edge.
 
+**Switch 1262 Ω at ss_cold when the bottom plate starts from VREF.** The switch bench measured only
+tracks that start from VSS. A track after a D = 1 transfer starts the plate at VREF, and as the plate
+falls toward VS it pulls the floating gate down through the switch's gate-drain capacitance, so the
+settled boost is lower (1262 Ω at 0.8 V against 1129 Ω from VSS, switch, ss_cold). At ff the same tracks
+gave no figure at all, because the plate passed through the settling band while the switch was still off.
+The bench now runs every level after D = 1 as well, the settling tail starts where the plate last enters
+the band, and Cb went from 40 to 80 fF, giving 692 Ω at ss_cold and 366 Ω at ff.
+
 ## kd1s_ota
 
 **Transconductance 0.77 mS in the first cut.** The PMOS current sources were in triode and the bias
