@@ -68,8 +68,10 @@ xlck ck100 0 cparasitic c=30f
 
 * int and sum have no dc path, so they start at design values, int 10 mV below vth to keep the
 * comparators that reset leaves strobed off metastability. the divider's taps come from the operating
-* point, because a clamp against a tap pulled down by the test current railed the integrator
-.ic v(xdut.int)=0.59 v(xdut.sum)=0.6
+* point, because a clamp against a tap pulled down by the test current railed the integrator.
+* the supplies are held too: some mismatch draws otherwise gave an operating point with vdda near 0 v
+* and 2.4 a in its source, which exploded at the first time step
+.ic v(xdut.int)=0.59 v(xdut.sum)=0.6 v(vdda)={vdd} v(vddd)={vdd}
 
 .save v(clk800) v(ck100) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)

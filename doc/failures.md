@@ -244,6 +244,12 @@ probe on xin did not exist. The bench reads a sensing copy of the switch whose t
 real switch's nodes, which agrees with the real probe to 0.00 % on the schematic at tt, ss_cold and ff.
 Reading the VS source current instead would have read 2 to 5 % low.
 
+**False operating point with VDDA near 0 V.** For one mismatch draw the operating point converged with
+VDDA at −0.5 mV and 2.4 A through its 0.5 Ω source, so the analog blocks started unpowered, the phases
+jumped to 1.96 V at the first time step and SUM was still 220 mV off VCM at the first hold (trim, every
+corner, sample 2, first search reading). The benches hold VDDA and VDDD at the supply by `.ic` through
+the operating point.
+
 ## Open after the first whole-converter run
 
 These were met in the local CI run of commit c47a01f and are not mended yet. They stand in
