@@ -72,6 +72,13 @@ xlck ck100 0 cparasitic c=30f
 * the supplies are held too: some mismatch draws otherwise gave an operating point with vdda near 0 v
 * and 2.4 a in its source, which exploded at the first time step
 .ic v(xdut.int)=0.59 v(xdut.sum)=0.6 v(vdda)={vdd} v(vddd)={vdd}
+* reset leaves paths 0 to 3 in transfer and paths 4 to 7 tracking. the operating point put the isolated
+* wells near -0.8 v and stopped runs in their junctions, and a tracking path's boosted gate and boost_high
+* have no dc path, so wells, gates and boost nodes start at design values
+.ic v(xdut.well0)=0 v(xdut.well1)=0 v(xdut.well2)=0 v(xdut.well3)=0
+.ic v(xdut.well4)={vin} v(xdut.well5)={vin} v(xdut.well6)={vin} v(xdut.well7)={vin}
+.ic v(xdut.xpath4.gate)={vdd} v(xdut.xpath4.boost_high)={vdd} v(xdut.xpath5.gate)={vdd} v(xdut.xpath5.boost_high)={vdd}
+.ic v(xdut.xpath6.gate)={vdd} v(xdut.xpath6.boost_high)={vdd} v(xdut.xpath7.gate)={vdd} v(xdut.xpath7.boost_high)={vdd}
 
 .save v(clk800) v(ck100) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 .save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)

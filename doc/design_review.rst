@@ -107,3 +107,87 @@ says what covers the finding now and what that run showed; figures name the run 
      - One total per rise of TEST, and TRIM changes only while TEST is low (doc/logic.md).
      - the logic bench must take two totals with a TRIM change between them. The logic is not
        built yet, so this stands in signoff/pending.
+   * - R14
+     - The top-plate switches were PMOS only. A plate kicked below 0.6 V had 0.6 V of gate drive at
+       ss_cold, so it ended 82.9 mV off VCM after tracking, and every seed read 3 to 7 mV higher at
+       ss_cold than at tt.
+     - serious
+     - A 1/0.5 µm NMOS beside each PMOS, driven from `on` and from a `done` inverter.
+     - switch bench, D held at 1 and at 0 at 0.15 and 0.75 V, plate errors at the end of tracking and
+       transfer at every corner. Mended except one case: at ss_cold the worst tracking error is
+       −0.50 mV, but a D = 1 transfer at 0.15 V still ends 3.3 mV off SUM (F5 below). convert at ss_cold
+       read 0.046 %FS against 1.15 %FS before (pre-release run of commit 2288817).
+   * - R15
+     - The isolated p-well's junction was not modelled. With about 16 fF of junction the switch read
+       1274 Ω at ss_cold.
+     - serious
+     - The well is a port of kd1s_path, and kd1s_top and every slice bench place the kit's isolbox
+       (5.38 by 7.0 µm) beside each slice. The boost tie is 0.3/0.3 µm and Cb 80 fF.
+     - switch_ron at ss_cold on the schematic with the junction: 692 Ω, tracks after D = 0 and D = 1
+       included (switch bench, commit of this record). On the extracted slice it is open
+       (signoff/pending, kd1s_path rows).
+   * - R16
+     - The comparator held D with a weak keeper, not the specified NAND set-reset latch with buffers.
+     - serious
+     - The double-tail latch drives two inverters (dac_high_bar and reset_bar), which set and clear a
+       NAND set-reset latch that holds D. PH is already the complement of PS, so no clock buffer was
+       added.
+     - blk_comparator: 245.3 ps at ss_cold for 10 mV, 168.9 ps at tt, both signs correct at every
+       corner (run while the slice was designed). Done on the schematic, with 2 % of margin; open on
+       the extracted slice.
+   * - R17
+     - SUM is never settled when a path leaves it: up to 29, 46, 29 and 15 mV at tt, ss, ss_cold and
+       ff, so short windows scatter by about 3 mV.
+     - serious
+     - The convert bench prints the mean and worst SUM − VCM at the departures.
+     - Open. Worst 25.8, 42.3, 25.7 and 13.2 mV at tt, ss, ss_cold and ff (pre-release run of commit
+       2288817). The wide-swing OTA did not change the settling of a single 100 fF kick, and two-frame
+       TEST windows at ss and ss_cold still spread by up to 10 mV, so a one-frame reading within 0.5 mV
+       is not shown.
+   * - R18
+     - The OTA swung 0.37 to 0.645 V at ss against an INT range of about 0.41 to 0.79 V, and the
+       averaging accepted holds with SUM off VCM.
+     - serious
+     - Wide-swing cascode bias (triode PMOS under a replica cascode). The averaging refuses a hold where
+       SUM is more than 10 mV off VCM (tests/test_codeavg.py).
+     - Partly mended. blk_ota: 0.357 to 0.752 V at ss, 0.248 to 0.823 V at ss_cold. accuracy at 0.75 V at
+       ss now reads 0.248 %FS, but at 0.15 V at ss INT falls to 0.28 V at a hold and the run gives no
+       value (F1, F2 below).
+   * - R19
+     - The reset precharge sagged VREF and left a slow tail: 117 ns at ss, and stops at ss_cold and ff.
+     - serious
+     - The precharge is gone. Each tap's decaps are split between VREF and VSS in the string's ratio,
+       so the taps follow the supply ramp.
+     - Open. The taps are within 1.5 mV of their ratio at release at every corner (startup, ss_cold 78
+       ns), but at ss INT peaks above 0.85 V in steady state at 0.75 V (139 ns), and at tt and ff the
+       ramp stops in the isolated well's junction (see signoff/pending).
+   * - R20
+     - The trim search had lost its second reading.
+     - serious
+     - The search reads at code 16, steps, reads again and corrects once beyond half a step. Each
+       reading is two windows of two frames.
+     - trim bench: residual offsets of 0.94 to 2.45 mV at tt, but 4.9 and 5.7 mV at ss_cold, open
+       (pre-release run of commit 2288817).
+   * - R21
+     - CI took 6547 s of its 7200 s.
+     - serious
+     - `klu`, a four-flop clock generator (176 MOS, CK100 from P1), a ones' complement trim decode (86
+       MOS), a one-frame run-in, three seeds in CI and ten in `make mismatch`.
+     - The CI wall time and `make speed` are in the README.
+   * - R22
+     - Charge is conserved to about 0.7 fC per period at reltol 2e-3.
+     - minor
+     - Quoted as an error bar.
+     - blk_charge: the charge into SUM per frame at reltol 2e-3 against 1e-4, figures in the README.
+   * - R23
+     - TEST mode draws 5.5 to 8 mA from VREF.
+     - minor
+     - Stated in the README. The taps and VTEST are ratios of the same pin, so the drop does not move
+       the reading.
+     - blk_divider prints the TEST-mode current and pin drop at every corner.
+   * - R24
+     - The main job's printout did not serve a user, and the README's set-up text was wrong.
+     - minor
+     - `make convert` prints a short summary (input, mean code, error, offset, power) and stops with a
+       message on a bad corner. The README lists what must already be installed.
+     - Done.

@@ -250,6 +250,13 @@ jumped to 1.96 V at the first time step and SUM was still 220 mV off VCM at the 
 corner, sample 2, first search reading). The benches hold VDDA and VDDD at the supply by `.ic` through
 the operating point.
 
+**Runs stopped in the isolated wells' junctions.** Once each slice's well carried the kit's isolbox,
+trim_range at ss and ss_cold stopped at the first time point or at 1 ns with a time step too small in
+the junction model, depending on the trim code and Cb. The operating point had put the wells of the
+transferring paths near −0.8 V, which no device can hold, because a tracking path's boosted gate and
+boost_high have no DC path. The converter benches now start every well, and the tracking paths' gates
+and boost nodes, at design values by `.ic`.
+
 ## Open after the first whole-converter run
 
 These were met in the local CI run of commit c47a01f and are not mended yet. They stand in
