@@ -5,7 +5,7 @@ The architecture (zappathsense architecture) was reviewed before design work by 
 part in it and who worked concrete cases through it by hand and with small behavioural calculations.
 A second reading of it added R13. Each finding below was checked against the architecture, which
 carries its fix. The last column
-says what covers the finding now and what that run showed; figures name the run that made them, and CI means the local CI run of commit c47a01f on a clean clone.
+says what covers the finding now and what that run showed; figures name the run that made them, and CI means the local CI run of commit c47a01f on a clean clone, and CI_RUN names the later run that gave the figures of R14 to R20.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ says what covers the finding now and what that run showed; figures name the run 
      - switch bench, D held at 1 and at 0 at 0.15 and 0.75 V, plate errors at the end of tracking and
        transfer at every corner. Mended except one case: at ss_cold the worst tracking error is
        −0.50 mV, but a D = 1 transfer at 0.15 V still ends 3.3 mV off SUM (F5 below). convert at ss_cold
-       read 0.046 %FS against 1.15 %FS before (pre-release run of commit 2288817).
+       reads 0.039 %FS against 1.15 %FS before (CI_RUN).
    * - R15
      - The isolated p-well's junction was not modelled. With about 16 fF of junction the switch read
        1274 Ω at ss_cold.
@@ -124,8 +124,7 @@ says what covers the finding now and what that run showed; figures name the run 
      - The well is a port of kd1s_path, and kd1s_top and every slice bench place the kit's isolbox
        (5.38 by 7.0 µm) beside each slice. The boost tie is 0.3/0.3 µm and Cb 80 fF.
      - switch_ron at ss_cold on the schematic with the junction: 692 Ω, tracks after D = 0 and D = 1
-       included (switch bench, commit of this record). On the extracted slice it is open
-       (signoff/pending, kd1s_path rows).
+       included (CI_RUN). On the extracted slice it is open (signoff/pending, kd1s_path rows).
    * - R16
      - The comparator held D with a weak keeper, not the specified NAND set-reset latch with buffers.
      - serious
@@ -140,10 +139,10 @@ says what covers the finding now and what that run showed; figures name the run 
        ff, so short windows scatter by about 3 mV.
      - serious
      - The convert bench prints the mean and worst SUM − VCM at the departures.
-     - Open. Worst 25.8, 42.3, 25.7 and 13.2 mV at tt, ss, ss_cold and ff (pre-release run of commit
-       2288817). The wide-swing OTA did not change the settling of a single 100 fF kick, and two-frame
-       TEST windows at ss and ss_cold still spread by up to 10 mV, so a one-frame reading within 0.5 mV
-       is not shown.
+     - Open. Worst 26.7, 42.0, 27.9 and 13.7 mV at tt, ss, ss_cold and ff, mean 3.3, 0.7, 1.8 and 2.8 mV
+       (CI_RUN). The wide-swing OTA did not change the settling of a single 100 fF kick, and one-code
+       steps of the two-frame TEST readings in trim_range read 1.6 to 6.6 mV at ss_cold, so a one-frame
+       reading within 0.5 mV is not shown.
    * - R18
      - The OTA swung 0.37 to 0.645 V at ss against an INT range of about 0.41 to 0.79 V, and the
        averaging accepted holds with SUM off VCM.
@@ -151,23 +150,23 @@ says what covers the finding now and what that run showed; figures name the run 
      - Wide-swing cascode bias (triode PMOS under a replica cascode). The averaging refuses a hold where
        SUM is more than 10 mV off VCM (tests/test_codeavg.py).
      - Partly mended. blk_ota: 0.357 to 0.752 V at ss, 0.248 to 0.823 V at ss_cold. accuracy at 0.75 V at
-       ss now reads 0.248 %FS, but at 0.15 V at ss INT falls to 0.28 V at a hold and the run gives no
-       value (F1, F2 below).
+       ss now reads 0.599 %FS, but at 0.15 V at ss INT falls to 0.276 V at a hold and the run gives no
+       value (CI_RUN; F1, F2 below).
    * - R19
      - The reset precharge sagged VREF and left a slow tail: 117 ns at ss, and stops at ss_cold and ff.
      - serious
      - The precharge is gone. Each tap's decaps are split between VREF and VSS in the string's ratio,
        so the taps follow the supply ramp.
-     - Open. The taps are within 1.5 mV of their ratio at release at every corner (startup, ss_cold 78
-       ns), but at ss INT peaks above 0.85 V in steady state at 0.75 V (139 ns), and at tt and ff the
-       ramp stops in the isolated well's junction (see signoff/pending).
+     - Open at ss. The taps are within 2 mV of their ratio at release at every corner, and the converter
+       is ready in 69 to 78 ns at tt, ss_cold and ff, but at ss INT leaves the OTA's range (124.4 ns at
+       0.75 V, 102.9 ns at 0.15 V) (CI_RUN; F1 below).
    * - R20
      - The trim search had lost its second reading.
      - serious
      - The search reads at code 16, steps, reads again and corrects once beyond half a step. Each
        reading is two windows of two frames.
-     - trim bench: residual offsets of 0.94 to 2.45 mV at tt, but 4.9 and 5.7 mV at ss_cold, open
-       (pre-release run of commit 2288817).
+     - trim bench: the residual offsets of the three seeds lie between −2.03 and +3.18 mV at every
+       corner, so residual_offset is met; the ±2 mV stretch is missed at tt and ss_cold (CI_RUN).
    * - R21
      - CI took 6547 s of its 7200 s.
      - serious
@@ -191,3 +190,68 @@ says what covers the finding now and what that run showed; figures name the run 
      - `make convert` prints a short summary (input, mean code, error, offset, power) and stops with a
        message on a bad corner. The README lists what must already be installed.
      - Done.
+
+Review of the changed design
+----------------------------
+
+The repairs above changed six parts of the architecture: CK100 follows P1 through two inverters instead
+of a fifth flop, the trim decode is ones' complement with one extra unit, the divider's reset precharge
+gave way to decaps split between VREF and VSS in the string's ratio, the test mux's input PMOS sits in a
+well on VIN, the slice gained NMOS top-plate halves, a NAND set-reset latch and a port for its well, and
+the OTA a wide-swing cascode bias. A reviewer who had no part in them worked cases through each, with
+block runs at the corners and three whole-converter runs (convert at ss at 0.15 and 0.75 V, startup at
+ss). The clock generator, the trim decode and the divider were found sound: CK100 gives at least 2.17 ns
+of setup and 3.79 ns of hold at ss, the decode enables exactly abs(code − 16) units for all 32 codes, and
+the taps stay ratiometric through the TEST-mode drop of VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - F1
+     - Start-up at ss: 102.8 ns at 0.15 V and 139.3 ns at 0.75 V. The references are ready at release,
+       but INT peaks at 0.856 to 0.888 V in steady state at 0.75 V and falls to 0.14 V while the loop
+       settles at 0.15 V, outside the 0.35 to 0.85 V range the startup bench requires.
+     - serious
+     - An OTA whose output range covers the swing INT really has, about 0.33 to 0.90 V at 1.08 V.
+     - startup row, open (signoff/pending).
+   * - F2
+     - The OTA's DC gain is 45.1 to 48.0 dB against the 50 dB target, and its range at ss ends at 0.752 V,
+       so INT sits above it 36 % of the time at 0.75 V. At ss the untrimmed error moves by 4.9 mV between
+       0.15 and 0.75 V, most of the ±4 mV gain and nonlinearity budget.
+     - serious
+     - More cascode-branch current, or longer sources under a lower-Vdsat cascode bias.
+     - accuracy row at ss, open at 0.15 V (no value) (signoff/pending).
+   * - F3
+     - With the well junction modelled, each slice draws 2.32 µA at 0.8 V from VS beyond its Cs charge
+       (switch bench, ss_cold), about 19 µA for eight paths, which the loop never returns. Through the
+       mux that is 0.66 mV, and through the VTEST string and mux in TEST mode 1.0 mV, against the
+       0.5 mV budget of R6.
+     - serious
+     - A smaller drawn well, or a VTEST string of about 35 Ω, and R6 budgeted again with the measured
+       current.
+     - Open; the switch bench prints the VS current at 0.1, 0.45 and 0.8 V.
+   * - F4
+     - With TEST high and VIN grounded by the tester, the input PMOS's drain junction to its well on VIN
+       conducts 4.06 µA at 125 °C (ss), which moves the TEST reading by 0.32 mV.
+     - minor
+     - The tester keeps VIN at 0.2 V or more while TEST is high (README), or the well is biased from the
+       higher of VIN and VS.
+     - Stated in the README.
+   * - F5
+     - A D = 1 transfer at 0.15 V still ends 3.30 mV off SUM at ss_cold (1.42 mV at ss), because the
+       plate settles from above 0.6 V, where the NMOS half has 0.48 V of gate drive.
+     - minor
+     - A wider PMOS half for this direction.
+     - switch bench, transfer_error_mv_d1_0p15. Open.
+   * - F6
+     - blk_trim still measured a bottom plate of the old group of 16, so its ordering figure for R3 was
+       lost.
+     - minor
+     - It measures the group of 8 at code 0.
+     - blk_trim prints bottom_delay_ns again (0.35 ns at tt). Done.
