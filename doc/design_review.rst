@@ -48,7 +48,7 @@ says what covers the finding now and what that run showed; figures name the run 
      - A low-resistance rsil precharge string sets VCM, VTH and VHALF while RST_N is low. The
        startup deck ramps VDD and VREF together from 0 V.
      - startup bench at every corner, VIN 0.15 and 0.75 V, printing VCM, VTH and VHALF at reset
-       release. Open. In CI the converter is ready at 73.6 and 79.7 ns at tt but 112.3 and 117.0 ns at ss, where VTH is still 0.44 V at release behind its filter, and the ss_cold and ff runs stop with a time step too small.
+       release. Open. In CI the converter is ready at 73.6 and 79.7 ns at tt but 112.3 and 117.0 ns at ss, where VTH is still 0.44 V at release behind its filter, and the ss_cold and ff runs stop with a time step too small. The precharge has since given way to decaps split in the string's ratio (R19), which holds the taps within 2 mV of their ratio at release.
    * - R5
      - INT read while four transfers were in flight carried 26 to 84 % of a recent step, 0.9 to
        3 mV over 32 frames.

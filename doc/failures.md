@@ -105,6 +105,23 @@ to 18 times the bias current (340 µA), giving 213 MHz at ss.
 (integrator, ss_cold). A 30 fF compensation capacitor on OUT gives 59.3° at the cost of UGF at ss
 (244 to 224 MHz).
 
+**Output range 0.37 to 0.64 V at ss.** The PMOS sources ran at 0.2 V of overdrive and the dense vbpc
+diode put vbpc at 0.28 V, so the cascodes left saturation at 0.64 V (blk_ota, ss). Wider sources at less
+branch current, weak-inversion cascodes and a vbpc stack of a triode device under a copy of the signal
+cascode give 0.357 to 0.752 V, still short of the 0.79 V that INT needs at ss.
+
+**Gain 42.9 dB at ss_cold with a plain vbpc diode.** The 0.15 µm cascode's threshold and body effect
+track temperature unlike a 0.5 µm diode's, so the sources fell to 0.10 V (blk_ota, ss_cold). The bias
+stack now holds a replica of the signal cascode, giving 46.0 dB.
+
+**Source current doubled with a one-finger replica.** A single 40 µm finger had a threshold about 0.2 V
+away from the 6 µm fingers it copied (blk_ota, ss). Every replica uses the finger width of the device it
+copies.
+
+**Phase margin 54.7° at ff in the margin state.** The wider PMOS devices raised the UGF at ff to about
+540 MHz and moved the folding pole down (integrator, ff). Cascodes at 0.15 µm put the folding pole at
+1.2 GHz at ss, and with the 30 fF compensation cap the margin state keeps at least 61° at every corner.
+
 ## kd1s_clkgen
 
 **Complementary phases 41 to 55 ps apart at ss.** Inside the flop Q comes one inverter after Q_N
@@ -132,6 +149,21 @@ the other (blk_divider, tt). The NMOS gates now take rst and the PMOS gates the 
 
 **VTEST string plus mux 97.5 Ω at ss.** The mux's VTEST NMOS was doubled to 240 µm, giving 78.6 Ω
 (blk_divider and blk_testmux, ss).
+
+**Reset precharge too slow, and its release disturbed VCM.** VCM was 0.572 V at tt and 0.542 V at ss
+at release, with VTH at 0.44 V at ss, and the 2.5 mA of the precharge sagged VREF through its 5 Ω
+source (startup). A precharge fast enough for 100 ns would need about 2.5 mA for VCM alone. The
+precharge was removed and each tap's decaps split between VREF and VSS in the string's ratio, so the
+taps are within 2 mV of their ratio at release at every corner.
+
+**The first transfers after reset pulled VCM down.** About four plates go from VREF to VCM at release,
+300 fC at 0.15 V, which was −15.8 mV on 20 pF at ss and recovered through the 3 kΩ string in about
+70 ns (startup, ss). VCM now has about 40 pF, giving −8.7 mV.
+
+**Start-up runs stopped with a time step too small at ss_cold and ff.** They stopped while the input
+was above the ramping VDDA, with the test mux's inv_1 leaving testb at 0.2 V and the input switch half
+off (startup, ff, 0.75 V). With inv_4 mode drivers and the input PMOS's well on VIN every corner runs
+to the end.
 
 ## kd1s_trim
 
@@ -213,6 +245,19 @@ tap about 3 % low. The operating point came out inconsistent, the phases and SUM
 time step, and SUM was still 236 mV off VCM at the first hold (trim, tt, sample 3, TEST-mode residual).
 Only INT and SUM, which have no DC path, are set by `.ic` now, and the taps come from the operating point.
 
+**False operating point with VDDA near 0 V.** For one mismatch draw the operating point converged with
+VDDA at −0.5 mV and 2.4 A through its 0.5 Ω source, so the analog blocks started unpowered, the phases
+jumped to 1.96 V at the first time step and SUM was still 220 mV off VCM at the first hold (trim, every
+corner, sample 2, first search reading). The benches hold VDDA and VDDD at the supply by `.ic` through
+the operating point.
+
+**Runs stopped in the isolated wells' junctions.** Once each slice's well carried the kit's isolbox,
+trim_range at ss and ss_cold stopped at the first time point or at 1 ns with a time step too small in
+the junction model, depending on the trim code and Cb. The operating point had put the wells of the
+transferring paths near −0.8 V, which no device can hold, because a tracking path's boosted gate and
+boost_high have no DC path. The converter benches now start every well, and the tracking paths' gates
+and boost nodes, at design values by `.ic`.
+
 ## Slice layout
 
 **Ideal elements refused by LVS.** The slice's estimated wire loads (cparasitic) cannot be drawn, so the
@@ -244,36 +289,31 @@ probe on xin did not exist. The bench reads a sensing copy of the switch whose t
 real switch's nodes, which agrees with the real probe to 0.00 % on the schematic at tt, ss_cold and ff.
 Reading the VS source current instead would have read 2 to 5 % low.
 
-**False operating point with VDDA near 0 V.** For one mismatch draw the operating point converged with
-VDDA at −0.5 mV and 2.4 A through its 0.5 Ω source, so the analog blocks started unpowered, the phases
-jumped to 1.96 V at the first time step and SUM was still 220 mV off VCM at the first hold (trim, every
-corner, sample 2, first search reading). The benches hold VDDA and VDDD at the supply by `.ic` through
-the operating point.
+## Open rows and their attempts
 
-**Runs stopped in the isolated wells' junctions.** Once each slice's well carried the kit's isolbox,
-trim_range at ss and ss_cold stopped at the first time point or at 1 ns with a time step too small in
-the junction model, depending on the trim code and Cb. The operating point had put the wells of the
-transferring paths near −0.8 V, which no device can hold, because a tracking path's boosted gate and
-boost_high have no DC path. The converter benches now start every well, and the tracking paths' gates
-and boost nodes, at design values by `.ic`.
+Each open row of signoff/pending with the attempts made on it so far. None of them has three recorded
+attempts yet.
 
-## Open after the first whole-converter run
+**startup.** First converter (CI run of c47a01f): 117.0 ns at ss, because the reset precharge sagged
+VREF to 0.886 V and VTH sat behind its filter, and the ramp stopped with a time step too small at
+ss_cold and ff. Second attempt, the precharge replaced by decaps split in the string's ratio: the taps
+are within 2 mV of their ratio at release at every corner and the ramp runs at every corner, but at ss
+INT leaves the OTA's 0.35 to 0.85 V range in steady state at 0.75 V and while the loop settles at
+0.15 V, so the converter is ready only after 124.4 and 102.9 ns (pre-release run of f450e9b). The next
+attempt is an OTA that covers 0.33 to 0.90 V at 1.08 V (design review F1).
 
-These were met in the local CI run of commit c47a01f and are not mended yet. They stand in
-signoff/pending.
+**accuracy.** First converter (CI run of c47a01f): 1.58 %FS at ss_cold and 0.15 V, and no value at
+0.75 V at ss and ss_cold, where INT was above the OTA's 0.645 V ceiling at a hold. Second attempt, the
+wide-swing OTA and the NMOS top-plate halves: at most 0.608 %FS where a value exists, but at 0.15 V at
+ss INT is at 0.276 V at a hold, and at 0.75 V at ss_cold it is still at 0.893 V at the first hold after
+the one-frame run-in (pre-release run of f450e9b). The next attempts are the same OTA range and a
+two-frame run-in.
 
-**Start-up 117 ns at ss.** VTH reaches only 0.44 V at reset release, because it is precharged through
-its 0.8 kΩ filter from VCM, and VCM itself is at 0.54 V. The fix is a precharge tap on VTH and a
-precharge string that holds VCM at its final value.
+**trim_range.** First converter (CI run of c47a01f): 28.9 mV at ss, with two-frame TEST readings that
+scatter by about 3 mV. Second attempt, the ones' complement decode, the NMOS halves and the wide-swing
+OTA: 29.56 mV at ss_cold, where blk_trim itself reaches 31.7 mV, so the converter's readings, not the
+array, miss the row; one-code steps read 1.6 to 6.6 mV there (pre-release run of f450e9b).
 
-**INT beyond the OTA's range at 0.75 V at ss and ss_cold.** The OTA swings only 0.37 to 0.645 V at ss
-(blk_ota), so with a high input INT sits above 0.85 V at a hold and the charge balance fails. The fix is
-a wider output swing at 1.08 V, which needs lower saturation voltages in the PMOS source and cascode.
-
-**Residual offset drifts +3 to +7 mV from tt to ss_cold.** Every mismatch sample moves the same way, so
-the drift is systematic, most likely charge injection of the top-plate switches and comparator
-kickback changing with the corner. It has not been traced to a device yet.
-
-**TEST readings scatter by about 3 mV in 2+2 frames.** Paths leave SUM while later transfers are still
-settling, so each window carries a pattern-dependent charge error. Single trim steps read 1.0 to 7.7 mV
-at the corners. Longer readings cost CI time that the simulation speed does not allow.
+**Drawn slice.** Three layout passes gave a DRC-clean slice that matches its schematic without the
+wire loads, but the extracted switch does not settle at ss_cold and the extracted comparator takes
+527 ps there (Slice layout, above).
