@@ -3,9 +3,10 @@ Design review
 
 The architecture (zappathsense architecture) was reviewed before design work by reviewers who had no
 part in it and who worked concrete cases through it by hand and with small behavioural calculations.
-A second reading of it added R13. Each finding below was checked against the architecture, which
-carries its fix. The last column
-says what covers the finding now and what that run showed; figures name the run that made them, and CI means the local CI run of commit c47a01f on a clean clone, and CI_RUN names the later run that gave the figures of R14 to R20.
+A second reading of it added R13, and the review of the first whole converter added R14 to R24. Each
+finding below was checked against the architecture, which carries its fix. The last column says what
+covers the finding now and what that run showed. Figures name the run that made them: CI means the
+local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run of commit 6e3cde8.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +117,7 @@ says what covers the finding now and what that run showed; figures name the run 
      - switch bench, D held at 1 and at 0 at 0.15 and 0.75 V, plate errors at the end of tracking and
        transfer at every corner. Mended except one case: at ss_cold the worst tracking error is
        −0.50 mV, but a D = 1 transfer at 0.15 V still ends 3.3 mV off SUM (F5 below). convert at ss_cold
-       reads 0.039 %FS against 1.15 %FS before (CI_RUN).
+       reads 0.039 %FS against 1.15 %FS before (CI 6e3cde8).
    * - R15
      - The isolated p-well's junction was not modelled. With about 16 fF of junction the switch read
        1274 Ω at ss_cold.
@@ -124,7 +125,7 @@ says what covers the finding now and what that run showed; figures name the run 
      - The well is a port of kd1s_path, and kd1s_top and every slice bench place the kit's isolbox
        (5.38 by 7.0 µm) beside each slice. The boost tie is 0.3/0.3 µm and Cb 80 fF.
      - switch_ron at ss_cold on the schematic with the junction: 692 Ω, tracks after D = 0 and D = 1
-       included (CI_RUN). On the extracted slice it is open (signoff/pending, kd1s_path rows).
+       included (CI 6e3cde8). On the extracted slice it is open (signoff/pending, kd1s_path rows).
    * - R16
      - The comparator held D with a weak keeper, not the specified NAND set-reset latch with buffers.
      - serious
@@ -140,7 +141,7 @@ says what covers the finding now and what that run showed; figures name the run 
      - serious
      - The convert bench prints the mean and worst SUM − VCM at the departures.
      - Open. Worst 26.7, 42.0, 27.9 and 13.7 mV at tt, ss, ss_cold and ff, mean 3.3, 0.7, 1.8 and 2.8 mV
-       (CI_RUN). The wide-swing OTA did not change the settling of a single 100 fF kick, and one-code
+       (CI 6e3cde8). The wide-swing OTA did not change the settling of a single 100 fF kick, and one-code
        steps of the two-frame TEST readings in trim_range read 1.6 to 6.6 mV at ss_cold, so a one-frame
        reading within 0.5 mV is not shown.
    * - R18
@@ -151,7 +152,7 @@ says what covers the finding now and what that run showed; figures name the run 
        SUM is more than 10 mV off VCM (tests/test_codeavg.py).
      - Partly mended. blk_ota: 0.357 to 0.752 V at ss, 0.248 to 0.823 V at ss_cold. accuracy at 0.75 V at
        ss now reads 0.599 %FS, but at 0.15 V at ss INT falls to 0.276 V at a hold and the run gives no
-       value (CI_RUN; F1, F2 below).
+       value (CI 6e3cde8; F1, F2 below).
    * - R19
      - The reset precharge sagged VREF and left a slow tail: 117 ns at ss, and stops at ss_cold and ff.
      - serious
@@ -159,14 +160,14 @@ says what covers the finding now and what that run showed; figures name the run 
        so the taps follow the supply ramp.
      - Open at ss. The taps are within 2 mV of their ratio at release at every corner, and the converter
        is ready in 69 to 78 ns at tt, ss_cold and ff, but at ss INT leaves the OTA's range (124.4 ns at
-       0.75 V, 102.9 ns at 0.15 V) (CI_RUN; F1 below).
+       0.75 V, 102.9 ns at 0.15 V) (CI 6e3cde8; F1 below).
    * - R20
      - The trim search had lost its second reading.
      - serious
      - The search reads at code 16, steps, reads again and corrects once beyond half a step. Each
        reading is two windows of two frames.
      - trim bench: the residual offsets of the three seeds lie between −2.03 and +3.18 mV at every
-       corner, so residual_offset is met; the ±2 mV stretch is missed at tt and ss_cold (CI_RUN).
+       corner, so residual_offset is met; the ±2 mV stretch is missed at tt and ss_cold (CI 6e3cde8).
    * - R21
      - CI took 6547 s of its 7200 s.
      - serious
