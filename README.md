@@ -18,55 +18,72 @@ Design, section 9.1).
 ```
 
 Each path has a bootstrapped NMOS input switch onto a 100 fF MIM sampling capacitor and a clocked
-double-tail comparator whose outputs switch that capacitor's bottom plate to VREF or to ground and set
-D, which a weak keeper holds for the frame. The input switch and its boost node sit in an isolated
-p-well that follows VS while tracking. The shared integrator is a single-stage folded-cascode OTA with a
-400 fF feedback capacitor, for a gain of 0.25. An rsil divider on VREF sets the virtual ground, the
-comparator threshold and the trim reference. A Johnson counter of four sg13g2_dfrbp_1 makes the eight
-phases from the 800 MHz clock. A 5-bit offset-binary MIM array with a 4 fF unit trims the offset in
-2.25 mV steps.
+double-tail comparator. The comparator's latch sets and clears a NAND set-reset latch that holds D for
+the frame, and its outputs switch the capacitor's bottom plate to VREF or to ground. The top plate
+moves between VCM and SUM through PMOS switches with NMOS halves beside them. The input switch and its
+boost tie sit in an isolated p-well that follows VS while tracking, with an 80 fF bootstrap capacitor.
+The shared integrator is a single-stage folded-cascode OTA with a wide-swing cascode bias and a 400 fF
+feedback capacitor, for a gain of 0.25. An rsil divider on VREF sets the virtual ground, the comparator
+threshold and the trim reference, and its decaps are split between VREF and ground in the string's
+ratio so that the taps follow the supply at power-up. A Johnson counter of four sg13g2_dfrbp_1 makes
+the eight phases from the 800 MHz clock. A 5-bit offset-binary MIM array with a 4 fF unit trims the
+offset in 2.25 mV steps, and only the abs(code − 16) active units switch.
+
+## Status
+
+Only SIGNOFF PASS is signed off, and this design is not. CI ends SIGNOFF OPEN: every row that fails is
+listed with its reason and best figure in signoff/pending, which CI prints. On the schematic the
+converter converts at every corner, and the convert, power, residual offset, switch and integrator
+rows are met. Open are start-up at ss, accuracy at 0.15 V at ss and at 0.75 V at ss_cold, the trim range
+at ss_cold, two crossings of the integrator and the comparator, the real-number model, the logic and
+its flow, and the drawn slice, which is clean in DRC but whose extracted netlist is not yet good enough
+to replace the schematic in the converter.
 
 ## Results
 
-All figures are on the schematic (no layout is drawn yet) and come from the local CI run of commit
-c47a01f on a clean clone (`make test`, which runs `signoff run signoff/zappathsense.toml`). That run
-ended SIGNOFF FAIL because signoff/pending did not yet list the startup and trim_range rows, which
-failed as shown below. The list has since been completed from that run's report, and a second full run
-was not made. Only SIGNOFF PASS is signed off.
+All figures are on the schematic, from the local CI run of commit 6e3cde8 on a clean clone (`bash
+.ci/run` with CI=true and an empty HOME), unless a row says otherwise. The drawn slice's rows come from
+the same run's check of signoff/kd1s_path.toml.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| convert_tt | at most 5 %FS | 0.084 %FS | tt | met |
-| convert | at most 5 %FS | 1.147 %FS | ss_cold (0.0015 at ff) | met |
-| power | at most 2.5 mW | 1.488 mW | tt | met |
-| startup | at most 100 ns | 79.7 ns at tt, 117.0 ns at ss | ss_cold and ff stop with a time step too small | open |
-| accuracy | at most 1 %FS | 1.580 %FS | ss_cold, 0.15 V (0.44 at tt and ff) | open, no value at 0.75 V at ss and ss_cold |
-| trim_range | at least 30 mV | 28.90 mV | ss (35.98 at tt) | open |
-| offset_untrimmed | reported | −11.89 to 1.07 mV | tt, ten samples | stretch |
-| residual_offset | ±4 mV | 12.31 mV | ss_cold, sample 6 (−2.85 to 5.54 at tt) | open |
-| residual_offset_stretch | ±2 mV | 12.31 mV | ss_cold, sample 6 | stretch, missed |
-| switch_ron | at most 1250 Ω | 1152 Ω | ss_cold | met |
-| integrator_ugf | at least 200 MHz | 213.1 MHz | ss | met |
-| integrator_pm | at least 55° | 58.8° | ff | met |
-| sampling_noise | reported | 134.8 µV rms (113.4 to 147.9) | tt (all corners) | stretch, a .noise estimate |
+| convert_tt | at most 5 %FS | 0.288 %FS | tt | met |
+| convert | at most 5 %FS | 0.335 %FS | ss (0.039 at ss_cold, 0.048 at ff) | met |
+| power | at most 2.5 mW | 1.535 mW | tt | met |
+| startup | at most 100 ns | 124.4 ns | ss, 0.75 V (102.9 at 0.15 V; 62 to 78 ns at tt, ss_cold and ff) | open |
+| accuracy | at most 1 %FS | 0.608 %FS | ff, 0.75 V; no value at ss at 0.15 V and at ss_cold at 0.75 V | open |
+| trim_range | at least 30 mV | 29.56 mV | ss_cold (30.94 at ss, 33.90 at tt, 32.77 at ff) | open |
+| offset_untrimmed | reported | −4.69 to −0.48 mV | tt, three seeds | stretch |
+| residual_offset | ±4 mV | −2.03 to +3.18 mV | every corner, three seeds (worst ss_cold, seed 3) | met |
+| residual_offset_stretch | ±2 mV | +3.18 mV | ss_cold, seed 3 | stretch, missed |
+| switch_ron | at most 1250 Ω | 692.1 Ω | ss_cold, tracks after D = 0 and D = 1 | met |
+| integrator_ugf | at least 200 MHz | 210.5 MHz | ss | met |
+| integrator_pm | at least 55° | 61.2° | tt | met |
+| sampling_noise | reported | 126.4 µV rms (110.7 to 143.0) | tt (all corners) | stretch, a .noise estimate |
+| switch_ron, drawn slice | at most 1250 Ω | 773.0 Ω at tt, 535.2 Ω at ff | extracted; no value at ss_cold | open |
+| drawn slice DRC and LVS | zero errors, match | DRC clean, 3195.8 µm² | LVS open on the schematic's estimated wire loads | open |
 | sndr, sndr_stretch, model_agreement | | not measured | | open, the model is not built |
 | logic_failures, logic_reset_unknowns | | not measured | | open, the logic is not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not measured | | open, the logic is not built |
+
+Over the same runs the two windows of convert agree within 0.39 mV at every corner, INT stays within
+0.35 to 0.70 V at 0.30 V, and D has at least 2.35 ns of setup and 3.78 ns of hold at CK100.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| kd1s_path | spice/kd1s_path.spice | one of eight slices: bootstrapped switch, Cs, top-plate and DAC switches, comparator, non-overlap gates |
-| kd1s_ota | spice/kd1s_ota.spice | folded-cascode OTA with its bias from IBIAS |
-| kd1s_divider | spice/kd1s_divider.spice | rsil reference string, VTH filter, decaps, VTEST string and reset precharge |
-| kd1s_trim | spice/kd1s_trim.spice | 5-bit offset-binary trim array and its decoder |
+| kd1s_path | spice/kd1s_path.spice | one of eight slices (52 MOS): bootstrapped switch, Cs, top-plate and DAC switches, comparator with its set-reset latch, non-overlap gates |
+| kd1s_ota | spice/kd1s_ota.spice | folded-cascode OTA with its wide-swing bias from IBIAS |
+| kd1s_divider | spice/kd1s_divider.spice | rsil reference string, VTH filter, ratio-split decaps and the VTEST string |
+| kd1s_trim | spice/kd1s_trim.spice | 5-bit offset-binary trim array and its ones' complement decoder (86 MOS) |
 | kd1s_testmux | spice/kd1s_testmux.spice | transmission-gate input mux |
-| kd1s_clkgen | spice/kd1s_clkgen.spice | Johnson counter, CK100 retiming and phase drivers in sg13g2 standard cells |
-| kd1s_top | spice/kd1s_top.spice | the converter: the cells above, CF, supply decaps and wire loads |
+| kd1s_clkgen | spice/kd1s_clkgen.spice | Johnson counter and phase drivers in sg13g2 standard cells (176 MOS) |
+| kd1s_top | spice/kd1s_top.spice | the converter: the cells above, each slice's well junction, CF, supply decaps and wire loads |
+| kd1s_path layout | layout/kd1s_path.tcl | Magic script that draws the slice from the kit's generators (doc/kd1s_path_layout.png) |
 
-The register-transfer logic (kd1s_logic), the real-number model and the layout of the slice are not
-built yet. doc/logic.md fixes the logic's behaviour, and signoff/pending lists every part still open.
+The register-transfer logic (kd1s_logic) and the real-number model are not built yet. doc/logic.md
+fixes the logic's behaviour, and signoff/pending lists every part still open.
 
 ## Ports of kd1s_top
 
@@ -76,49 +93,55 @@ built yet. doc/logic.md fixes the logic's behaviour, and signoff/pending lists e
 | VREF | in | 0.9 V reference |
 | IBIAS | in | 20 µA sunk into an NMOS diode |
 | CLK800 | in | 800 MHz clock |
-| RST_N | in | active low, holds the Johnson counter at 0000 and precharges the references |
+| RST_N | in | active low, holds the Johnson counter at 0000 |
 | TEST | in | high selects VTEST (VREF/2) as the input |
 | TRIM[4:0] | in | offset trim, offset binary, 16 is no shift, one code is 2.25 mV |
 | D[7:0] | out | path decisions, each held for one frame after its strobe |
-| CK100 | out | frame clock for the logic, rising 0.625 ns after P0 |
+| CK100 | out | frame clock for the logic, rising 1.25 ns after P0 |
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V |
 
-D[0] to D[3] must be captured on the rising edge of CK100 and D[4] to D[7] on its falling edge.
+D[0] to D[3] must be captured on the rising edge of CK100 and D[4] to D[7] on its falling edge, which
+leaves at least 2.2 ns of setup and 3.8 ns of hold. TEST mode draws 5.5 mA at tt (3.8 to 8.0 mA over
+the corners) from VREF through the VTEST string, which drops a 5 Ω reference source by 27 mV (18 to
+39 mV); the taps and VTEST are ratios of the same pin, so the reading does not move with it. The tester
+must keep VIN at 0.2 V or more while TEST is high, because the input PMOS's well sits on VIN and its
+drain junction leaks about 4 µA from VS into a grounded VIN at 125 °C.
 
 ## Use
 
-The project needs the ihp-sg13g2 kit under PDK_ROOT, ngspice, Python 3 with NumPy and pytest, and
-`signoff`, the sign-off tool that runs every bench at its corners and judges the figures against the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows of the
-specification are still open, CI ends SIGNOFF OPEN with those rows listed in signoff/pending.
+The project needs tools that it cannot install itself: the ihp-sg13g2 kit under PDK_ROOT, ngspice,
+Magic and KLayout, and `signoff`, the sign-off tool that runs every bench at its corners and judges the
+figures against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`make setup` installs the Python packages (NumPy and pytest), and `make tools` says which of the others
+is missing.
 
-On a fresh machine these two commands do all the set-up. The first converts a DC input at the typical
-corner (VIN=0.45 by default) and prints the path-sum codes and the corrected mean code, the second
-runs the tests:
+    make setup convert VIN=0.45     # one DC conversion at tt, about 4 minutes
+    make test                       # the whole check, about 35 minutes on 8 cores
 
-    make setup convert VIN=0.45
-    make setup test
-
-`make test` runs pytest on the measurement scripts, `signoff run signoff/zappathsense.toml` on the
-whole configuration, and prints signoff/pending. CI (.ci/run) installs what it needs and runs
-`make test`.
+`make convert` prints the input, the corrected mean code against the ideal, the error and the
+input-referred offset, the power and the path-sum codes; `CORNER=ss_cold` selects another corner.
+`make test` draws the slice (`make layout`), runs pytest on the measurement scripts, runs `signoff run`
+on each configuration in signoff/ and prints signoff/pending. CI (.ci/run) installs the Python
+packages and runs `make test`.
 
 ## Measurement
 
 Over a window between two clock holds, charge balance on the integrator gives the corrected mean code
 8/M·(ΣD + (CF/Cs)·ΔVF/VREF) for the M decisions strobed in the window, where VF is the voltage across
 CF. The benches therefore stop CLK800 low for at least 5 ns at both ends of every window, read VF at
-the end of each hold, and count exactly the decisions strobed in between. The offset is the corrected
-code at a 0.45 V input less 4, times VREF/8. Each run starts from design values by .ic and runs the
-clock for two frames before its first hold so that the loop is in regulation.
+the end of each hold, and count exactly the decisions strobed in between. A hold is refused where INT
+is outside 0.35 to 0.85 V or SUM is more than 10 mV off VCM. The offset is the corrected code at a 0.45 V
+input less 4, times VREF/8. Each run starts INT, SUM, the supplies and the slices' wells and boost nodes
+at design values by .ic and runs the clock for one frame before its first hold.
 
 | Script | Purpose |
 |---|---|
 | measure/codeavg.py | clock holds, strobes, split-edge capture of D and the corrected code |
-| measure/converter.py | figures of one whole-converter waveform file |
+| measure/converter.py | figures of one whole-converter waveform file, with SUM − VCM as the paths leave SUM |
 | measure/trimsearch.py | trim search at typical, then the trimmed converter at the corner |
-| measure/switchres.py | input-switch resistance, input current and gate stress |
+| measure/switchres.py | input-switch resistance after D = 0 and D = 1, input current, gate stress, plate errors |
 | measure/sndr.py | SNDR of a code stream from its spectrum |
+| measure/speed.py | seconds per simulated ns of the convert deck (`make speed`) |
 | measure/startup.py, trimrange.py, convert.py | post scripts of their benches |
 
 ## Benches
@@ -130,43 +153,65 @@ clock for two frames before its first hold so that the loop is in regulation.
 | accuracy | command, trim search at tt, 1.2 V, 27 °C, then 64 frames at the corner | accuracy |
 | trim | command, the same search with the mismatch sample, then 32 frames at the corner | offset_untrimmed, residual_offset |
 | trim_range | deck, TEST mode at trim codes 0, 15, 16, 17 and 31 | trim_range |
-| switch | deck and post script, one slice | switch_ron |
+| switch | deck and post script, one slice, switch current read from a sensing copy | switch_ron |
 | integrator | deck, AC loop gain in two frozen states | integrator_ugf, integrator_pm |
-| noise | deck, .noise | sampling_noise |
+| noise | deck, .noise (on the sparse solver, since KLU has no noise analysis) | sampling_noise |
 
-Block benches under benches/blocks are design aids run with `signoff sim` and gate nothing.
+The trim search reads the offset in TEST mode at code 16 at typical with the corner's mismatch seed,
+sets the code from the 2.25 mV step, reads again and corrects once where the second reading is more
+than half a step off. Each reading is two windows of two frames. Block benches under benches/blocks
+are design aids run with `signoff sim` and gate nothing. signoff/kd1s_path.toml checks the drawn slice
+alone (DRC, LVS, extraction and switch_ron on the extracted slice at tt, ss_cold and ff).
+
+Two faults are planted, each a patch applied to a copy: tests/faults/half_tail.patch draws the OTA's
+tail with half its fingers and must fail integrator_ugf, and tests/faults/thin_via_pads.patch draws
+the slice's via pads too small and must fail DRC.
 
 ## Simulation
 
 Every run uses the kit's PSP models through ngspice on one thread, with Gear integration at
-reltol=2e-3 and rshunt=1e12 (1 TΩ from every node to ground, which keeps floating capacitor plates
-defined at the operating point). Tighter tolerances made the operating point fail, and looser ones or
-the trapezoidal method stopped runs with "Timestep too small" (doc/failures.md). The trim search
-reruns a converter run once at reltol=1e-3 when it stops that way, and prints a note when it does.
+reltol=2e-3, KLU and rshunt=1e12 (1 TΩ from every node to ground, which keeps floating capacitor plates
+defined at the operating point). The trim search reruns a converter run once at reltol=1e-3 when it
+stops with a time step too small, and prints a note when it does.
 
-The whole converter has 697 MOS devices, 352 of them in the eight slices and 212 in the clock generator.
-At tt its convert run took 515 s for 359.75 ns of simulated time, 1.43 s per simulated ns with eight
-runs sharing the machine's 8 cores (local CI run of commit c47a01f on a clean clone). That is four times
-the target of 0.35 s/ns in the zappathsense architecture (section Budgets) and above the 0.5 s/ns at
-which that document calls for a change of plan, so the trim search was cut to one TEST reading and one
-step, and the TEST-mode residual is taken at tt only. The whole CI run took 100.6 minutes (1:40:36) on
-this 8-core machine, most of it in the trim bench's 40 runs, against a limit of 120 minutes. A machine
-with 2 cores would need about four times as long.
+The whole converter has 707 MOS devices: 416 in the eight slices, 176 in the clock generator, 86 in
+the trim array and 29 in the rest. CI simulates 19,705 ns of whole converter in all: twelve accuracy
+runs of 809 ns, twelve trim runs of 489 ns and three TEST readings of 70 ns, four convert runs of
+350 ns, four startup runs of twice 140 ns and twenty trim_range readings of 70 ns. The local CI run of
+commit 6e3cde8 took 34.6 minutes (34:36) on this 8-core machine, with 260 CPU minutes, and `make speed`
+on the same machine, idle, right after it reported 0.865 CPU seconds per simulated ns for the convert
+deck at tt (0.850 s/ns of ngspice's own analysis time, which follows the wall clock in this build). A
+machine 2.2 times slower per core would need about 76 minutes. Before this revision the convert deck took
+224 s for 359.75 ns on the same machine (`signoff sim` at tt on commit 5eeb506, 0.62 s/ns), so the
+slices' repairs cost about 40 % in simulation speed although the MOS count hardly moved. The wells'
+junctions are not the cause: with plain capacitors in their place the deck ran at 0.902 against
+0.873 CPU s/ns (two runs side by side on commit 6e3cde8); which change is, is open.
+
+The simulator's own charge error bounds what the figures can resolve. blk_charge counts the charge one
+slice delivers to SUM over eight frames at reltol 2e-3 and again at 1e-4; the difference is 0.071,
+0.044, 0.041 and 0.078 fC per frame at tt, ss, ss_cold and ff, or 0.71, 0.44, 0.41 and 0.78 mV
+input-referred (`signoff sim signoff/zappathsense.toml blk_charge` on commit f450e9b). Offsets and
+single trim steps are therefore good to about ±0.8 mV, and the 0.5 mV dead-zone bar of the design
+review cannot be resolved at this tolerance.
 
 ## Records outside CI
 
-These runs are make targets and gate nothing. Each was run once on commit c47a01f.
+These runs are make targets and gate nothing.
 
 | Target | Run | Result |
 |---|---|---|
-| `make comparator` | blk_comparator at ss_cold, 10 mV input | decision in 239.8 ps, against at most 250 ps |
-| `make stress` | switch at ff | largest gate-to-terminal voltage 1.114 V, against 1.65 V; on resistance at most 493 Ω |
-| `make timing` | convert at ss_cold and ff | not run as a target; the CI run's convert bench printed the same figures: least setup 1.62 ns (D7, ss_cold), least hold 4.46 ns (D0, ff) |
-| `make deadzone` | convert at 0.449, 0.450 and 0.451 V at tt | input-referred readings 446.65, 447.25 and 448.86 mV, so 1 mV steps read 0.60 and 1.61 mV; the windows of each run spread by up to 2.0 mV, so the 0.5 mV tracking bar is neither shown nor ruled out |
+| `make speed` | convert deck at tt, idle machine, commit 6e3cde8 | 0.865 CPU s per simulated ns (349.75 ns in 302.5 s) |
+| `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives, commit f450e9b | two misses, both in signoff/pending: the integrator's speed state reaches 196.7 MHz at sf and 125 °C, and D falls 455.9 ps after the strobe at ff, 1.08 V and 125 °C. Elsewhere the switch stays at or below 774 Ω, the comparator decides within 243 ps, the integrator keeps at least 207.7 MHz and 68.1°, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 73 ps, the divider draws at most 134 µA and the mux at most 35 Ω |
+| `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit 6e3cde8 | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.03 to +3.79 mV), but seed 8 reads +5.76 mV at ss_cold after +2.85 mV at tt; untrimmed offset −5.60 to +0.11 mV over the ten seeds; the ±2 mV stretch is missed in 9 of 40 runs. 44.4 minutes on 8 cores; eight converter runs of seeds 6 and 7 stopped with a time step too small and were run again at reltol 1e-3, as the trim search does |
+| `make comparator` | blk_comparator at ss_cold, 10 mV input, commit 6e3cde8 | 245.4 ps, against at most 250 ps |
+| `make stress` | switch at ff, commit 6e3cde8 | largest gate-to-terminal voltage 1.227 V, against 1.65 V; on resistance at most 366 Ω |
+| `make timing` | convert at ss_cold and ff | the CI run's convert bench printed the same figures: least setup 2.42 ns (D7, ss_cold), least hold 3.78 ns (D0, ff) |
+| `make deadzone` | convert at 0.449, 0.450 and 0.451 V at tt | last run on commit c47a01f, before this revision: steps of 0.60 and 1.61 mV with windows that spread by up to 2.0 mV; not run again |
 
 ## Open items
 
 signoff/pending lists every row of the specification that is not met yet, with its reason and best
 figure, and every part not built yet: the real-number model and its agreement bench, kd1s_logic with
-its bench and flow, the slice layout, the four planted faults, the 16-path version, the datasheet and
-the crossing runs. CI prints the list at the end of every run.
+its bench and flow, the extracted slice in the converter, the planted faults that need the model and
+the logic, the 16-path version and the datasheet. doc/design_review.rst keeps the review findings and
+their status, and doc/failures.md every design failure with its cause and fix.
