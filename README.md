@@ -101,11 +101,13 @@ fixes the logic's behaviour, and signoff/pending lists every part still open.
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V |
 
 D[0] to D[3] must be captured on the rising edge of CK100 and D[4] to D[7] on its falling edge, which
-leaves at least 2.2 ns of setup and 3.8 ns of hold. TEST mode draws 5.5 mA at tt (3.8 to 8.0 mA over
-the corners) from VREF through the VTEST string, which drops a 5 Ω reference source by 27 mV (18 to
-39 mV); the taps and VTEST are ratios of the same pin, so the reading does not move with it. The tester
+leaves at least 2.35 ns of setup and 3.78 ns of hold (convert bench, CI run of 6e3cde8). TEST mode draws
+5.5 mA at tt (3.8 to 8.0 mA over the corners) from VREF through the VTEST string, which drops a 5 Ω
+reference source by 27 mV (18 to 39 mV) (blk_divider at every corner, run while the divider was
+designed); the taps and VTEST are ratios of the same pin, so the reading does not move with it. The tester
 must keep VIN at 0.2 V or more while TEST is high, because the input PMOS's well sits on VIN and its
-drain junction leaks about 4 µA from VS into a grounded VIN at 125 °C.
+drain junction leaks about 4 µA from VS into a grounded VIN at 125 °C (a scratch deck of the design
+review at ss, finding F4).
 
 ## Use
 
@@ -115,8 +117,11 @@ figures against the specification. Its last line is the verdict, and only SIGNOF
 `make setup` installs the Python packages (NumPy and pytest), and `make tools` says which of the others
 is missing.
 
-    make setup convert VIN=0.45     # one DC conversion at tt, about 4 minutes
+    make setup convert VIN=0.45     # one DC conversion at tt, about 5 minutes
     make test                       # the whole check, about 35 minutes on 8 cores
+
+The times are those of `make speed` (302 s for the convert deck at tt) and of the local CI runs of
+6e3cde8 and a2b85b5 (34.6 and 33.6 minutes).
 
 `make convert` prints the input, the corrected mean code against the ideal, the error and the
 input-referred offset, the power and the path-sum codes; `CORNER=ss_cold` selects another corner.
