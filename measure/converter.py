@@ -10,8 +10,8 @@ from .wave import MeasureError, column, read_wrdata
 # CF over Cs as drawn, 400 fF over 100 fF
 CF_OVER_CS = 4.0
 LEAST_HOLD = 5e-9
-# output range of the integrator's amplifier
-INT_LINEAR = (0.35, 0.85)
+# an amplifier output this close to a rail has no gain left, whatever SUM reads
+RAIL_MARGIN = 0.1
 # largest virtual-ground error at a hold: the amplifier's offset and finite gain stay well inside it, and
 # 10 mV on the five plates then on SUM moves a 256-decision code by at most 0.02 %FS
 SUM_BOUND = 10e-3
@@ -107,8 +107,10 @@ def analyse(path):
     if len(reads) < 2:
         raise MeasureError("the run has no window between two clock holds")
     held = [codeavg.value_at(time, integrator, read) for read in reads]
-    if not all(INT_LINEAR[0] < volts < INT_LINEAR[1] for volts in held):
-        raise MeasureError(f"the integrator is outside its linear range at a hold ({', '.join(f'{v:.3f}' for v in held)} V), "
+    # the charge balance needs the virtual ground held at each hold, which SUM_BOUND checks directly; INT
+    # itself may sit beyond the amplifier's nominal range there, since its gain falls off gradually
+    if not all(RAIL_MARGIN < volts < vdd - RAIL_MARGIN for volts in held):
+        raise MeasureError(f"the integrator is at a rail at a hold ({', '.join(f'{v:.3f}' for v in held)} V), "
                            "so the charge balance does not hold")
     unsettled = [codeavg.value_at(time, ground_error, read) for read in reads]
     if not all(abs(volts) <= SUM_BOUND for volts in unsettled):

@@ -146,6 +146,21 @@ def test_integrator_at_a_rail_at_a_hold_fails(tmp_path):
         converter.analyse(tmp_path / "rail.txt")
 
 
+def test_integrator_at_the_upper_rail_at_a_hold_fails(tmp_path):
+    table, _ = synth.converter(vdd=1.08)
+    table["v(xdut.int)"] = table["v(xdut.int)"] * 0 + 1.02
+    synth.write(table, tmp_path / "rail.txt")
+    with pytest.raises(MeasureError):
+        converter.analyse(tmp_path / "rail.txt")
+
+
+@pytest.mark.parametrize("level", [0.28, 0.90])
+def test_integrator_beyond_its_nominal_range_with_the_ground_held_counts(tmp_path, level):
+    result, ideal, _ = analysed(tmp_path, vin=0.45, vdd=1.08, vth=level, int_start=level)
+    assert result.code == pytest.approx(ideal, abs=1e-9)
+    assert min(result.int_range) < 0.35 or max(result.int_range) > 0.85
+
+
 def test_virtual_ground_drift_drops_out(tmp_path):
     result, ideal, table = analysed(tmp_path, vin=0.3)
     drift = 0.004 * table["time"] / table["time"][-1]

@@ -239,6 +239,14 @@ with four paths in transfer and metastable comparators. When they resolved, INT 
 2.67 (smoke run at tt, 0.30 V, outside CI). The bench now runs the clock for two frames before the first
 hold, and the code averaging refuses a window whose holds find INT outside 0.35 to 0.85 V.
 
+**Holds refused by the amplifier's nominal range.** The code averaging refused every hold with INT
+outside 0.35 to 0.85 V, the amplifier's target range. At ss and 0.15 V INT was 0.276 V at the first hold,
+and at ss_cold and 0.75 V it was 0.893 V, so accuracy had no value there, although SUM was within 1.3 and
+3.6 mV of VCM at those holds (accuracy, pre-release run of f450e9b). The charge balance needs the virtual
+ground held, not INT inside a nominal range, and SUM_BOUND checks that directly. The averaging now
+refuses INT only within 0.1 V of a rail, and the same waveforms give 0.024 and 0.182 %FS with windows that
+agree within 0.005 and 0.092 mV.
+
 **Integrator railed through the first hold in TEST mode.** The benches clamped VCM, VTH and VHALF to
 their design values by `.ic`, while in TEST mode the VTEST string's current pulls the VREF pin and every
 tap about 3 % low. The operating point came out inconsistent, the phases and SUM jumped at the first
