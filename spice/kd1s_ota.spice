@@ -2,13 +2,13 @@
 
 * bias from the 20 ua pin current
 xdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 20 ua reference, l=1u matches the tail
-xpsink vbp IBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 20 ua into the source replica
+xpsink vbp IBIAS VSS VSS sg13_lv_nmos w=18u l=1u ng=3 ad=2.64p as=4.08p pd=20.52u ps=25.36u $ 60 ua, pulls vbp off vdd in about 10 ns at power-up
 xcsink vbpc IBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ 20 ua into the cascode bias stack
 
 * wide-swing pmos bias
 * the source replica sits under its own cascode, so it runs at the same low vds as the sources
-xpdiode vbp_s vbp VDDA VDDA sg13_lv_pmos w=18u l=0.5u ng=3 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ same fingers as the sources, 35/3 of its current
-xpcasc vbp vbpc vbp_s VDDA sg13_lv_pmos w=36u l=0.15u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u $ cascode density near the signal cascodes
+xpdiode vbp_s vbp VDDA VDDA sg13_lv_pmos w=54u l=0.5u ng=9 ad=6.84p as=8.64p pd=38.28u ps=50.88u $ same fingers as the sources, 35/9 of its current
+xpcasc vbp vbpc vbp_s VDDA sg13_lv_pmos w=108u l=0.15u ng=18 ad=20.52p as=22.32p pd=114.84u ps=127.44u $ cascode density near the signal cascodes
 * a triode device under a cascode replica sets the sources' vds, about 0.2 v at ss and 0.13 v at ss_cold
 xctriode vbpc_s vbpc VDDA VDDA sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ wider raises the top of the range and costs gain
 xcdiode vbpc vbpc vbpc_s VDDA sg13_lv_pmos w=30u l=0.15u ng=5 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ replica of the signal cascode, so its vth and body effect cancel

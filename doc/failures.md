@@ -122,6 +122,14 @@ copies.
 540 MHz and moved the folding pole down (integrator, ff). Cascodes at 0.15 µm put the folding pole at
 1.2 GHz at ss, and with the 30 fF compensation cap the margin state keeps at least 61° at every corner.
 
+**Bias slow to start.** The 20 µA replica sink pulled vbp off VDDA against about 1.8 pF of source
+gates, so vbp was still 0.2 V high 30 ns after the supply ramp, the NMOS cascode bias followed it, and
+INT sat near 0.3 V with SUM 0.1 V off VCM for 35 ns after reset was released (startup, tt, with the
+bias nodes saved). The replica branch now runs at 60 µA (sink and replica three times wider), which
+pulls vbp down three times faster for 50 µW: start-up at ss fell from 86.8 to 60.1 ns and at ff from
+97.0 to 55.8 ns (startup, commit dac8149 with the change, outside CI), and integrator_ugf and _pm did not
+move (211.3 MHz at ss, 60.9° at tt).
+
 ## kd1s_clkgen
 
 **Complementary phases 41 to 55 ps apart at ss.** Inside the flop Q comes one inverter after Q_N
@@ -320,7 +328,15 @@ two-frame run-in.
 **trim_range.** First converter (CI run of c47a01f): 28.9 mV at ss, with two-frame TEST readings that
 scatter by about 3 mV. Second attempt, the ones' complement decode, the NMOS halves and the wide-swing
 OTA: 29.56 mV at ss_cold, where blk_trim itself reaches 31.7 mV, so the converter's readings, not the
-array, miss the row; one-code steps read 1.6 to 6.6 mV there (pre-release run of f450e9b).
+array, miss the row; one-code steps read 1.6 to 6.6 mV there (pre-release run of f450e9b). Third
+attempt, TEST windows of four frames in place of two (trim_range at ss and ss_cold on e89433a with the
+deck's windows changed, outside CI): 31.56 mV at ss_cold but 29.21 mV at ss, and the two windows of
+one reading still differ by 3 to 4 mV. The scatter does not shrink with the window, so it is charge that
+the correction does not see rather than a reading error at the holds. At ss the window with the larger
+rise of INT reads lower at every code, and the windows would agree with a CF/Cs of about 4.4 instead of
+4.0. The likely carrier is the charge that each path takes away when it leaves SUM while SUM is still
+off VCM (R17), which depends on the decision pattern. The windows went back to two frames, which cost
+less and gave the better worst figure.
 
 **Drawn slice.** Three layout passes gave a DRC-clean slice that matches its schematic without the
 wire loads, but the extracted switch does not settle at ss_cold and the extracted comparator takes
