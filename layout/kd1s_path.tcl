@@ -74,13 +74,13 @@ lappend rows {
     {well VDDD}
     {tap nsd VDDD}
     {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
-    {mos xdonep pmos 0.5 0.13 1 {done_bar VDDD} PS}
+    {mos xdonep pmos 2 0.13 1 {done_bar VDDD} PS}
     {tap nsd VDDD}
     {endwell}
     {gap 2.0}
     {well VDDA}
     {tap nsd VDDA}
-    {mos xprechint pmos 0.5 0.13 1 {VDDA fall_int} PS}
+    {mos xprechint pmos 1 0.13 1 {VDDA fall_int} PS}
     {mos xlatchpi_a pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
     {mos xlatchpv_a pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
     {axis begin}
@@ -88,7 +88,7 @@ lappend rows {
     {axis end}
     {mos xlatchpv_b pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
     {mos xlatchpi_b pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
-    {mos xprechvth pmos 0.5 0.13 1 {fall_vth VDDA} PS}
+    {mos xprechvth pmos 1 0.13 1 {fall_vth VDDA} PS}
     {tap nsd VDDA}
     {endwell}
     {gap 2.0}
@@ -109,14 +109,14 @@ lappend rows {
     {mos xclearn1 nmos 0.5 0.13 1 {d_bar resetmid} D}
     {mos xclearn2 nmos 0.5 0.13 1 {resetmid VSS} reset_bar}
     {tap psd VSS}
-    {mos xtrackn2 nmos 1.5 0.13 1 {VSS trackmid} done_bar}
-    {mos xtrackn1 nmos 1.5 0.13 1 {trackmid track_bar} PH}
-    {mos xonn nmos 1 0.13 1 {VSS on} track_bar}
+    {mos xtrackn2 nmos 3 0.13 1 {VSS trackmid} done_bar}
+    {mos xtrackn1 nmos 3 0.13 1 {trackmid track_bar} PH}
+    {mos xonn nmos 2 0.13 1 {VSS on} track_bar}
     {mos xholdn nmos 0.3 1 1 {VSS hold} on}
     {tap psd VSS}
     {mos xboostoff nmos 0.5 0.13 1 {VSS WELL} hold}
     {mos xwelloff nmos 1 0.13 1 {VSS WELL} track_bar}
-    {mos xpasson nmos 0.5 0.13 1 {WELL pass_gate} on}
+    {mos xpasson nmos 1.5 0.13 1 {WELL pass_gate} on}
     {mos xgateoff nmos 2 0.13 1 {VSS cascode} track_bar}
     {gap 1.72}
     {tap psd VSS}
@@ -137,8 +137,8 @@ lappend rows {
     {mos xclearp2 pmos 0.3 0.13 1 {VDDD d_bar} D}
     {mos xclearp1 pmos 2 0.13 2 {VDDD d_bar VDDD} reset_bar}
     {tap nsd VDDD}
-    {mos xtrackp pmos 2 0.13 1 {VDDD track_bar} PH}
-    {mos xonp pmos 1 0.13 1 {VDDD on} track_bar}
+    {mos xtrackp pmos 3 0.13 1 {VDDD track_bar} PH}
+    {mos xonp pmos 2 0.13 1 {VDDD on} track_bar}
     {mos xholdp pmos 1 0.13 1 {VDDD hold} on}
     {tap nsd VDDD}
     {endwell}
@@ -413,7 +413,8 @@ proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / [llength $values]}
 }
 set cs_plate [expr {8.11 + 1.2}]
-set cb_plate [expr {7.2 + 1.2}]
+set cb_size 9.0
+set cb_plate [expr {$cb_size + 1.2}]
 set boost_xs {}
 foreach key [array names stubs *,boost_high] {lappend boost_xs {*}$stubs($key)}
 set trunk(boost_high) [expr {round([mean $boost_xs] * 4) / 4.0}]
@@ -607,7 +608,7 @@ proc place_cap {name size x0 top_net bottom_net base} {
     via via4 $tx [expr {$base - 2.4}]
 }
 place_cap xcs 8.11 $cs_x top bottom $cap_base
-place_cap xcb 7.2 $cb_x boost_high WELL $cb_base
+place_cap xcb $cb_size $cb_x boost_high WELL $cb_base
 
 # port labels on the first track of each port net
 set index 1

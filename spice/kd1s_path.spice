@@ -20,14 +20,14 @@ xdacl bottom out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 * the switch and the boost tie share one isolated p-well, which is also cb bottom, so it follows vs while tracking
 * its junction to the ring (isolbox) is placed by the parent, because a listed cell must not hold one
 xin VS gate bottom WELL sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ 1.15 kohm at ss_cold and 0.8 v
-xcb boost_high WELL cap_cmim w=7.2u l=7.2u $ 80 fF, ten times the gate island, so gate wiring and a falling plate cost little boost
+xcb boost_high WELL cap_cmim w=9u l=9u $ 125 fF, about eight times the drawn gate island with its wiring
 * keep the boost tie narrow, so the gate sits near vdd until the bottom plate has followed vs
 * its gate loads the boosted gate, so it is made shorter rather than wider to lift the well junction in time
 xboost VS gate WELL WELL sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ lifts cb bottom and about 20 fF of well junction
 xprecharge boost_high gate VDDA boost_high sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ recharges cb in 5 ns
 xconnect gate pass_gate boost_high boost_high sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1u keeps the gate load small
 xpassoff pass_gate on VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, parks pass_gate at vdd while off
-xpasson pass_gate on WELL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ starts the turn-on
+xpasson pass_gate on WELL VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ starts the turn-on, pass_gate carries 15 fF of wiring
 * hold cb bottom at vss until the gate has reached vdd, then let the boost tie lift it
 xboostoff WELL hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds cb bottom through step one
 xwelloff WELL track_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ clamps the well as soon as the gate starts to fall
@@ -42,8 +42,8 @@ xgateoff cascode track_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.
 xtail1 tail PS VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u $ weak, a slower first stage integrates more input
 xpairint fall_int INT tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ vth 0.42 v at ss_cold, wide for gain at 10 mv
 xpairvth fall_vth VTH tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ vth 0.42 v at ss_cold, wide for gain at 10 mv
-xprechint fall_int PS VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ reset in 5 ns is easy
-xprechvth fall_vth PS VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ reset in 5 ns is easy
+xprechint fall_int PS VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets fall_int and its wiring before the outputs clear
+xprechvth fall_vth PS VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets fall_vth and its wiring before the outputs clear
 xtail2 latch_top PH VDDA VDDA sg13_lv_pmos w=24u l=0.13u ng=2 ad=4.08p as=8.16p pd=24.68u ps=49.36u $ feeds both halves during regeneration, sized for ss_cold
 xlatchpi out_int out_vth latch_top VDDA sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ regeneration, pulls the winner up
 xlatchpv out_vth out_int latch_top VDDA sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ regeneration, pulls the winner up
@@ -58,7 +58,7 @@ xclearvth out_vth fall_vth VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.
 * done_bar is dynamic while ps is high, and its pull-up turns the sum switch off at ph rising, before the outputs clear and release the dac
 xdonen1 done_bar out_int VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same load on both outputs
 xdonen2 done_bar out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same load on both outputs
-xdonep done_bar PS VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, resets done_bar in 5 ns
+xdonep done_bar PS VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ tracking waits for done_bar, 45 fF of wiring
 xdoneinvn done done_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns xsumn off one gate after xsum
 xdoneinvp done done_bar VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives xsumn
 xhighn dac_high_bar out_int VSS VSS sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ l=0.2u has a lower vth, so it switches early on a rising out_int
@@ -81,24 +81,12 @@ xclearn2 resetmid reset_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as
 * tracking control
 * nand of ph and done_bar without the done_bar pull-up, because ph is already low whenever done_bar is
 * track_bar floats high for the short time between ph rising and done_bar rising
-xtrackn1 track_bar PH trackmid VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ starts tracking, not timing critical
-xtrackn2 trackmid done_bar VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ starts tracking, not timing critical
-xtrackp track_bar PH VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ the sample edge into 20 fF
-xonn on track_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns xconnect off quickly at the sample
-xonp on track_bar VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the pass inverter and hold
+xtrackn1 track_bar PH trackmid VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ starts tracking, which needs the boost settled within 5 ns at ss_cold
+xtrackn2 trackmid done_bar VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ same as xtrackn1
+xtrackp track_bar PH VDDD VDDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ the sample edge into 35 fF
+xonn on track_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ turns xconnect off quickly at the sample
+xonp on track_bar VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the pass inverter and hold through 25 fF of wiring
 xholdn hold on VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ slow fall holds cb bottom during step one
 xholdp hold on VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fast rise at turn-off
-
-* wiring
-xwsum SUM VSS cparasitic c=2.5f
-xwint INT VSS cparasitic c=2.5f
-xwvth VTH VSS cparasitic c=2.5f
-xwvcm VCM VSS cparasitic c=2.5f
-xwvs VS VSS cparasitic c=2.5f
-xwph PH VSS cparasitic c=5f
-xwps PS VSS cparasitic c=5f
-xwtop top VSS cparasitic c=3f
-xwbottom bottom VSS cparasitic c=3f
-xwgate gate VSS cparasitic c=1f
 
 .ends kd1s_path
