@@ -69,7 +69,7 @@ xshadow shadow_d shadow_g shadow_s shadow_b sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.
 
 * the boosted gate island has no dc path, so it starts from its tracking value
 .ic v(d)=0 v(xdut.d_bar)={vdd} v(xdut.gate)={vdd} v(xdut.boost_high)={vdd}
-.save v(ph) v(vs) v(xdut.bottom) v(xdut.gate) v(well) vmeter#branch @n.xshadow.nsg13_lv_nmos[ids]
+.save v(ph) v(vs) v(xdut.bottom) v(xdut.gate) v(well) vmeter#branch eshadowd#branch
 + v(xdut.top) v(vcm) v(sum) v(d)
 .tran 0.1n 536n
 
@@ -84,7 +84,8 @@ let top = v(xdut.top)
 let vcm = v(vcm)
 let sum = v(sum)
 let d = v(d)
-let ids = @n.xshadow.nsg13_lv_nmos[ids]
+* psp reports ids in its own conducting direction, so the signed current is taken at the shadow's drain
+let ids = -eshadowd#branch
 let ivs = vmeter#branch
 set wr_singlescale
 set wr_vecnames

@@ -39,7 +39,6 @@ set styles {}
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {gap 1.71}
     {mos xhighn nmos 3 0.2 1 {VSS dac_high_bar} out_int}
     {mos xdonen1 nmos 1 0.13 1 {VSS done_bar} out_int}
     {mos xlatchni nmos 0.5 0.13 1 {VSS out_int} out_vth}
@@ -51,6 +50,7 @@ lappend rows {
     {mos xpairint_a nmos 3 0.3 1 {fall_int tail} INT}
     {axis begin}
     {mos xpairvth_a nmos 3 0.3 1 {tail fall_vth} VTH}
+    {mos xtail1 nmos 0.75 0.13 2 {VSS tail VSS} PS}
     {mos xpairvth_b nmos 3 0.3 1 {fall_vth tail} VTH}
     {axis end}
     {mos xpairint_b nmos 3 0.3 1 {tail fall_int} INT}
@@ -62,9 +62,6 @@ lappend rows {
     {mos xlatchnv nmos 0.5 0.13 1 {out_vth VSS} out_int}
     {mos xdonen2 nmos 1 0.13 1 {done_bar VSS} out_vth}
     {mos xresetn nmos 3 0.2 1 {reset_bar VSS} out_vth}
-    {mos xdoneinvn nmos 1 0.13 1 {done VSS} done_bar}
-    {tap psd VSS}
-    {mos xtail1 nmos 0.75 0.13 2 {VSS tail VSS} PS}
     {tap psd VSS}
 }
 
@@ -74,7 +71,6 @@ lappend rows {
     {well VDDD}
     {tap nsd VDDD}
     {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
-    {mos xdonep pmos 2 0.13 1 {done_bar VDDD} PS}
     {tap nsd VDDD}
     {endwell}
     {gap 2.0}
@@ -94,7 +90,6 @@ lappend rows {
     {gap 2.0}
     {well VDDD}
     {tap nsd VDDD}
-    {mos xdoneinvp pmos 1 0.13 1 {VDDD done} done_bar}
     {mos xresetp pmos 0.3 0.13 1 {VDDD reset_bar} out_vth}
     {tap nsd VDDD}
     {endwell}
@@ -124,6 +119,7 @@ lappend rows {
     {tap psd VSS}
     {mos xvcmn nmos 1 0.5 1 {VCM top} on}
     {mos xsumn nmos 1 0.5 1 {top SUM} done}
+    {mos xdoneinvn nmos 1 0.13 1 {VSS done} done_bar}
     {tap psd VSS}
 }
 
@@ -140,6 +136,8 @@ lappend rows {
     {mos xtrackp pmos 3 0.13 1 {VDDD track_bar} PH}
     {mos xonp pmos 2 0.13 1 {VDDD on} track_bar}
     {mos xholdp pmos 1 0.13 1 {VDDD hold} on}
+    {mos xdonep pmos 2 0.13 1 {done_bar VDDD} PS}
+    {mos xdoneinvp pmos 1 0.13 1 {VDDD done} done_bar}
     {tap nsd VDDD}
     {endwell}
     {gap 2.4}
@@ -461,8 +459,11 @@ proc mirror {x} {
     expr {2 * $axis - $x}
 }
 
+# other trunks stay out of the comparator's middle, where only the pair trunks run
+set pair_zone 6.25
 proc trunk_clear {x net} {
-    global taken span
+    global taken span partner axis pair_zone
+    if {![info exists partner($net)] && abs($x - $axis) < $pair_zone && [spans_overlap {0 2} $span($net)]} {return 0}
     foreach use $taken {
         if {abs([lindex $use 0] - $x) < 0.5 && [spans_overlap [lindex $use 1] $span($net)]} {return 0}
     }
@@ -509,6 +510,15 @@ foreach key [array names stubs] {
     if {$right - $left < 0.8} {set right [expr {$left + 0.8}]}
     set reach($channel,$band,$net) [list $left $right]
 }
+
+# a pair net alone in a band gets an unconnected mirror image of its track on its partner, for equal wiring
+foreach key [array names reach] {
+    lassign [split $key ,] channel band net
+    if {[lsearch -exact {out_int out_vth fall_int fall_vth} $net] < 0} continue
+    if {[info exists reach($channel,$band,$partner($net))]} continue
+    lassign $reach($key) left right
+    set reach($channel,$band,$partner($net)) [list [mirror $right] [mirror $left]]
+}
 foreach key [array names reach] {
     lassign [split $key ,] channel band net
     lassign $reach($key) left right
@@ -519,27 +529,50 @@ foreach key [array names reach] {
     }
     lappend band_items($channel,$band) [list $net $left $right]
 }
+# quiet nets keep the next slot on either side empty and the one after it free of switching nets,
+# so that both halves of the comparator see the same small coupling; the gate island only meets itself
+set quiet {out_int out_vth fall_int fall_vth gate boost_high}
+set static {VSS VDDA VDDD}
+array set friends {gate {boost_high WELL} boost_high {gate WELL}}
+proc near_ok {net other distance} {
+    global quiet static friends partner
+    if {[lsearch -exact $quiet $net] < 0} {return 1}
+    if {[info exists friends($net)] && [lsearch -exact $friends($net) $other] >= 0} {return 1}
+    if {$distance == 1} {return 0}
+    if {[lsearch -exact $static $other] >= 0} {return 1}
+    expr {[info exists partner($net)] && $partner($net) eq $other}
+}
+proc slot_ok {key slot left right net} {
+    global used
+    for {set distance -2} {$distance <= 2} {incr distance} {
+        set other_slot [expr {$slot + $distance}]
+        if {![info exists used($key,$other_slot)]} continue
+        foreach use $used($key,$other_slot) {
+            lassign $use other other_left other_right
+            if {$other_left - 0.45 >= $right || $other_right + 0.45 <= $left} continue
+            if {$distance == 0} {return 0}
+            set apart [expr {abs($distance)}]
+            if {![near_ok $net $other $apart] || ![near_ok $other $net $apart]} {return 0}
+        }
+    }
+    return 1
+}
 foreach key [array names band_items] {
-    set ends {}
+    set first {}
+    set rest {}
     foreach item [lsort -real -index 1 $band_items($key)] {
+        if {[lsearch -exact $quiet [lindex $item 0]] >= 0} {lappend first $item} else {lappend rest $item}
+    }
+    set count 0
+    foreach item [concat $first $rest] {
         lassign $item net left right
-        set slot -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.45 < $left} {
-                set slot $i
-                break
-            }
-        }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $slot $right
-        }
+        for {set slot 0} {![slot_ok $key $slot $left $right $net]} {incr slot} {}
+        lappend used($key,$slot) [list $net $left $right]
+        if {$slot + 1 > $count} {set count [expr {$slot + 1}]}
         set slot_of($key,$net) $slot
         set extent($key,$net) [list $left $right]
     }
-    set band_tracks($key) [llength $ends]
+    set band_tracks($key) $count
 }
 
 # vertical plan, channel k below row k
@@ -577,8 +610,8 @@ foreach key [array names extent] {
     }
 }
 
-set cap_base [expr {$channel_top($row_count) + 3.5}]
 set cb_base [expr {$row_base(3) + 2.5}]
+set cap_base [expr {max($channel_top($row_count) + 3.5, $cb_base + $cb_plate + 4.0)}]
 array set cap_height [list top $cap_base bottom $cap_base boost_high $cb_base WELL $cb_base]
 foreach net [array names trunk] {
     set ys [lsort -real $trunk_ys($net)]
