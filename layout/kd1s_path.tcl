@@ -39,29 +39,29 @@ set styles {}
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {mos xhighn nmos 3 0.2 1 {VSS dac_high_bar} out_int}
+    {mos xhighn nmos 3 0.2 2 {VSS dac_high_bar VSS} out_int}
     {mos xdonen1 nmos 1 0.13 1 {VSS done_bar} out_int}
     {mos xlatchni nmos 0.5 0.13 1 {VSS out_int} out_vth}
     {tap psd VSS}
-    {mos xclearint_a nmos 1.5 0.13 1 {VSS out_int} fall_int}
-    {mos xclearvth_a nmos 1.5 0.13 1 {out_vth VSS} fall_vth}
+    {mos xclearint_a nmos 3 0.13 1 {VSS out_int} fall_int}
+    {mos xclearvth_a nmos 3 0.13 1 {out_vth VSS} fall_vth}
     {tap psd VSS}
     {mos xdummy1 nmos 3 0.3 1 {VSS VSS} VSS}
     {mos xpairint_a nmos 3 0.3 1 {fall_int tail} INT}
     {axis begin}
     {mos xpairvth_a nmos 3 0.3 1 {tail fall_vth} VTH}
-    {mos xtail1 nmos 0.75 0.13 2 {VSS tail VSS} PS}
+    {mos xtail1 nmos 1.1 0.13 2 {VSS tail VSS} PS}
     {mos xpairvth_b nmos 3 0.3 1 {fall_vth tail} VTH}
     {axis end}
     {mos xpairint_b nmos 3 0.3 1 {tail fall_int} INT}
     {mos xdummy2 nmos 3 0.3 1 {VSS VSS} VSS}
     {tap psd VSS}
-    {mos xclearvth_b nmos 1.5 0.13 1 {VSS out_vth} fall_vth}
-    {mos xclearint_b nmos 1.5 0.13 1 {out_int VSS} fall_int}
+    {mos xclearvth_b nmos 3 0.13 1 {VSS out_vth} fall_vth}
+    {mos xclearint_b nmos 3 0.13 1 {out_int VSS} fall_int}
     {tap psd VSS}
     {mos xlatchnv nmos 0.5 0.13 1 {out_vth VSS} out_int}
     {mos xdonen2 nmos 1 0.13 1 {done_bar VSS} out_vth}
-    {mos xresetn nmos 3 0.2 1 {reset_bar VSS} out_vth}
+    {mos xresetn nmos 3 0.2 2 {VSS reset_bar VSS} out_vth}
     {tap psd VSS}
 }
 
@@ -77,13 +77,13 @@ lappend rows {
     {well VDDA}
     {tap nsd VDDA}
     {mos xprechint pmos 1 0.13 1 {VDDA fall_int} PS}
-    {mos xlatchpi_a pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
-    {mos xlatchpv_a pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
+    {mos xlatchpi_a pmos 3 0.13 3 {latch_top out_int latch_top out_int} out_vth}
+    {mos xlatchpv_a pmos 3 0.13 3 {out_vth latch_top out_vth latch_top} out_int}
     {axis begin}
-    {mos xtail2 pmos 3 0.13 8 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
+    {mos xtail2 pmos 3 0.13 12 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
     {axis end}
-    {mos xlatchpv_b pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
-    {mos xlatchpi_b pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
+    {mos xlatchpv_b pmos 3 0.13 3 {latch_top out_vth latch_top out_vth} out_int}
+    {mos xlatchpi_b pmos 3 0.13 3 {out_int latch_top out_int latch_top} out_vth}
     {mos xprechvth pmos 1 0.13 1 {fall_vth VDDA} PS}
     {tap nsd VDDA}
     {endwell}
@@ -99,8 +99,8 @@ lappend rows {
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {mos xsetn2 nmos 2 0.13 2 {VSS setmid VSS} dac_high_bar}
-    {mos xsetn1 nmos 3 0.13 2 {setmid D setmid} d_bar}
+    {mos xsetn2 nmos 2 0.13 4 {VSS setmid VSS setmid VSS} dac_high_bar}
+    {mos xsetn1 nmos 3 0.13 4 {setmid D setmid D setmid} d_bar}
     {mos xclearn1 nmos 0.5 0.13 1 {d_bar resetmid} D}
     {mos xclearn2 nmos 0.5 0.13 1 {resetmid VSS} reset_bar}
     {tap psd VSS}
@@ -128,10 +128,10 @@ lappend styles p
 lappend rows {
     {well VDDD}
     {tap nsd VDDD}
-    {mos xsetp pmos 2 0.13 2 {VDDD D VDDD} dac_high_bar}
+    {mos xsetp pmos 2 0.13 4 {VDDD D VDDD D VDDD} dac_high_bar}
     {mos xkeepd pmos 0.3 0.13 1 {D VDDD} d_bar}
     {mos xclearp2 pmos 0.3 0.13 1 {VDDD d_bar} D}
-    {mos xclearp1 pmos 2 0.13 2 {VDDD d_bar VDDD} reset_bar}
+    {mos xclearp1 pmos 2 0.13 4 {VDDD d_bar VDDD d_bar VDDD} reset_bar}
     {tap nsd VDDD}
     {mos xtrackp pmos 3 0.13 1 {VDDD track_bar} PH}
     {mos xonp pmos 2 0.13 1 {VDDD on} track_bar}

@@ -39,18 +39,18 @@ xgateoff cascode track_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.
 * the second stage starts from low outputs, so its pmos pair regenerates with the full supply at 1.08 v
 * ph is the complement of ps and clocks the second tail, so no clock buffer is needed
 * out_int rises when int is above vth, out_vth drives the vss switch directly
-xtail1 tail PS VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u $ weak, a slower first stage integrates more input
+xtail1 tail PS VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 ad=0.374p as=0.748p pd=2.88u ps=5.76u $ weak, a slower first stage integrates more input
 xpairint fall_int INT tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ vth 0.42 v at ss_cold, wide for gain at 10 mv
 xpairvth fall_vth VTH tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ vth 0.42 v at ss_cold, wide for gain at 10 mv
 xprechint fall_int PS VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets fall_int and its wiring before the outputs clear
 xprechvth fall_vth PS VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets fall_vth and its wiring before the outputs clear
-xtail2 latch_top PH VDDA VDDA sg13_lv_pmos w=24u l=0.13u ng=2 ad=4.08p as=8.16p pd=24.68u ps=49.36u $ feeds both halves during regeneration, sized for ss_cold
-xlatchpi out_int out_vth latch_top VDDA sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ regeneration, pulls the winner up
-xlatchpv out_vth out_int latch_top VDDA sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u $ regeneration, pulls the winner up
+xtail2 latch_top PH VDDA VDDA sg13_lv_pmos w=36u l=0.13u ng=12 ad=6.12p as=7.14p pd=40.08u ps=46.76u $ feeds both halves during regeneration, sized for ss_cold and the drawn wiring
+xlatchpi out_int out_vth latch_top VDDA sg13_lv_pmos w=18u l=0.13u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u $ regeneration, pulls the winner up
+xlatchpv out_vth out_int latch_top VDDA sg13_lv_pmos w=18u l=0.13u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u $ regeneration, pulls the winner up
 xlatchni out_int out_vth VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, keeps the loser low once decided
 xlatchnv out_vth out_int VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, keeps the loser low once decided
-xclearint out_int fall_int VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ holds out_int low until fall_int drops, loser stays below 0.35 v
-xclearvth out_vth fall_vth VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ holds out_vth low until fall_vth drops, loser stays below 0.35 v
+xclearint out_int fall_int VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ holds out_int low until fall_int drops, so the first stage decides and not the output loads
+xclearvth out_vth fall_vth VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ holds out_vth low until fall_vth drops, so the first stage decides and not the output loads
 
 * transfer control
 * dac_high_bar and done_bar only fall on a decision
@@ -61,19 +61,19 @@ xdonen2 done_bar out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 xdonep done_bar PS VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ tracking waits for done_bar, 45 fF of wiring
 xdoneinvn done done_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns xsumn off one gate after xsum
 xdoneinvp done done_bar VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives xsumn
-xhighn dac_high_bar out_int VSS VSS sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ l=0.2u has a lower vth, so it switches early on a rising out_int
+xhighn dac_high_bar out_int VSS VSS sg13_lv_nmos w=6u l=0.2u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ l=0.2u has a lower vth, so it switches early on a rising out_int
 xhighp dac_high_bar out_int VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, opens the vref switch after the sum switch
 
 * decision output
 * nand set-reset latch, set through dac_high_bar and cleared through reset_bar, holds d for the frame
 * d is taken straight from the set nand, whose pull-up and series pull-down are sized to drive the flop and wire
-xresetn reset_bar out_vth VSS VSS sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ mirrors xhighn, so both latch outputs carry the same load
+xresetn reset_bar out_vth VSS VSS sg13_lv_nmos w=6u l=0.2u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ mirrors xhighn, so both latch outputs carry the same load
 xresetp reset_bar out_vth VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors xhighp
-xsetp D dac_high_bar VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ d rises in 60 ps into the flop and 10 fF
+xsetp D dac_high_bar VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ d rises in 60 ps into the flop, 10 fF and the drawn wiring
 xkeepd D d_bar VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds d high, min size
-xsetn1 D d_bar setmid VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ d falls in 40 ps, d_bar arrives last
-xsetn2 setmid dac_high_bar VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ already on when d_bar rises
-xclearp1 d_bar reset_bar VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ starts every clear, d_bar carries only xsetn1
+xsetn1 D d_bar setmid VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u $ d falls in 40 ps, d_bar arrives last
+xsetn2 setmid dac_high_bar VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ already on when d_bar rises
+xclearp1 d_bar reset_bar VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ starts every clear, d_bar carries only xsetn1
 xclearp2 d_bar D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds d_bar high only
 xclearn1 d_bar D resetmid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on d
 xclearn2 resetmid reset_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on reset_bar
