@@ -411,7 +411,7 @@ proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / [llength $values]}
 }
 set cs_plate [expr {8.11 + 1.2}]
-set cb_size 9.0
+set cb_size 10.0
 set cb_plate [expr {$cb_size + 1.2}]
 set boost_xs {}
 foreach key [array names stubs *,boost_high] {lappend boost_xs {*}$stubs($key)}

@@ -20,7 +20,7 @@ xdacl bottom out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 * the switch and the boost tie share one isolated p-well, which is also cb bottom, so it follows vs while tracking
 * its junction to the ring (isolbox) is placed by the parent, because a listed cell must not hold one
 xin VS gate bottom WELL sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ 1.15 kohm at ss_cold and 0.8 v
-xcb boost_high WELL cap_cmim w=9u l=9u $ 125 fF, about eight times the drawn gate island with its wiring
+xcb boost_high WELL cap_cmim w=10u l=10u $ 155 fF, so the drawn gate island and its wiring cost little boost
 * keep the boost tie narrow, so the gate sits near vdd until the bottom plate has followed vs
 * its gate loads the boosted gate, so it is made shorter rather than wider to lift the well junction in time
 xboost VS gate WELL WELL sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ lifts cb bottom and about 20 fF of well junction
