@@ -117,7 +117,7 @@ lappend rows {
     {tap psd VSS}
     {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
     {tap psd VSS}
-    {mos xvcmn nmos 1 0.5 1 {VCM top} on}
+    {mos xvcmn nmos 2 0.5 1 {VCM top} on}
     {mos xsumn nmos 1 0.5 1 {top SUM} done}
     {mos xdoneinvn nmos 1 0.13 1 {VSS done} done_bar}
     {tap psd VSS}
@@ -153,7 +153,7 @@ lappend rows {
     {gap 2.0}
     {well VDDA}
     {mos xpassoff pmos 0.5 0.13 1 {pass_gate VDDA} on}
-    {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar flip}
+    {mos xdach pmos 1 0.13 2 {VREF bottom VREF} dac_high_bar flip}
     {tap nsd VDDA}
     {endwell}
     {gap 2.0}

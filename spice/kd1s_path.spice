@@ -8,12 +8,12 @@ xcs top bottom cap_cmim w=8.11u l=8.11u $ 100 fF with its perimeter
 * the nmos is long because its vth falls with length, and narrow because it loads sum in four transferring paths
 * the pmos well sits on vcm, so there is no body effect at 0.6 v
 xvcm top track_bar VCM VCM sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ about 4 kohm at ss_cold, l=0.2u has the lowest vth
-xvcmn top on VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ plate within 1.3 mV of vcm after tracking at ss_cold
+xvcmn top on VCM VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ plate within 1.3 mV of vcm after tracking at ss_cold, drawn
 xsum top done_bar SUM VCM sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ about 4 kohm at ss_cold, transfer tau 0.4 ns
 xsumn top done SUM VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xvcmn, so the sample and the release inject alike
 
 * bottom-plate dac
-xdach bottom dac_high_bar VREF VDDA sg13_lv_pmos w=1u l=0.13u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u $ about 1.8 kohm to vref, tau 0.2 ns, light load on dac_high_bar
+xdach bottom dac_high_bar VREF VDDA sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ the plate reaches vref within 1 mV at ss_cold with the drawn wiring on bottom
 xdacl bottom out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.6 kohm to vss
 
 * bootstrapped input switch
