@@ -117,7 +117,7 @@ lappend rows {
     {tap psd VSS}
     {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
     {tap psd VSS}
-    {mos xvcmn nmos 2 0.5 1 {VCM top} on}
+    {mos xvcmn nmos 1 0.5 1 {VCM top} on}
     {mos xsumn nmos 1 0.5 1 {top SUM} done}
     {mos xdoneinvn nmos 1 0.13 1 {VSS done} done_bar}
     {tap psd VSS}
@@ -529,8 +529,10 @@ foreach key [array names reach] {
     }
     lappend band_items($channel,$band) [list $net $left $right]
 }
+
 # quiet nets keep the next slot on either side empty and the one after it free of switching nets,
-# so that both halves of the comparator see the same small coupling; the gate island only meets itself
+# so that both halves of the comparator see the same small coupling
+# the gate island may sit beside its own nets and the well, which move with it
 set quiet {out_int out_vth fall_int fall_vth gate boost_high}
 set static {VSS VDDA VDDD}
 array set friends {gate {boost_high WELL} boost_high {gate WELL}}

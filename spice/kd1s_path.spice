@@ -8,7 +8,7 @@ xcs top bottom cap_cmim w=8.11u l=8.11u $ 100 fF with its perimeter
 * the nmos is long because its vth falls with length, and narrow because it loads sum in four transferring paths
 * the pmos well sits on vcm, so there is no body effect at 0.6 v
 xvcm top track_bar VCM VCM sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ about 4 kohm at ss_cold, l=0.2u has the lowest vth
-xvcmn top on VCM VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ plate within 1.3 mV of vcm after tracking at ss_cold, drawn
+xvcmn top on VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ plate within 1.3 mV of vcm after tracking at ss_cold
 xsum top done_bar SUM VCM sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ about 4 kohm at ss_cold, transfer tau 0.4 ns
 xsumn top done SUM VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as xvcmn, so the sample and the release inject alike
 
