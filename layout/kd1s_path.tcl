@@ -459,20 +459,36 @@ proc mirror {x} {
     expr {2 * $axis - $x}
 }
 
-# other trunks stay out of the comparator's middle, where only the pair trunks run
+# quiet nets keep the next slot on either side empty and the one after it free of switching nets,
+# so that both halves of the comparator see the same small coupling
+# the gate island may sit beside its own nets and the well, which move with it
+set quiet {out_int out_vth fall_int fall_vth dac_high_bar reset_bar gate boost_high top bottom}
+set static {VSS VDDA VDDD}
+array set friends {gate {boost_high WELL} boost_high {gate WELL}}
+
+# quiet trunks keep 1.25 um from other trunks, and the rest stay out of the comparator's middle,
+# where only the pair trunks run
 set pair_zone 6.25
+proc trunk_gap {net other} {
+    global quiet friends partner
+    if {[info exists partner($net)] && $partner($net) eq $other} {return 0.5}
+    if {[info exists friends($net)] && [lsearch -exact $friends($net) $other] >= 0} {return 0.5}
+    if {[lsearch -exact $quiet $net] >= 0 || [lsearch -exact $quiet $other] >= 0} {return 1.25}
+    return 0.5
+}
 proc trunk_clear {x net} {
     global taken span partner axis pair_zone
     if {![info exists partner($net)] && abs($x - $axis) < $pair_zone && [spans_overlap {0 2} $span($net)]} {return 0}
     foreach use $taken {
-        if {abs([lindex $use 0] - $x) < 0.5 && [spans_overlap [lindex $use 1] $span($net)]} {return 0}
+        lassign $use other_x other_span other
+        if {abs($other_x - $x) < [trunk_gap $net $other] && [spans_overlap $other_span $span($net)]} {return 0}
     }
     return 1
 }
 
-# trunks keep 0.5 um apart where their spans overlap
+# trunks keep apart where their spans overlap
 set taken {}
-foreach net $cap_nets {lappend taken [list $trunk($net) $span($net)]}
+foreach net $cap_nets {lappend taken [list $trunk($net) $span($net) $net]}
 foreach {left right} $pairs {
     set low [expr {min([lindex $span($left) 0], [lindex $span($right) 0])}]
     set high [expr {max([lindex $span($left) 1], [lindex $span($right) 1])}]
@@ -492,10 +508,10 @@ foreach entry [lsort -real -index 1 $trunk_list] {
         if {[trunk_clear $x $net]} break
     }
     set trunk($net) $x
-    lappend taken [list $x $span($net)]
+    lappend taken [list $x $span($net) $net]
     if {$paired} {
         set trunk($partner($net)) [mirror $x]
-        lappend taken [list [mirror $x] $span($partner($net))]
+        lappend taken [list [mirror $x] $span($partner($net)) $partner($net)]
     }
 }
 
@@ -530,12 +546,6 @@ foreach key [array names reach] {
     lappend band_items($channel,$band) [list $net $left $right]
 }
 
-# quiet nets keep the next slot on either side empty and the one after it free of switching nets,
-# so that both halves of the comparator see the same small coupling
-# the gate island may sit beside its own nets and the well, which move with it
-set quiet {out_int out_vth fall_int fall_vth gate boost_high}
-set static {VSS VDDA VDDD}
-array set friends {gate {boost_high WELL} boost_high {gate WELL}}
 proc near_ok {net other distance} {
     global quiet static friends partner
     if {[lsearch -exact $quiet $net] < 0} {return 1}

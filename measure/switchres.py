@@ -14,7 +14,7 @@ CURRENT_LEVELS = (0.1, 0.45, 0.8)
 PLATE_LEVELS = (0.15, 0.75)
 LEVEL_TOLERANCE = 0.01
 
-# plate errors are read this long before the ph edge crosses half, ahead of its feedthrough
+# plate errors and the resistance tail end this long before the ph edge crosses half, ahead of its feedthrough
 EDGE_GUARD = 50e-12
 
 # settling tail where the switch is in its linear region and the current is still well above leakage
@@ -135,7 +135,7 @@ def figures(table):
                 raise BenchDataError("only one tracking window at %.2f V after d = %d" % (target, before))
             # the last window of a level has settled from the step
             start, end = entry["windows"][-1]
-            ron = on_resistance(time, table["vs"], table["bottom"], table["ids"], start, end)
+            ron = on_resistance(time, table["vs"], table["bottom"], table["ids"], start, end - EDGE_GUARD)
             if ron <= 0:
                 raise BenchDataError("non-positive resistance at %.2f V" % target)
             out[prefix + label(target)] = ron

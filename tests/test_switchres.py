@@ -97,6 +97,17 @@ def test_plate_passing_the_band_before_turn_on_does_not_count():
     assert switchres.on_resistance(time, vs, 2 * vs - bottom, -ids, 0, 5e-9) == pytest.approx(700, rel=1e-6)
 
 
+def test_edge_feedthrough_at_the_end_of_a_track_does_not_count():
+    table = synth.switch_bench()
+    time = table["time"]
+    # the last sample of every track, which the synthetic edge leaves about 40 ps before the crossing
+    for start, end in switchres.track_windows(time, table["ph"]):
+        table["bottom"][np.flatnonzero(time <= end)[-1]] -= 0.03
+    out = switchres.figures(table)
+    assert out["ron_max_ohm"] == pytest.approx(1000, rel=1e-3)
+    assert out["ron_ohm_0p10"] == pytest.approx(562.5, rel=1e-3)
+
+
 def test_resistance_follows_the_current_scale():
     table = synth.switch_bench()
     table["ids"] = 2 * table["ids"]
