@@ -39,32 +39,29 @@ set styles {}
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {gap 1.71}
-    {mos xhighn nmos 3 0.2 1 {VSS dac_high_bar} out_int}
+    {mos xhighn nmos 3 0.2 2 {VSS dac_high_bar VSS} out_int}
     {mos xdonen1 nmos 1 0.13 1 {VSS done_bar} out_int}
     {mos xlatchni nmos 0.5 0.13 1 {VSS out_int} out_vth}
     {tap psd VSS}
-    {mos xclearint_a nmos 1.5 0.13 1 {VSS out_int} fall_int}
-    {mos xclearvth_a nmos 1.5 0.13 1 {out_vth VSS} fall_vth}
+    {mos xclearint_a nmos 3 0.13 1 {VSS out_int} fall_int}
+    {mos xclearvth_a nmos 3 0.13 1 {out_vth VSS} fall_vth}
     {tap psd VSS}
     {mos xdummy1 nmos 3 0.3 1 {VSS VSS} VSS}
     {mos xpairint_a nmos 3 0.3 1 {fall_int tail} INT}
     {axis begin}
     {mos xpairvth_a nmos 3 0.3 1 {tail fall_vth} VTH}
+    {mos xtail1 nmos 1.1 0.13 2 {VSS tail VSS} PS}
     {mos xpairvth_b nmos 3 0.3 1 {fall_vth tail} VTH}
     {axis end}
     {mos xpairint_b nmos 3 0.3 1 {tail fall_int} INT}
     {mos xdummy2 nmos 3 0.3 1 {VSS VSS} VSS}
     {tap psd VSS}
-    {mos xclearvth_b nmos 1.5 0.13 1 {VSS out_vth} fall_vth}
-    {mos xclearint_b nmos 1.5 0.13 1 {out_int VSS} fall_int}
+    {mos xclearvth_b nmos 3 0.13 1 {VSS out_vth} fall_vth}
+    {mos xclearint_b nmos 3 0.13 1 {out_int VSS} fall_int}
     {tap psd VSS}
     {mos xlatchnv nmos 0.5 0.13 1 {out_vth VSS} out_int}
     {mos xdonen2 nmos 1 0.13 1 {done_bar VSS} out_vth}
-    {mos xresetn nmos 3 0.2 1 {reset_bar VSS} out_vth}
-    {mos xdoneinvn nmos 1 0.13 1 {done VSS} done_bar}
-    {tap psd VSS}
-    {mos xtail1 nmos 0.75 0.13 2 {VSS tail VSS} PS}
+    {mos xresetn nmos 3 0.2 2 {VSS reset_bar VSS} out_vth}
     {tap psd VSS}
 }
 
@@ -74,27 +71,25 @@ lappend rows {
     {well VDDD}
     {tap nsd VDDD}
     {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
-    {mos xdonep pmos 0.5 0.13 1 {done_bar VDDD} PS}
     {tap nsd VDDD}
     {endwell}
     {gap 2.0}
     {well VDDA}
     {tap nsd VDDA}
-    {mos xprechint pmos 0.5 0.13 1 {VDDA fall_int} PS}
-    {mos xlatchpi_a pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
-    {mos xlatchpv_a pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
+    {mos xprechint pmos 1 0.13 1 {VDDA fall_int} PS}
+    {mos xlatchpi_a pmos 3 0.13 3 {latch_top out_int latch_top out_int} out_vth}
+    {mos xlatchpv_a pmos 3 0.13 3 {out_vth latch_top out_vth latch_top} out_int}
     {axis begin}
-    {mos xtail2 pmos 3 0.13 8 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
+    {mos xtail2 pmos 3 0.13 12 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
     {axis end}
-    {mos xlatchpv_b pmos 3 0.13 2 {latch_top out_vth latch_top} out_int}
-    {mos xlatchpi_b pmos 3 0.13 2 {latch_top out_int latch_top} out_vth}
-    {mos xprechvth pmos 0.5 0.13 1 {fall_vth VDDA} PS}
+    {mos xlatchpv_b pmos 3 0.13 3 {latch_top out_vth latch_top out_vth} out_int}
+    {mos xlatchpi_b pmos 3 0.13 3 {out_int latch_top out_int latch_top} out_vth}
+    {mos xprechvth pmos 1 0.13 1 {fall_vth VDDA} PS}
     {tap nsd VDDA}
     {endwell}
     {gap 2.0}
     {well VDDD}
     {tap nsd VDDD}
-    {mos xdoneinvp pmos 1 0.13 1 {VDDD done} done_bar}
     {mos xresetp pmos 0.3 0.13 1 {VDDD reset_bar} out_vth}
     {tap nsd VDDD}
     {endwell}
@@ -104,19 +99,19 @@ lappend rows {
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {mos xsetn2 nmos 2 0.13 2 {VSS setmid VSS} dac_high_bar}
-    {mos xsetn1 nmos 3 0.13 2 {setmid D setmid} d_bar}
+    {mos xsetn2 nmos 2 0.13 4 {VSS setmid VSS setmid VSS} dac_high_bar}
+    {mos xsetn1 nmos 3 0.13 4 {setmid D setmid D setmid} d_bar}
     {mos xclearn1 nmos 0.5 0.13 1 {d_bar resetmid} D}
     {mos xclearn2 nmos 0.5 0.13 1 {resetmid VSS} reset_bar}
     {tap psd VSS}
-    {mos xtrackn2 nmos 1.5 0.13 1 {VSS trackmid} done_bar}
-    {mos xtrackn1 nmos 1.5 0.13 1 {trackmid track_bar} PH}
-    {mos xonn nmos 1 0.13 1 {VSS on} track_bar}
+    {mos xtrackn2 nmos 3 0.13 1 {VSS trackmid} done_bar}
+    {mos xtrackn1 nmos 3 0.13 1 {trackmid track_bar} PH}
+    {mos xonn nmos 2 0.13 1 {VSS on} track_bar}
     {mos xholdn nmos 0.3 1 1 {VSS hold} on}
     {tap psd VSS}
     {mos xboostoff nmos 0.5 0.13 1 {VSS WELL} hold}
     {mos xwelloff nmos 1 0.13 1 {VSS WELL} track_bar}
-    {mos xpasson nmos 0.5 0.13 1 {WELL pass_gate} on}
+    {mos xpasson nmos 1.5 0.13 1 {WELL pass_gate} on}
     {mos xgateoff nmos 2 0.13 1 {VSS cascode} track_bar}
     {gap 1.72}
     {tap psd VSS}
@@ -124,6 +119,7 @@ lappend rows {
     {tap psd VSS}
     {mos xvcmn nmos 1 0.5 1 {VCM top} on}
     {mos xsumn nmos 1 0.5 1 {top SUM} done}
+    {mos xdoneinvn nmos 1 0.13 1 {VSS done} done_bar}
     {tap psd VSS}
 }
 
@@ -132,14 +128,16 @@ lappend styles p
 lappend rows {
     {well VDDD}
     {tap nsd VDDD}
-    {mos xsetp pmos 2 0.13 2 {VDDD D VDDD} dac_high_bar}
+    {mos xsetp pmos 2 0.13 4 {VDDD D VDDD D VDDD} dac_high_bar}
     {mos xkeepd pmos 0.3 0.13 1 {D VDDD} d_bar}
     {mos xclearp2 pmos 0.3 0.13 1 {VDDD d_bar} D}
-    {mos xclearp1 pmos 2 0.13 2 {VDDD d_bar VDDD} reset_bar}
+    {mos xclearp1 pmos 2 0.13 4 {VDDD d_bar VDDD d_bar VDDD} reset_bar}
     {tap nsd VDDD}
-    {mos xtrackp pmos 2 0.13 1 {VDDD track_bar} PH}
-    {mos xonp pmos 1 0.13 1 {VDDD on} track_bar}
+    {mos xtrackp pmos 3 0.13 1 {VDDD track_bar} PH}
+    {mos xonp pmos 2 0.13 1 {VDDD on} track_bar}
     {mos xholdp pmos 1 0.13 1 {VDDD hold} on}
+    {mos xdonep pmos 2 0.13 1 {done_bar VDDD} PS}
+    {mos xdoneinvp pmos 1 0.13 1 {VDDD done} done_bar}
     {tap nsd VDDD}
     {endwell}
     {gap 2.4}
@@ -155,7 +153,7 @@ lappend rows {
     {gap 2.0}
     {well VDDA}
     {mos xpassoff pmos 0.5 0.13 1 {pass_gate VDDA} on}
-    {mos xdach pmos 0.5 0.13 2 {VREF bottom VREF} dac_high_bar flip}
+    {mos xdach pmos 1 0.13 2 {VREF bottom VREF} dac_high_bar flip}
     {tap nsd VDDA}
     {endwell}
     {gap 2.0}
@@ -413,7 +411,8 @@ proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / [llength $values]}
 }
 set cs_plate [expr {8.11 + 1.2}]
-set cb_plate [expr {7.2 + 1.2}]
+set cb_size 10.0
+set cb_plate [expr {$cb_size + 1.2}]
 set boost_xs {}
 foreach key [array names stubs *,boost_high] {lappend boost_xs {*}$stubs($key)}
 set trunk(boost_high) [expr {round([mean $boost_xs] * 4) / 4.0}]
@@ -460,17 +459,36 @@ proc mirror {x} {
     expr {2 * $axis - $x}
 }
 
+# quiet nets keep the next slot on either side empty and the one after it free of switching nets,
+# so that both halves of the comparator see the same small coupling
+# the gate island may sit beside its own nets and the well, which move with it
+set quiet {out_int out_vth fall_int fall_vth dac_high_bar reset_bar gate boost_high top bottom}
+set static {VSS VDDA VDDD}
+array set friends {gate {boost_high WELL} boost_high {gate WELL}}
+
+# quiet trunks keep 1.25 um from other trunks, and the rest stay out of the comparator's middle,
+# where only the pair trunks run
+set pair_zone 6.25
+proc trunk_gap {net other} {
+    global quiet friends partner
+    if {[info exists partner($net)] && $partner($net) eq $other} {return 0.5}
+    if {[info exists friends($net)] && [lsearch -exact $friends($net) $other] >= 0} {return 0.5}
+    if {[lsearch -exact $quiet $net] >= 0 || [lsearch -exact $quiet $other] >= 0} {return 1.25}
+    return 0.5
+}
 proc trunk_clear {x net} {
-    global taken span
+    global taken span partner axis pair_zone
+    if {![info exists partner($net)] && abs($x - $axis) < $pair_zone && [spans_overlap {0 2} $span($net)]} {return 0}
     foreach use $taken {
-        if {abs([lindex $use 0] - $x) < 0.5 && [spans_overlap [lindex $use 1] $span($net)]} {return 0}
+        lassign $use other_x other_span other
+        if {abs($other_x - $x) < [trunk_gap $net $other] && [spans_overlap $other_span $span($net)]} {return 0}
     }
     return 1
 }
 
-# trunks keep 0.5 um apart where their spans overlap
+# trunks keep apart where their spans overlap
 set taken {}
-foreach net $cap_nets {lappend taken [list $trunk($net) $span($net)]}
+foreach net $cap_nets {lappend taken [list $trunk($net) $span($net) $net]}
 foreach {left right} $pairs {
     set low [expr {min([lindex $span($left) 0], [lindex $span($right) 0])}]
     set high [expr {max([lindex $span($left) 1], [lindex $span($right) 1])}]
@@ -490,10 +508,10 @@ foreach entry [lsort -real -index 1 $trunk_list] {
         if {[trunk_clear $x $net]} break
     }
     set trunk($net) $x
-    lappend taken [list $x $span($net)]
+    lappend taken [list $x $span($net) $net]
     if {$paired} {
         set trunk($partner($net)) [mirror $x]
-        lappend taken [list [mirror $x] $span($partner($net))]
+        lappend taken [list [mirror $x] $span($partner($net)) $partner($net)]
     }
 }
 
@@ -508,6 +526,15 @@ foreach key [array names stubs] {
     if {$right - $left < 0.8} {set right [expr {$left + 0.8}]}
     set reach($channel,$band,$net) [list $left $right]
 }
+
+# a pair net alone in a band gets an unconnected mirror image of its track on its partner, for equal wiring
+foreach key [array names reach] {
+    lassign [split $key ,] channel band net
+    if {[lsearch -exact {out_int out_vth fall_int fall_vth} $net] < 0} continue
+    if {[info exists reach($channel,$band,$partner($net))]} continue
+    lassign $reach($key) left right
+    set reach($channel,$band,$partner($net)) [list [mirror $right] [mirror $left]]
+}
 foreach key [array names reach] {
     lassign [split $key ,] channel band net
     lassign $reach($key) left right
@@ -518,27 +545,46 @@ foreach key [array names reach] {
     }
     lappend band_items($channel,$band) [list $net $left $right]
 }
+
+proc near_ok {net other distance} {
+    global quiet static friends partner
+    if {[lsearch -exact $quiet $net] < 0} {return 1}
+    if {[info exists friends($net)] && [lsearch -exact $friends($net) $other] >= 0} {return 1}
+    if {$distance == 1} {return 0}
+    if {[lsearch -exact $static $other] >= 0} {return 1}
+    expr {[info exists partner($net)] && $partner($net) eq $other}
+}
+proc slot_ok {key slot left right net} {
+    global used
+    for {set distance -2} {$distance <= 2} {incr distance} {
+        set other_slot [expr {$slot + $distance}]
+        if {![info exists used($key,$other_slot)]} continue
+        foreach use $used($key,$other_slot) {
+            lassign $use other other_left other_right
+            if {$other_left - 0.45 >= $right || $other_right + 0.45 <= $left} continue
+            if {$distance == 0} {return 0}
+            set apart [expr {abs($distance)}]
+            if {![near_ok $net $other $apart] || ![near_ok $other $net $apart]} {return 0}
+        }
+    }
+    return 1
+}
 foreach key [array names band_items] {
-    set ends {}
+    set first {}
+    set rest {}
     foreach item [lsort -real -index 1 $band_items($key)] {
+        if {[lsearch -exact $quiet [lindex $item 0]] >= 0} {lappend first $item} else {lappend rest $item}
+    }
+    set count 0
+    foreach item [concat $first $rest] {
         lassign $item net left right
-        set slot -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.45 < $left} {
-                set slot $i
-                break
-            }
-        }
-        if {$slot < 0} {
-            set slot [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $slot $right
-        }
+        for {set slot 0} {![slot_ok $key $slot $left $right $net]} {incr slot} {}
+        lappend used($key,$slot) [list $net $left $right]
+        if {$slot + 1 > $count} {set count [expr {$slot + 1}]}
         set slot_of($key,$net) $slot
         set extent($key,$net) [list $left $right]
     }
-    set band_tracks($key) [llength $ends]
+    set band_tracks($key) $count
 }
 
 # vertical plan, channel k below row k
@@ -576,8 +622,8 @@ foreach key [array names extent] {
     }
 }
 
-set cap_base [expr {$channel_top($row_count) + 3.5}]
 set cb_base [expr {$row_base(3) + 2.5}]
+set cap_base [expr {max($channel_top($row_count) + 3.5, $cb_base + $cb_plate + 4.0)}]
 array set cap_height [list top $cap_base bottom $cap_base boost_high $cb_base WELL $cb_base]
 foreach net [array names trunk] {
     set ys [lsort -real $trunk_ys($net)]
@@ -607,7 +653,7 @@ proc place_cap {name size x0 top_net bottom_net base} {
     via via4 $tx [expr {$base - 2.4}]
 }
 place_cap xcs 8.11 $cs_x top bottom $cap_base
-place_cap xcb 7.2 $cb_x boost_high WELL $cb_base
+place_cap xcb $cb_size $cb_x boost_high WELL $cb_base
 
 # port labels on the first track of each port net
 set index 1
