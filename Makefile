@@ -5,7 +5,7 @@ VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools layout convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
+.PHONY: all setup tools layout picture convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
 
 all: convert
 
@@ -27,6 +27,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/kd1s_path.tcl < /dev/null > build/layout.log 2>&1 \
 	  || { tail -n 5 build/layout.log; echo "the layout script failed: see build/layout.log"; exit 1; }
 	@test -f build/layout/kd1s_path.mag || { tail -n 5 build/layout.log; echo "no kd1s_path.mag: see build/layout.log"; exit 1; }
+
+# doc/kd1s_path_layout.png from the drawn slice; needs klayout's python module ($(PYTHON_EXE))
+PYTHON_EXE ?= python3
+picture: layout
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/gds.tcl < /dev/null > build/gds.log 2>&1 \
+	  || { tail -n 5 build/gds.log; echo "writing the gds failed: see build/gds.log"; exit 1; }
+	$(PYTHON_EXE) layout/picture.py build/layout/kd1s_path.gds doc/kd1s_path_layout.png $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
 
 # main job: one dc conversion at typical
 convert: tools
