@@ -5,7 +5,7 @@ VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools layout picture convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
+.PHONY: all setup tools layout netlist picture convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
 
 all: convert
 
@@ -28,6 +28,13 @@ layout:
 	  || { tail -n 5 build/layout.log; echo "the layout script failed: see build/layout.log"; exit 1; }
 	@test -f build/layout/kd1s_path.mag || { tail -n 5 build/layout.log; echo "no kd1s_path.mag: see build/layout.log"; exit 1; }
 
+# the drawn slice extracted with capacitance only, each transistor's fingers merged for simulation speed
+netlist: layout
+	@mkdir -p build/netlist
+	signoff extract signoff/kd1s_path.toml kd1s_path --out build/extract --to build/extracted > build/extract.log 2>&1 \
+	  || { tail -n 5 build/extract.log; echo "extracting the slice failed: see build/extract.log"; exit 1; }
+	$(PYTHON) -m measure.fingers build/extracted/kd1s_path.spice build/netlist/kd1s_path.spice
+
 # doc/kd1s_path_layout.png from the drawn slice; needs klayout's python module ($(PYTHON_EXE))
 PYTHON_EXE ?= python3
 picture: layout
@@ -46,7 +53,7 @@ convert: tools
 	@test -f build/main/spec/convert/$(CORNER)/post.log || { tail -n 5 build/main.log; echo "no result: see build/main.log"; exit 1; }
 	@grep -v " = " build/main/spec/convert/$(CORNER)/post.log
 
-test: tools layout pytest signoff pending
+test: tools layout netlist pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -74,8 +74,10 @@ xlck ck100 0 cparasitic c=30f
 .ic v(xdut.int)=0.59 v(xdut.sum)=0.6 v(vdda)={vdd} v(vddd)={vdd}
 * reset leaves paths 0 to 3 in transfer and paths 4 to 7 tracking. the operating point put the isolated
 * wells near -0.8 v and stopped runs in their junctions, and a tracking path's boosted gate and boost_high
-* have no dc path, so wells, gates and boost nodes start at design values
-.ic v(xdut.well0)=0 v(xdut.well1)=0 v(xdut.well2)=0 v(xdut.well3)=0
+* have no dc path, so wells, gates and boost nodes start at design values. the transferring paths' wells
+* are clamped to vss by their slices, so they are only guided there: held by .ic on the extracted slice,
+* the well junction stopped the run at 0.3 ns at ff
+.nodeset v(xdut.well0)=0 v(xdut.well1)=0 v(xdut.well2)=0 v(xdut.well3)=0
 .ic v(xdut.well4)={vin} v(xdut.well5)={vin} v(xdut.well6)={vin} v(xdut.well7)={vin}
 .ic v(xdut.xpath4.gate)={vdd} v(xdut.xpath4.boost_high)={vdd} v(xdut.xpath5.gate)={vdd} v(xdut.xpath5.boost_high)={vdd}
 .ic v(xdut.xpath6.gate)={vdd} v(xdut.xpath6.boost_high)={vdd} v(xdut.xpath7.gate)={vdd} v(xdut.xpath7.boost_high)={vdd}

@@ -277,9 +277,8 @@ and boost nodes, at design values by `.ic`.
 ## Slice layout
 
 **Ideal elements refused by LVS.** The slice's estimated wire loads (cparasitic) cannot be drawn, so the
-drawn slice only matches its schematic without them (signoff run of signoff/kd1s_path.toml). They stay in
-the schematic while the converter simulates it, and the lvs item stands in signoff/pending until the
-extracted slice replaces it.
+drawn slice only matched its schematic without them (signoff run of signoff/kd1s_path.toml). They were
+removed once every converter bench simulated the extracted slice.
 
 **Via enclosure (V1.c, V1.c1).** 0.20 µm contact pads left 0.005 µm of metal around the cut. Every via
 pad is 0.26 µm with 0.05 µm end extensions.
@@ -291,14 +290,47 @@ under the minimum area. Wires are 0.26 µm, the patches were widened, and the ti
 **Wrong decisions after extraction.** out_vth carried 5.3 fF more wiring than out_int, so the
 comparator decided D = 1 with INT 20 mV below VTH and stayed there (comparator bench on the extracted
 slice, tt). The comparator rows and the pair routing were mirrored about the input pair, and a move of
-xdach that coupled fall_int to out_vth was undone. Decisions are now correct at tt and ss_cold, but
-take 307 and 527 ps against 169 and 245 ps on the schematic. Open.
+xdach that coupled fall_int to out_vth was undone. Decisions were then correct at tt and ss_cold, but
+took 307 and 527 ps against 169 and 245 ps on the schematic.
+
+**Comparator offset of 5 to 15 mV after the first wiring cuts.** PS, done_bar and VSS tracks sat nearer
+out_vth than out_int, and the ratioed second stage resolved on them (blk_comparator on the extracted
+slice, ss_cold: D = 1 at −10 mV, and a wider latch made it worse). The comparator rows are now mirror
+images with xtail1 between the pair halves, the middle of the comparator carries no trunk, every
+comparator and plate net keeps its neighbouring track empty, and the clears are doubled so that the
+first stage decides. The offset is under 2 mV, and the comparator takes 245.6 ps at tt and 348.4 ps at
+ss_cold (blk_comparator on the extracted slice of 136be50, outside CI). Open against the 250 ps target:
+the latch outputs carry 34 and 36 fF of channel wiring and need local routing.
 
 **Boost short after extraction.** The gate island shares its charge with about 10 fF of wiring, so the
 gate rose only 0.58 V above VS at 0.8 V (switch bench on the extracted slice, tt) and the switch read
-1978 Ω at tt. On the schematic each fF of added gate load costs about 30 mV of boost at ss_cold (1131 Ω
-with 1 fF, 1336 Ω with 2 fF), so the circuit has less margin than its layout needs. Open: more boost
-(a larger Cb or a lighter gate) and a hand-placed bootstrap group.
+1978 Ω at tt. On the schematic each fF of added gate load costs about 30 mV of boost at ss_cold. With
+timely turn-on, about 9 fF of gate wiring against the 80 fF Cb still gave 1360 Ω at ss_cold. Cb is now
+155 fF (10 µm square) and the gate tracks are quiet, giving 761.2 Ω at ss_cold, 581.8 Ω at tt and
+451.0 Ω at ff (signoff run of signoff/kd1s_path.toml on 136be50).
+
+**Extracted switch turned on 2.5 ns after PH at ss_cold.** The tracking control nets carried 15 to 48 fF
+of wiring (done_bar 48 fF, track_bar 27 fF) against 0.5 to 1.5 µm drivers, so the well was still rising
+when the track ended and no figure came out (switch on the extracted slice, ss_cold). The drivers were
+resized (xdonep 2 µm, xtrackn 3 µm, xonn and xonp 2 µm, xpasson 1.5 µm), and the gate now rises 1.1 ns
+after PH.
+
+**Transfer error of 7.4 mV at ss_cold.** The 1 µm xdach brought a bottom plate with about 20 fF of wiring
+to VREF too slowly (switch on the extracted slice, D = 1 at 0.15 V). xdach is 2 µm, giving 0.66 mV.
+
+**No resistance tail after PS feedthrough.** PS coupled 4 fF into the bottom plate, so the last samples
+of every track sat 28 mV off and none was left in the 20 mV band (switch on the extracted slice, every
+corner). Plate nets are quiet in the channels, and the tail ends 50 ps before the PH edge.
+
+**Capacitor spacing (M5.b, TM1.b).** Cs sat a fixed distance above the channels and met Cb's top metal
+once Cb and the channels grew. Cs is now placed at least 4 µm above Cb.
+
+**D = 1 resistances read at the turn-off edge.** The model's `ids` is the channel current in the
+device's own conducting direction, so it was positive while the plate fell from VREF, the sign test
+dropped every settling sample, and each D = 1 figure came from one or two samples at the PH edge
+(switch, schematic and extracted, every corner). This is also why the schematic read 1262 Ω at ss_cold
+after D = 1 with the 40 fF Cb. The bench takes the signed current at the sensing copy's drain, and D = 1
+values now agree with D = 0 within about 1 %.
 
 **Switch current probe lost after extraction.** Extraction renames devices, so the switch bench's
 probe on xin did not exist. The bench reads a sensing copy of the switch whose terminals follow the
