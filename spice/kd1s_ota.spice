@@ -7,26 +7,26 @@ xcsink vbpc IBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68
 
 * wide-swing pmos bias
 * the source replica sits under its own cascode, so it runs at the same low vds as the sources
-xpdiode vbp_s vbp VDDA VDDA sg13_lv_pmos w=18u l=0.5u ng=3 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ same fingers as the sources, 35/3 of its current
-xpcasc vbp vbpc vbp_s VDDA sg13_lv_pmos w=36u l=0.15u ng=6 ad=6.84p as=8.64p pd=38.28u ps=50.88u $ cascode density near the signal cascodes
-* a triode device under a cascode replica sets the sources' vds, about 0.2 v at ss and 0.13 v at ss_cold
-xctriode vbpc_s vbpc VDDA VDDA sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ wider raises the top of the range and costs gain
-xcdiode vbpc vbpc vbpc_s VDDA sg13_lv_pmos w=30u l=0.15u ng=5 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ replica of the signal cascode, so its vth and body effect cancel
+xpdiode vbp_s vbp VDDA VDDA sg13_lv_pmos w=18u l=0.5u ng=3 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ same fingers as the sources, 38/3 of its current
+xpcasc vbp vbpc vbp_s VDDA sg13_lv_pmos w=54u l=0.15u ng=9 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ cascode density near the signal cascodes
+* a triode device under a cascode replica sets the sources' vds, 0.19 v at ss and 0.12 v at ss_cold, about their vdsat
+xctriode vbpc_s vbpc VDDA VDDA sg13_lv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ wider raises the top of the range and costs gain and gm
+xcdiode vbpc vbpc vbpc_s VDDA sg13_lv_pmos w=48u l=0.15u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ replica of the signal cascode, so its vth and body effect cancel
 
 * nmos cascode bias
 xnsource vbnc vbp VDDA VDDA sg13_lv_pmos w=18u l=0.5u ng=3 ad=2.28p as=4.08p pd=12.76u ps=25.36u $ about 20 ua into the nmos cascode diode
-xndiode vbnc vbnc VSS VSS sg13_lv_nmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ dense, leaves 0.17 to 0.24 v on the sinks
+xndiode vbnc vbnc VSS VSS sg13_lv_nmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ leaves 0.11 to 0.16 v on the sinks, just under their vdsat; wider starves them at ff
 
 * input pair
-xtail tail IBIAS VSS VSS sg13_lv_nmos w=120u l=1u ng=20 ad=22.8p as=24.6p pd=127.6u ps=140.2u $ 20 times the pin, 370 ua, for 200 mhz at ss with the slices on int
-xinp foldp INP tail VSS sg13_lv_nmos w=60u l=0.5u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ gm 1.8 ms at ss, moderate inversion
-xinn foldn INN tail VSS sg13_lv_nmos w=60u l=0.5u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ gm 1.8 ms at ss, moderate inversion
+xtail tail IBIAS VSS VSS sg13_lv_nmos w=132u l=1u ng=22 ad=25.08p as=26.88p pd=140.36u ps=152.96u $ 22 times the pin, 405 ua, for 200 mhz at sf and 125 c
+xinp foldp INP tail VSS sg13_lv_nmos w=60u l=0.5u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ gm 1.9 ms at ss, moderate inversion
+xinn foldn INN tail VSS sg13_lv_nmos w=60u l=0.5u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ gm 1.9 ms at ss, moderate inversion
 
 * folded cascode
-xsourcep foldp vbp VDDA VDDA sg13_lv_pmos w=210u l=0.5u ng=35 ad=38.76p as=40.56p pd=216.9u ps=229.5u $ 250 ua at 0.2 v, wide for a low overdrive
-xsourcen foldn vbp VDDA VDDA sg13_lv_pmos w=210u l=0.5u ng=35 ad=38.76p as=40.56p pd=216.9u ps=229.5u $ 250 ua at 0.2 v, wide for a low overdrive
-xcascp mirror vbpc foldp VDDA sg13_lv_pmos w=96u l=0.15u ng=16 ad=18.24p as=20.04p pd=102.1u ps=114.7u $ 65 ua in weak inversion, short for a folding pole at 1.2 ghz at ss
-xcascn OUT vbpc foldn VDDA sg13_lv_pmos w=96u l=0.15u ng=16 ad=18.24p as=20.04p pd=102.1u ps=114.7u $ 65 ua in weak inversion, short for a folding pole at 1.2 ghz at ss
+xsourcep foldp vbp VDDA VDDA sg13_lv_pmos w=228u l=0.5u ng=38 ad=43.32p as=45.12p pd=242.44u ps=255.04u $ 270 ua at 0.19 v at ss, 65 ua of it into the cascode
+xsourcen foldn vbp VDDA VDDA sg13_lv_pmos w=228u l=0.5u ng=38 ad=43.32p as=45.12p pd=242.44u ps=255.04u $ 270 ua at 0.19 v at ss, 65 ua of it into the cascode
+xcascp mirror vbpc foldp VDDA sg13_lv_pmos w=144u l=0.15u ng=24 ad=27.36p as=29.16p pd=153.12u ps=165.72u $ weak inversion for a low vdsat, short for the folding pole
+xcascn OUT vbpc foldn VDDA sg13_lv_pmos w=144u l=0.15u ng=24 ad=27.36p as=29.16p pd=153.12u ps=165.72u $ weak inversion for a low vdsat, short for the folding pole
 xncascp mirror vbnc sinkp VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ gain of 15 on the sink
 xncascn OUT vbnc sinkn VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ gain of 15 on the sink
 * the mirror gate carries half the signal, so the sinks stay short to keep its pole near 1 ghz
@@ -34,8 +34,8 @@ xsinkp sinkp mirror VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=6.36p pd=
 xsinkn sinkn mirror VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ 65 ua, 65 ff of gate
 
 * compensation
-* a small fixed load keeps 59 deg at ff in the margin state
-xcomp OUT VSS cap_cmim w=4.4u l=4.4u $ 30 ff, costs 3 % of the ugf at ss
+* a small fixed load keeps the margin state near 59 deg at tt
+xcomp OUT VSS cap_cmim w=4.4u l=4.4u $ 30 ff, costs 7 % of the ugf at ss
 
 * wiring
 xwfoldp foldp VSS cparasitic c=3f

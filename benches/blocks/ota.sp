@@ -85,6 +85,7 @@ let fold_pole_mhz = fold_pole / 1e6
 print gm_ms gm_pole_mhz fold_pole_mhz
 
 * output range: the incremental gain stays within 6 db of its peak
+* the gain is also read at 0.27 and 0.90 v, the ends of the swing that int has in the converter at 1.08 v
 dc vsweep 0.59 0.61 2u
 let gain = abs(deriv(v(out_free)))
 let peak = vecmax(gain)
@@ -92,8 +93,8 @@ let gain_db = db(peak)
 let half = peak / 2
 meas dc vout_max find v(out_free) when gain=$&half rise=1
 meas dc vout_min find v(out_free) when gain=$&half fall=1
-meas dc gain_low find gain when v(out_free)=0.41
-meas dc gain_high find gain when v(out_free)=0.79
+meas dc gain_low find gain when v(out_free)=0.27
+meas dc gain_high find gain when v(out_free)=0.90
 let gain_low_db = db(gain_low)
 let gain_high_db = db(gain_high)
 print gain_db gain_low_db gain_high_db
