@@ -86,7 +86,7 @@ print gm_ms gm_pole_mhz fold_pole_mhz
 
 * output range: the incremental gain stays within 6 db of its peak
 * the gain is also read at 0.27 and 0.90 v, the ends of the swing that int has in the converter at 1.08 v
-dc vsweep 0.59 0.61 2u
+dc vsweep 0.55 0.65 10u
 let gain = abs(deriv(v(out_free)))
 let peak = vecmax(gain)
 let gain_db = db(peak)
