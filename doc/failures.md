@@ -122,6 +122,29 @@ copies.
 540 MHz and moved the folding pole down (integrator, ff). Cascodes at 0.15 µm put the folding pole at
 1.2 GHz at ss, and with the 30 fF compensation cap the margin state keeps at least 61° at every corner.
 
+**Output range 0.357 to 0.752 V at ss, second pass.** The 0.8 µm NMOS cascode diode left the sinks
+0.09 V above saturation, and at 125 °C the PMOS sources need about 0.19 V and the cascodes about 0.15 V
+(blk_ota, ss). A 1.6 µm diode and 24-finger cascodes give 0.285 to 0.770 V at ss, 0.193 to 0.854 V at
+ss_cold and 0.243 to 0.930 V at tt (blk_ota, helper branch commit b9cdf51). About 0.78 V is the ceiling
+of two stacked PMOS at 1.08 V and 125 °C, so the 0.90 V that INT reaches at 0.75 V is beyond any folded
+cascode here. A 2.0 or 2.5 µm diode starved the sinks at ff (45.1 and 43.3 dB), an 8 or 10 µm triode
+device raised the ceiling only 16 or 27 mV for 1.7 or 3.5 dB and 6 or 12 % of gm, 0.3 µm cascodes gave
+50.5 dB but 0.386 to 0.721 V and a 780 MHz folding pole, and 42 source fingers cut the gain to 38.9 dB.
+
+**UGF 205.6 MHz at ss and 194.0 MHz at sf and 125 °C after the range changes.** The lower source Vds
+shunts signal current at the folding node (integrator, ss and sf_hot). The tail is now 22 times the pin
+current (405 µA), giving 217.4 MHz at ss and 205.3 MHz at sf and 125 °C, with at least 58.8° of margin.
+
+**INT swings wider than the ideal model.** At ss INT covers 0.52 to 0.87 V at 0.75 V and 0.27 to 0.66 V
+at 0.15 V with every OTA variant tried, because half the minority decisions come in back-to-back pairs:
+a kick pulls INT about 33 mV through CF and the OTA lifts it back only about 1 ns later, so the next
+comparator decides the same way (convert at ss, 0.75 V). A 36-finger tail (about 1.15 mW of OTA power)
+cut the pairs at 0.75 V from 21 to 1 but not at 0.15 V, and was not adopted. The swing is normal
+operation, so the benches judge the virtual ground rather than INT's range (Whole converter, below).
+
+**blk_ota found no gain at 0.90 V at ff, 1.08 V and 125 °C.** With about 17 dB of gain at the top, a
+±10 mV input sweep never reached 0.90 V. The sweep is ±50 mV.
+
 **Bias slow to start.** The 20 µA replica sink pulled vbp off VDDA against about 1.8 pF of source
 gates, so vbp was still 0.2 V high 30 ns after the supply ramp, the NMOS cascode bias followed it, and
 INT sat near 0.3 V with SUM 0.1 V off VCM for 35 ns after reset was released (startup, tt, with the
