@@ -297,6 +297,19 @@ transferring paths near −0.8 V, which no device can hold, because a tracking p
 boost_high have no DC path. The converter benches now start every well, and the tracking paths' gates
 and boost nodes, at design values by `.ic`.
 
+**Run stopped at 0.3 ns at ff on the extracted slice.** With the wells of the transferring paths held
+at 0 V by `.ic`, convert at ff stopped at 0.305 ns with a time step too small in the well junction of
+path 0, at the same instant with gmin raised, a smaller maximum step, second-order Gear or a retry at
+reltol=1e-3 (convert, ff, outside CI). Without the clamp, or with KLU off, it ran. Those wells are tied to
+VSS by their own slices, so they are now only guided there by `.nodeset`, and the operating point puts
+them at 0.04 µV.
+
+**Extracted slice twice as slow to simulate.** Magic writes each finger as a device of its own, so the
+drawn slice had 99 transistors against 52 in the schematic, and convert at tt took 447 s against 290 s
+for the schematic (convert, tt, both under full load). `make netlist` merges the fingers of each
+transistor back into one device with its finger count and summed junction areas, and drops a dummy
+whose four terminals are all on VSS (measure/fingers.py, with tests), giving 52 devices and 336 s.
+
 ## Slice layout
 
 **Ideal elements refused by LVS.** The slice's estimated wire loads (cparasitic) cannot be drawn, so the
