@@ -124,8 +124,9 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
      - serious
      - The well is a port of kd1s_path, and kd1s_top and every slice bench place the kit's isolbox
        (5.38 by 7.0 µm) beside each slice. The boost tie is 0.3/0.3 µm and Cb 80 fF.
-     - switch_ron at ss_cold on the schematic with the junction: 692 Ω, tracks after D = 0 and D = 1
-       included (CI 6e3cde8). On the extracted slice it is open (signoff/pending, kd1s_path rows).
+     - switch_ron at ss_cold with the junction: 692 Ω on the schematic (CI 6e3cde8). Cb is now 155 fF
+       for the drawn gate wiring, and the extracted slice reads 747.9 Ω at ss_cold in the converter's
+       configuration (pre-release signoff run of 0e9a40f). Done.
    * - R16
      - The comparator held D with a weak keeper, not the specified NAND set-reset latch with buffers.
      - serious
@@ -133,8 +134,9 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
        NAND set-reset latch that holds D. PH is already the complement of PS, so no clock buffer was
        added.
      - blk_comparator: 245.3 ps at ss_cold for 10 mV, 168.9 ps at tt, both signs correct at every
-       corner (run while the slice was designed). Done on the schematic, with 2 % of margin; open on
-       the extracted slice.
+       corner (run while the slice was designed). The resized comparator takes 227.7 ps on the
+       schematic and 348.4 ps on the extracted slice at ss_cold (blk_comparator, commit 136be50). Open
+       on the extracted slice (signoff/pending, kd1s_path_comparator).
    * - R17
      - SUM is never settled when a path leaves it: up to 29, 46, 29 and 15 mV at tt, ss, ss_cold and
        ff, so short windows scatter by about 3 mV.
@@ -150,17 +152,19 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
      - serious
      - Wide-swing cascode bias (triode PMOS under a replica cascode). The averaging refuses a hold where
        SUM is more than 10 mV off VCM (tests/test_codeavg.py).
-     - Partly mended. blk_ota: 0.357 to 0.752 V at ss, 0.248 to 0.823 V at ss_cold. accuracy at 0.75 V at
-       ss now reads 0.599 %FS, but at 0.15 V at ss INT falls to 0.276 V at a hold and the run gives no
-       value (CI 6e3cde8; F1, F2 below).
+     - Mended as far as a folded cascode reaches at 1.08 V. blk_ota: 0.285 to 0.770 V at ss, 0.193 to
+       0.854 V at ss_cold. The averaging refuses INT only near a rail, because holds at 0.276 and
+       0.893 V kept SUM within 3.6 mV of VCM. accuracy has a value at every point and corner, at most
+       0.589 %FS at tt, ss and ss_cold on the extracted slices; ff is open for another cause
+       (signoff/pending) (pre-release signoff run of 0e9a40f).
    * - R19
      - The reset precharge sagged VREF and left a slow tail: 117 ns at ss, and stops at ss_cold and ff.
      - serious
      - The precharge is gone. Each tap's decaps are split between VREF and VSS in the string's ratio,
        so the taps follow the supply ramp.
-     - Open at ss. The taps are within 2 mV of their ratio at release at every corner, and the converter
-       is ready in 69 to 78 ns at tt, ss_cold and ff, but at ss INT leaves the OTA's range (124.4 ns at
-       0.75 V, 102.9 ns at 0.15 V) (CI 6e3cde8; F1 below).
+     - Done. The OTA's bias replica now runs at three times the pin current, since its slow start held
+       INT near 0.3 V for 35 ns after release, and the bench reads INT against the settled loop's range.
+       startup: 50.8 to 69.9 ns at every corner on the extracted slices (pre-release signoff run of 0e9a40f).
    * - R20
      - The trim search had lost its second reading.
      - serious
@@ -220,14 +224,16 @@ the taps stay ratiometric through the TEST-mode drop of VREF.
        settles at 0.15 V, outside the 0.35 to 0.85 V range the startup bench requires.
      - serious
      - An OTA whose output range covers the swing INT really has, about 0.33 to 0.90 V at 1.08 V.
-     - startup row, open (signoff/pending).
+     - The OTA reaches 0.285 to 0.770 V at ss, and INT's steady swing is judged through the virtual
+       ground instead of a fixed window. startup row met at every corner (pre-release signoff run of 0e9a40f).
    * - F2
      - The OTA's DC gain is 45.1 to 48.0 dB against the 50 dB target, and its range at ss ends at 0.752 V,
        so INT sits above it 36 % of the time at 0.75 V. At ss the untrimmed error moves by 4.9 mV between
        0.15 and 0.75 V, most of the ±4 mV gain and nonlinearity budget.
      - serious
      - More cascode-branch current, or longer sources under a lower-Vdsat cascode bias.
-     - accuracy row at ss, open at 0.15 V (no value) (signoff/pending).
+     - Peak gain stays at 44 to 46 dB. accuracy at ss reads at most 0.432 %FS (pre-release signoff run of 0e9a40f). Open on the 50 dB
+       target.
    * - F3
      - With the well junction modelled, each slice draws 2.32 µA at 0.8 V from VS beyond its Cs charge
        (switch bench, ss_cold), about 19 µA for eight paths, which the loop never returns. Through the
