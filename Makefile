@@ -35,6 +35,11 @@ netlist: layout
 	  || { tail -n 5 build/extract.log; echo "extracting the slice failed: see build/extract.log"; exit 1; }
 	$(PYTHON) -m measure.fingers build/extracted/kd1s_path.spice build/netlist/kd1s_path.spice
 
+# the single runs below draw and extract the slice once, and again after its sources change
+NETLIST := build/netlist/kd1s_path.spice
+$(NETLIST): layout/kd1s_path.tcl spice/kd1s_path.spice measure/fingers.py signoff/kd1s_path.toml
+	$(MAKE) netlist
+
 # doc/kd1s_path_layout.png from the drawn slice; needs klayout's python module ($(PYTHON_EXE))
 PYTHON_EXE ?= python3
 picture: layout
@@ -43,7 +48,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/kd1s_path.gds doc/kd1s_path_layout.png $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
 
 # main job: one dc conversion at typical
-convert: tools
+convert: tools $(NETLIST)
 	@$(PYTHON) -c "import sys; v = float('$(VIN)'); sys.exit(0 if 0.1 <= v <= 0.8 else 1)" 2>/dev/null \
 	  || { echo "VIN must be a number from 0.1 to 0.8 (volts), not '$(VIN)'"; exit 1; }
 	@mkdir -p build
@@ -66,29 +71,29 @@ pending:
 	@cat signoff/pending
 
 # records kept outside ci
-deadzone: tools
+deadzone: tools $(NETLIST)
 	signoff sim $(CONFIG) convert --corner tt --at vin=0.449,0.450,0.451
 
-stress: tools
+stress: tools $(NETLIST)
 	signoff sim $(CONFIG) switch --corner ff
 
-comparator: tools
+comparator: tools $(NETLIST)
 	signoff sim $(CONFIG) blk_comparator --corner ss_cold
 
 # cpu seconds per simulated ns of the convert deck at tt; run it on an idle machine
-speed: tools
+speed: tools $(NETLIST)
 	$(PYTHON) -m measure.speed build/speed
 
 # ten seeds at every corner, outside ci
-mismatch: tools
+mismatch: tools $(NETLIST)
 	signoff run sweeps/mismatch.toml
 
 # each block's shortest bench once at the crossings, outside ci
 CROSSINGS := ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_wcs
-crossings: tools
+crossings: tools $(NETLIST)
 	signoff sim sweeps/crossings.toml switch blk_comparator blk_ota integrator blk_divider blk_trim blk_testmux blk_clkgen \
 	  --corner $(CROSSINGS) --out build/crossings
 
-timing: tools
+timing: tools $(NETLIST)
 	signoff sim $(CONFIG) convert --corner ss_cold
 	signoff sim $(CONFIG) convert --corner ff

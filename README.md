@@ -21,7 +21,7 @@ Each path has a bootstrapped NMOS input switch onto a 100 fF MIM sampling capaci
 double-tail comparator. The comparator's latch sets and clears a NAND set-reset latch that holds D for
 the frame, and its outputs switch the capacitor's bottom plate to VREF or to ground. The top plate
 moves between VCM and SUM through PMOS switches with NMOS halves beside them. The input switch and its
-boost tie sit in an isolated p-well that follows VS while tracking, with an 80 fF bootstrap capacitor.
+boost tie sit in an isolated p-well that follows VS while tracking, with a 155 fF bootstrap capacitor.
 The shared integrator is a single-stage folded-cascode OTA with a wide-swing cascode bias and a 400 fF
 feedback capacitor, for a gain of 0.25. An rsil divider on VREF sets the virtual ground, the comparator
 threshold and the trim reference, and its decaps are split between VREF and ground in the string's
@@ -31,49 +31,47 @@ offset in 2.25 mV steps, and only the abs(code − 16) active units switch.
 
 ## Status
 
-Only SIGNOFF PASS is signed off, and this design is not. CI ends SIGNOFF OPEN: every row that fails is
-listed with its reason and best figure in signoff/pending, which CI prints. On the schematic the
-converter converts at every corner, and the convert, power, residual offset, switch and integrator
-rows are met. Open are start-up at ss, accuracy at 0.15 V at ss and at 0.75 V at ss_cold, the trim range
-at ss_cold, two crossings of the integrator and the comparator, the real-number model, the logic and
-its flow, and the drawn slice, which is clean in DRC but whose extracted netlist is not yet good enough
-to replace the schematic in the converter.
+Only SIGNOFF PASS is signed off, and this design is not. CI ends SIGNOFF OPEN for the converter: every
+row that fails is listed with its reason and best figure in signoff/pending, which CI prints. The drawn
+slice (signoff/kd1s_path.toml) ends SIGNOFF PASS. Every whole-converter bench simulates eight copies of
+the extracted slice. On them the converter converts and starts at every corner, and the convert, power,
+startup and switch rows are met. Open are accuracy and the residual offset at ff, the integrator's
+unity-gain frequency at ss, the trim range at ss_cold, the comparator's speed on the drawn slice, the
+real-number model, the logic and its flow.
 
 ## Results
 
-All figures are on the schematic, from the local CI run of commit 6e3cde8 on a clean clone (`bash
-.ci/run` with CI=true and an empty HOME), unless a row says otherwise. The drawn slice's rows come from
-the same run's check of signoff/kd1s_path.toml.
+Figures are from the pre-release signoff run of commit 0e9a40f on a clean clone (`signoff run` of
+both configurations, the design of the landed commit ea5ff48) on eight copies of the extracted slice.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| convert_tt | at most 5 %FS | 0.288 %FS | tt | met |
-| convert | at most 5 %FS | 0.335 %FS | ss (0.039 at ss_cold, 0.048 at ff) | met |
-| power | at most 2.5 mW | 1.535 mW | tt | met |
-| startup | at most 100 ns | 124.4 ns | ss, 0.75 V (102.9 at 0.15 V; 62 to 78 ns at tt, ss_cold and ff) | open |
-| accuracy | at most 1 %FS | 0.608 %FS | ff, 0.75 V; no value at ss at 0.15 V and at ss_cold at 0.75 V | open |
-| trim_range | at least 30 mV | 29.56 mV | ss_cold (30.94 at ss, 33.90 at tt, 32.77 at ff) | open |
-| offset_untrimmed | reported | −4.69 to −0.48 mV | tt, three seeds | stretch |
-| residual_offset | ±4 mV | −2.03 to +3.18 mV | every corner, three seeds (worst ss_cold, seed 3) | met |
-| residual_offset_stretch | ±2 mV | +3.18 mV | ss_cold, seed 3 | stretch, missed |
-| switch_ron | at most 1250 Ω | 692.1 Ω | ss_cold, tracks after D = 0 and D = 1 | met |
-| integrator_ugf | at least 200 MHz | 210.5 MHz | ss | met |
-| integrator_pm | at least 55° | 61.2° | tt | met |
-| sampling_noise | reported | 126.4 µV rms (110.7 to 143.0) | tt (all corners) | stretch, a .noise estimate |
-| switch_ron, drawn slice | at most 1250 Ω | 773.0 Ω at tt, 535.2 Ω at ff | extracted; no value at ss_cold | open |
-| drawn slice DRC and LVS | zero errors, match | DRC clean, 3195.8 µm² | LVS open on the schematic's estimated wire loads | open |
+| convert_tt | at most 5 %FS | 1.755 %FS | tt | met |
+| convert | at most 5 %FS | 2.839 %FS | ff | met |
+| power | at most 2.5 mW | 2.219 mW | tt | met |
+| startup | at most 100 ns | 69.9 ns | worst of every corner at 0.15 and 0.75 V (50.8 ns at best) | met |
+| accuracy | at most 1 %FS | 1.502 %FS | ff, 0.75 V (1.150 at 0.45 V, 0.801 at 0.15 V); at most 0.589 at tt, ss and ss_cold | open |
+| trim_range | at least 30 mV | 27.87 mV | ss_cold (27.9 to 32.7 mV over the corners) | open |
+| offset_untrimmed | reported | +16.76 to +18.59 mV | tt, three seeds | stretch |
+| residual_offset | ±4 mV | +8.47 to +11.10 mV | ff, three seeds (−1.28 to +1.94 mV at tt, ss and ss_cold) | open |
+| switch_ron | at most 1250 Ω | 747.9 Ω | ss_cold, tracks after D = 0 and D = 1 | met |
+| integrator_ugf | at least 200 MHz | 177.7 MHz | ss | open |
+| integrator_pm | at least 55° | 66.0° | ff | met |
+| sampling_noise | reported | 126.3 µV rms | tt | stretch, a .noise estimate |
+| drawn slice DRC, LVS and switch_ron | zero errors, match, at most 1250 Ω | SIGNOFF PASS, 4786.2 µm² | extracted, tt, ss_cold and ff | met |
 | sndr, sndr_stretch, model_agreement | | not measured | | open, the model is not built |
 | logic_failures, logic_reset_unknowns | | not measured | | open, the logic is not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not measured | | open, the logic is not built |
 
-Over the same runs the two windows of convert agree within 0.39 mV at every corner, INT stays within
-0.35 to 0.70 V at 0.30 V, and D has at least 2.35 ns of setup and 3.78 ns of hold at CK100.
+The untrimmed offset moves by about 10 mV from tt, where the trim is set, to ff. Its carrier is the
+drawn top plate's coupling to track_bar and `on` (doc/failures.md, "Top plate charged by its
+neighbours' edges"), which also sets accuracy and the residual offset at ff.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| kd1s_path | spice/kd1s_path.spice | one of eight slices (52 MOS): bootstrapped switch, Cs, top-plate and DAC switches, comparator with its set-reset latch, non-overlap gates |
+| kd1s_path | spice/kd1s_path.spice | one of eight slices (52 MOS): bootstrapped switch, Cs, top-plate and DAC switches, comparator with its set-reset latch, non-overlap gates; the converter simulates its extracted netlist |
 | kd1s_ota | spice/kd1s_ota.spice | folded-cascode OTA with its wide-swing bias from IBIAS |
 | kd1s_divider | spice/kd1s_divider.spice | rsil reference string, VTH filter, ratio-split decaps and the VTEST string |
 | kd1s_trim | spice/kd1s_trim.spice | 5-bit offset-binary trim array and its ones' complement decoder (86 MOS) |
@@ -118,15 +116,18 @@ figures against the specification. Its last line is the verdict, and only SIGNOF
 is missing.
 
     make setup convert VIN=0.45     # one DC conversion at tt, about 5 minutes
-    make test                       # the whole check, about 35 minutes on 8 cores
+    make test                       # the whole check, about 30 minutes on 8 cores
 
-The times are those of `make speed` (302 s for the convert deck at tt) and of the local CI runs of
-6e3cde8 and a2b85b5 (34.6 and 33.6 minutes).
+The times are those of `make speed` (220 s for the convert deck at tt, commit f76f042) and of the CI
+run that landed commit ea5ff48 (1564 s).
 
 `make convert` prints the input, the corrected mean code against the ideal, the error and the
 input-referred offset, the power and the path-sum codes; `CORNER=ss_cold` selects another corner.
-`make test` draws the slice (`make layout`), runs pytest on the measurement scripts, runs `signoff run`
-on each configuration in signoff/ and prints signoff/pending. CI (.ci/run) installs the Python
+`make test` draws the slice (`make layout`), extracts it and merges each transistor's fingers into one
+device for simulation speed (`make netlist`, build/netlist/kd1s_path.spice), runs pytest on the
+measurement scripts, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+The single runs (`make convert` and the records below) build the netlist first when it is missing or
+older than its sources. `make picture` redraws doc/kd1s_path_layout.png with KLayout's Python module. CI (.ci/run) installs the Python
 packages and runs `make test`.
 
 ## Measurement
@@ -134,10 +135,12 @@ packages and runs `make test`.
 Over a window between two clock holds, charge balance on the integrator gives the corrected mean code
 8/M·(ΣD + (CF/Cs)·ΔVF/VREF) for the M decisions strobed in the window, where VF is the voltage across
 CF. The benches therefore stop CLK800 low for at least 5 ns at both ends of every window, read VF at
-the end of each hold, and count exactly the decisions strobed in between. A hold is refused where INT
-is outside 0.35 to 0.85 V or SUM is more than 10 mV off VCM. The offset is the corrected code at a 0.45 V
-input less 4, times VREF/8. Each run starts INT, SUM, the supplies and the slices' wells and boost nodes
-at design values by .ic and runs the clock for one frame before its first hold.
+the end of each hold, and count exactly the decisions strobed in between. A hold is refused where SUM is
+more than 10 mV off VCM, or where INT is within 0.1 V of a rail. The offset is the corrected code at a 0.45 V
+input less 4, times VREF/8. Each run starts INT, SUM and the supplies at design values by .ic, and the
+tracking paths' wells, gates and boost nodes too. The wells of the other four paths, which their
+slices clamp to ground, are only guided there by .nodeset. The clock runs for one frame before the
+first hold.
 
 | Script | Purpose |
 |---|---|
@@ -179,18 +182,15 @@ reltol=2e-3, KLU and rshunt=1e12 (1 TΩ from every node to ground, which keeps f
 defined at the operating point). The trim search reruns a converter run once at reltol=1e-3 when it
 stops with a time step too small, and prints a note when it does.
 
-The whole converter has 707 MOS devices: 416 in the eight slices, 176 in the clock generator, 86 in
+The whole converter has 707 MOS devices: 416 in the eight extracted slices (99 fingers each in the
+layout, merged into 52 devices with their wiring capacitance kept), 176 in the clock generator, 86 in
 the trim array and 29 in the rest. CI simulates 19,705 ns of whole converter in all: twelve accuracy
 runs of 809 ns, twelve trim runs of 489 ns and three TEST readings of 70 ns, four convert runs of
-350 ns, four startup runs of twice 140 ns and twenty trim_range readings of 70 ns. The local CI run of
-commit 6e3cde8 took 34.6 minutes (34:36) on this 8-core machine, with 260 CPU minutes, and `make speed`
-on the same machine, idle, right after it reported 0.865 CPU seconds per simulated ns for the convert
-deck at tt (0.850 s/ns of ngspice's own analysis time, which follows the wall clock in this build). A
-machine 2.2 times slower per core would need about 76 minutes. Before this revision the convert deck took
-224 s for 359.75 ns on the same machine (`signoff sim` at tt on commit 5eeb506, 0.62 s/ns), so the
-slices' repairs cost about 40 % in simulation speed although the MOS count hardly moved. The wells'
-junctions are not the cause: with plain capacitors in their place the deck ran at 0.902 against
-0.873 CPU s/ns (two runs side by side on commit 6e3cde8); which change is, is open.
+350 ns, four startup runs of twice 140 ns and twenty trim_range readings of 70 ns. The CI run that
+landed commit ea5ff48 took 1564 s (26.1 minutes) on 8 cores. `make speed` on this machine, idle,
+reported 0.629 CPU seconds per simulated ns for the convert deck at tt on commit f76f042, which has
+the same design (0.617 s/ns of ngspice's own analysis time, which follows the wall clock in this
+build). At 2.2 times that per core, CI would need about 60 minutes.
 
 The simulator's own charge error bounds what the figures can resolve. blk_charge counts the charge one
 slice delivers to SUM over eight frames at reltol 2e-3 and again at 1e-4; the difference is 0.071,
@@ -205,7 +205,7 @@ These runs are make targets and gate nothing.
 
 | Target | Run | Result |
 |---|---|---|
-| `make speed` | convert deck at tt, idle machine, commit 6e3cde8 | 0.865 CPU s per simulated ns (349.75 ns in 302.5 s) |
+| `make speed` | convert deck at tt, idle machine, commit f76f042 | 0.629 CPU s per simulated ns (349.75 ns in 219.8 s) |
 | `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives, commit f450e9b | two misses, both in signoff/pending: the integrator's speed state reaches 196.7 MHz at sf and 125 °C, and D falls 455.9 ps after the strobe at ff, 1.08 V and 125 °C. Elsewhere the switch stays at or below 774 Ω, the comparator decides within 243 ps, the integrator keeps at least 207.7 MHz and 68.1°, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 73 ps, the divider draws at most 134 µA and the mux at most 35 Ω |
 | `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit 6e3cde8 | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.03 to +3.79 mV), but seed 8 reads +5.76 mV at ss_cold after +2.85 mV at tt; untrimmed offset −5.60 to +0.11 mV over the ten seeds; the ±2 mV stretch is missed in 9 of 40 runs. 44.4 minutes on 8 cores; eight converter runs of seeds 6 and 7 stopped with a time step too small and were run again at reltol 1e-3, as the trim search does |
 | `make comparator` | blk_comparator at ss_cold, 10 mV input, commit 6e3cde8 | 245.4 ps, against at most 250 ps |
@@ -217,6 +217,6 @@ These runs are make targets and gate nothing.
 
 signoff/pending lists every row of the specification that is not met yet, with its reason and best
 figure, and every part not built yet: the real-number model and its agreement bench, kd1s_logic with
-its bench and flow, the extracted slice in the converter, the planted faults that need the model and
+its bench and flow, the planted faults that need the model and
 the logic, the 16-path version and the datasheet. doc/design_review.rst keeps the review findings and
 their status, and doc/failures.md every design failure with its cause and fix.
