@@ -19,8 +19,8 @@ xndiode vbnc vbnc VSS VSS sg13_lv_nmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd
 
 * input pair
 xtail tail IBIAS VSS VSS sg13_lv_nmos w=132u l=1u ng=22 ad=25.08p as=26.88p pd=140.36u ps=152.96u $ 22 times the pin, 405 ua, for 200 mhz at sf and 125 c
-xinp foldp INP tail VSS sg13_lv_nmos w=60u l=0.5u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ gm 1.9 ms at ss, moderate inversion
-xinn foldn INN tail VSS sg13_lv_nmos w=60u l=0.5u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ gm 1.9 ms at ss, moderate inversion
+xinp foldp INP tail VSS sg13_lv_nmos w=60u l=0.25u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ gm 2.3 ms at ss, half the gate of 0.5u on sum
+xinn foldn INN tail VSS sg13_lv_nmos w=60u l=0.25u ng=10 ad=11.4p as=13.2p pd=63.8u ps=76.4u $ gm 2.3 ms at ss, half the gate of 0.5u on sum
 
 * folded cascode
 xsourcep foldp vbp VDDA VDDA sg13_lv_pmos w=228u l=0.5u ng=38 ad=43.32p as=45.12p pd=242.44u ps=255.04u $ 270 ua at 0.19 v at ss, 65 ua of it into the cascode
@@ -29,13 +29,13 @@ xcascp mirror vbpc foldp VDDA sg13_lv_pmos w=144u l=0.15u ng=24 ad=27.36p as=29.
 xcascn OUT vbpc foldn VDDA sg13_lv_pmos w=144u l=0.15u ng=24 ad=27.36p as=29.16p pd=153.12u ps=165.72u $ weak inversion for a low vdsat, short for the folding pole
 xncascp mirror vbnc sinkp VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ gain of 15 on the sink
 xncascn OUT vbnc sinkn VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ gain of 15 on the sink
-* the mirror gate carries half the signal, so the sinks stay short to keep its pole near 1 ghz
-xsinkp sinkp mirror VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ 65 ua, 65 ff of gate
-xsinkn sinkn mirror VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ 65 ua, 65 ff of gate
+* the mirror gate carries half the signal, so the sinks are short and gm holds to 530 mhz at ss
+xsinkp sinkp mirror VSS VSS sg13_lv_nmos w=16.8u l=0.35u ng=4 ad=3.192p as=4.452p pd=18.32u ps=27.32u $ 65 ua, about 32 ff of gate
+xsinkn sinkn mirror VSS VSS sg13_lv_nmos w=16.8u l=0.35u ng=4 ad=3.192p as=4.452p pd=18.32u ps=27.32u $ 65 ua, about 32 ff of gate
 
 * compensation
-* a small fixed load keeps the margin state near 59 deg at tt
-xcomp OUT VSS cap_cmim w=4.4u l=4.4u $ 30 ff, costs 7 % of the ugf at ss
+* a small fixed load keeps the margin state at 65 deg or more at ff
+xcomp OUT VSS cap_cmim w=4.4u l=4.4u $ 30 ff, costs 6 % of the ugf at ss
 
 * wiring
 xwfoldp foldp VSS cparasitic c=3f
