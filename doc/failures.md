@@ -135,6 +135,18 @@ device raised the ceiling only 16 or 27 mV for 1.7 or 3.5 dB and 6 or 12 % of gm
 shunts signal current at the folding node (integrator, ss and sf_hot). The tail is now 22 times the pin
 current (405 µA), giving 217.4 MHz at ss and 205.3 MHz at sf and 125 °C, with at least 58.8° of margin.
 
+**UGF 177.7 MHz at ss on the extracted slices.** The drawn slices' wiring lowered the speed state's
+feedback factor from 0.314 to 0.299 and raised its load to 456 fF, and the transconductance already fell
+by 3 dB at 428 MHz at ss through the mirror doublet (integrator at ss on the extracted slices of
+f76f042; 176.4 MHz at sf, 1.08 V and 125 °C). The input pair is now 0.25 µm long at the same width,
+which halves its gate on SUM and raises gm from 1.94 to 2.28 mS at ss, and the mirror sinks are
+16.8/0.35 µm in place of 24/0.5 µm, which moves the gm roll-off to 533 MHz. The supply current does not
+change. This gives 241.1 MHz at ss and 229.7 MHz at sf and 125 °C, with at least 65.1° of margin (ff,
+margin state), and the output range stays at 0.282 to 0.771 V at ss and 0.194 to 0.859 V at ss_cold
+(integrator, crossings and blk_ota on the extracted slices of 517d3d9). Leaving out the 30 fF
+compensation capacitor alone gave 188.8 MHz at ss, and a 0.3 µm pair alone 215.2 MHz. The pair's area
+is halved, so its share of the untrimmed offset grows by about 1.4 times.
+
 **INT swings wider than the ideal model.** At ss INT covers 0.52 to 0.87 V at 0.75 V and 0.27 to 0.66 V
 at 0.15 V with every OTA variant tried, because half the minority decisions come in back-to-back pairs:
 a kick pulls INT about 33 mV through CF and the OTA lifts it back only about 1 ns later, so the next
@@ -417,7 +429,8 @@ to track_bar and on (Top plate charged by its neighbours' edges, above).
 seeds (same cause as accuracy at ff) and the integrator 177.7 MHz at ss (pre-release signoff run of
 0e9a40f). The first attempt on the layout was the trial layout of that note, which brought the
 untrimmed offset to −0.23 mV at tt and +5.10 mV at ff but was not yet run through the converter's rows.
-The OTA has not yet been resized for the extracted load on SUM and INT.
+A shorter input pair and shorter mirror sinks in the OTA bring integrator_ugf to 241.1 MHz at ss on the
+extracted slices (UGF 177.7 MHz at ss on the extracted slices, above).
 
 **trim_range.** First converter (CI run of c47a01f): 28.9 mV at ss, with two-frame TEST readings that
 scatter by about 3 mV. Second attempt, the ones' complement decode, the NMOS halves and the wide-swing
