@@ -31,6 +31,7 @@ set spacing 0.4
 # {mos name type w l nf {source and drain nets, left to right} gate ?flip?}, w is one finger
 # flip turns one device of a row the other way, to keep the boosted gate in one channel
 # {tap type net}, {gap dx}, {well net} ... {endwell}, {iso}
+# {mark name} keeps an x for a trunk, {under name} centres the next device under a device or mark of another row
 set rows {}
 set styles {}
 
@@ -117,9 +118,12 @@ lappend rows {
     {tap psd VSS}
     {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
     {tap psd VSS}
-    {mos xvcmn nmos 1 0.5 1 {VCM top} on}
-    {mos xsumn nmos 1 0.5 1 {top SUM} done}
     {mos xdoneinvn nmos 1 0.13 1 {VSS done} done_bar}
+    {tap psd VSS}
+    {under xvcm}
+    {mos xvcmn nmos 1 0.5 1 {VCM top} on}
+    {under xsum}
+    {mos xsumn nmos 1 0.5 1 {top SUM} done}
     {tap psd VSS}
 }
 
@@ -156,7 +160,9 @@ lappend rows {
     {mos xdach pmos 1 0.13 2 {VREF bottom VREF} dac_high_bar flip}
     {tap nsd VDDA}
     {endwell}
-    {gap 2.0}
+    {gap 1.0}
+    {mark bottom}
+    {gap 1.0}
     {well VCM}
     {tap nsd VCM}
     {mos xvcm pmos 2.5 0.2 2 {VCM top VCM} track_bar}
@@ -236,9 +242,15 @@ proc gate_stub {k net x y {style ""}} {
 }
 
 proc place_mos {k part x base} {
-    global drawing styles
+    global drawing styles centre_of below
     lassign $part kind name type w l nf strips gate flip
     set style [lindex $styles $k]
+    if {$below ne ""} {
+        if {[info exists centre_of($below)]} {
+            set x [expr {max($x, $centre_of($below) - [mos_width $type $l $nf] / 2.0)}]
+        }
+        set below ""
+    }
     if {$flip eq "flip"} {set style [expr {$style eq "n" ? "p" : "n"}]}
     if {$drawing} {
         box [f $x] [f $base] [f $x] [f $base]
@@ -252,6 +264,7 @@ proc place_mos {k part x base} {
     set height [mos_height $w]
     set cx [expr {$x + $width / 2.0}]
     set cy [expr {$base + $height / 2.0}]
+    set centre_of($name) $cx
     set step [expr {$l + 0.38}]
     set i 0
     foreach net $strips {
@@ -351,8 +364,9 @@ proc place_iso {k x base} {
     return $x1
 }
 
+set below ""
 proc place_rows {} {
-    global rows row_base spacing drawing row_shift axis_marks
+    global rows row_base spacing drawing row_shift axis_marks centre_of below
     set k 0
     foreach row $rows {
         set x [expr {1.0 + $row_shift($k)}]
@@ -363,6 +377,8 @@ proc place_rows {} {
                 mos {set x [expr {[place_mos $k $item $x $base] + $spacing}]}
                 tap {set x [expr {[place_tap $k [lindex $item 1] [lindex $item 2] $x $base] + $spacing}]}
                 gap {set x [expr {$x + [lindex $item 1]}]}
+                mark {set centre_of([lindex $item 1]) $x}
+                under {set below [lindex $item 1]}
                 axis {
                     if {[lindex $item 1] eq "begin"} {
                         lappend axis_marks($k) $x
@@ -406,7 +422,9 @@ array unset axis_marks
 set row_right [place_rows]
 
 # cb sits low over the bootstrap devices, with its top-plate trunk between their boost_high contacts
-# cs sits above it, with its bottom-plate trunk over the input switch
+# cs sits above it over the top-plate switches
+# its top-plate trunk climbs right of every row, so no switching trunk runs beside it,
+# and its bottom-plate trunk runs in the gap between the vdda and vcm wells
 proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / [llength $values]}
 }
@@ -418,9 +436,11 @@ foreach key [array names stubs *,boost_high] {lappend boost_xs {*}$stubs($key)}
 set trunk(boost_high) [expr {round([mean $boost_xs] * 4) / 4.0}]
 set trunk(WELL) [expr {$trunk(boost_high) - 3.0}]
 set cb_x [expr {$trunk(boost_high) - 1.5 - $cb_plate / 2.0}]
-set trunk(bottom) [expr {round([mean [lrange [lsort -real $stubs(4,lo,bottom)] 0 1]] * 4) / 4.0}]
-set trunk(top) [expr {$trunk(bottom) + 3.0}]
-set cs_x [expr {$trunk(bottom) + 1.5 - $cs_plate / 2.0}]
+set trunk(bottom) [expr {round($centre_of(bottom) * 4) / 4.0}]
+set right_edge 0
+foreach {k right} $row_right {set right_edge [expr {max($right_edge, $right)}]}
+set trunk(top) [expr {ceil(($right_edge + 0.6) * 4) / 4.0}]
+set cs_x [expr {($trunk(bottom) + $trunk(top) - $cs_plate) / 2.0}]
 set cap_nets {top bottom boost_high WELL}
 
 # nets that reach more than one band get an m4 trunk near the middle of their stubs
@@ -639,15 +659,22 @@ proc place_cap {name size x0 top_net bottom_net base} {
     global trunk
     box [f $x0] [f $base] [f $x0] [f $base]
     magic::gencell sg13g2::cap_cmim $name w $size l $size
+    set middle [expr {$x0 + $size / 2.0 + 0.6}]
+    set reach [expr {$size / 2.0 - 1.0}]
 
-    # bottom plate tab in metal5
+    # bottom plate tab in metal5, with a foot along the plate's edge when the trunk is off the plate
     set bx $trunk($bottom_net)
     rect metal5 [expr {$bx - 0.3}] [expr {$base - 2.6}] [expr {$bx + 0.3}] [expr {$base + 0.1}]
+    if {$bx < $middle - $reach} {
+        rect metal5 [expr {$bx - 0.3}] [expr {$base - 0.5}] [expr {$middle - $reach}] [expr {$base + 0.1}]
+    } elseif {$bx > $middle + $reach} {
+        rect metal5 [expr {$middle + $reach}] [expr {$base - 0.5}] [expr {$bx + 0.3}] [expr {$base + 0.1}]
+    }
     via via4 $bx [expr {$base - 2.4}]
 
     # top plate tab in topmetal1, down through topvia1 and via4
     set tx $trunk($top_net)
-    rect metal6 [expr {$tx - 0.82}] [expr {$base - 2.3}] [expr {$tx + 0.82}] [expr {$base + 2.0}]
+    rect metal6 [expr {min($tx - 0.82, $middle + $reach - 0.82)}] [expr {$base - 2.3}] [expr {max($tx + 0.82, $middle - $reach + 0.82)}] [expr {$base + 2.0}]
     rect metal5 [expr {$tx - 0.31}] [expr {$base - 2.6}] [expr {$tx + 0.31}] [expr {$base - 1.28}]
     rect via5 [expr {$tx - 0.31}] [expr {$base - 1.9}] [expr {$tx + 0.31}] [expr {$base - 1.28}]
     via via4 $tx [expr {$base - 2.4}]
