@@ -35,64 +35,63 @@ set spacing 0.4
 set rows {}
 set styles {}
 
-# comparator nmos, each half the mirror image of the other about the input pair
-# the clear devices sit on both sides of the pair, int outside and vth inside
+# comparator nmos: the input pair on the axis between the clears
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {mos xhighn nmos 3 0.2 2 {VSS dac_high_bar VSS} out_int}
-    {mos xdonen1 nmos 1 0.13 1 {VSS done_bar} out_int}
-    {mos xlatchni nmos 0.5 0.13 1 {VSS out_int} out_vth}
-    {tap psd VSS}
-    {mos xclearint_a nmos 3 0.13 1 {VSS out_int} fall_int}
-    {mos xclearvth_a nmos 3 0.13 1 {out_vth VSS} fall_vth}
+    {mos xclearint nmos 3 0.13 2 {out_int VSS out_int} fall_int}
     {tap psd VSS}
     {mos xdummy1 nmos 3 0.3 1 {VSS VSS} VSS}
     {mos xpairint_a nmos 3 0.3 1 {fall_int tail} INT}
     {axis begin}
     {mos xpairvth_a nmos 3 0.3 1 {tail fall_vth} VTH}
-    {mos xtail1 nmos 1.1 0.13 2 {VSS tail VSS} PS}
+    {mos xtail1 nmos 1.65 0.13 2 {VSS tail VSS} PS}
     {mos xpairvth_b nmos 3 0.3 1 {fall_vth tail} VTH}
     {axis end}
     {mos xpairint_b nmos 3 0.3 1 {tail fall_int} INT}
     {mos xdummy2 nmos 3 0.3 1 {VSS VSS} VSS}
     {tap psd VSS}
-    {mos xclearvth_b nmos 3 0.13 1 {VSS out_vth} fall_vth}
-    {mos xclearint_b nmos 3 0.13 1 {out_int VSS} fall_int}
-    {tap psd VSS}
-    {mos xlatchnv nmos 0.5 0.13 1 {out_vth VSS} out_int}
-    {mos xdonen2 nmos 1 0.13 1 {done_bar VSS} out_vth}
-    {mos xresetn nmos 3 0.2 2 {VSS reset_bar VSS} out_vth}
+    {mos xclearvth nmos 3 0.13 2 {out_vth VSS out_vth} fall_vth}
     {tap psd VSS}
 }
 
-# comparator pmos on vdda between the vddd pull-ups of both halves
+# latch and output loads: every latch output terminal lies in this row or the clears below,
+# so out_int and out_vth stay within channels 1 and 2
+# int on the left, vth on the right, the weak vddd pull-ups share one well on the axis
 lappend styles p
 lappend rows {
-    {well VDDD}
-    {tap nsd VDDD}
-    {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
-    {tap nsd VDDD}
-    {endwell}
-    {gap 2.0}
     {well VDDA}
     {tap nsd VDDA}
+    {mos xtail2_a pmos 3 0.13 8 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
     {mos xprechint pmos 1 0.13 1 {VDDA fall_int} PS}
-    {mos xlatchpi_a pmos 3 0.13 3 {latch_top out_int latch_top out_int} out_vth}
-    {mos xlatchpv_a pmos 3 0.13 3 {out_vth latch_top out_vth latch_top} out_int}
-    {axis begin}
-    {mos xtail2 pmos 3 0.13 12 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
-    {axis end}
-    {mos xlatchpv_b pmos 3 0.13 3 {latch_top out_vth latch_top out_vth} out_int}
-    {mos xlatchpi_b pmos 3 0.13 3 {out_int latch_top out_int latch_top} out_vth}
-    {mos xprechvth pmos 1 0.13 1 {fall_vth VDDA} PS}
-    {tap nsd VDDA}
+    {mos xlatchpi pmos 3 0.13 8 {latch_top out_int latch_top out_int latch_top out_int latch_top out_int latch_top} out_vth}
     {endwell}
-    {gap 2.0}
+    {gap 0.6}
+    {tap psd VSS}
+    {mos xlatchni nmos 0.5 0.13 1 {VSS out_int} out_vth}
+    {mos xdonen1 nmos 1 0.13 1 {VSS done_bar} out_int}
+    {mos xhighn nmos 3 0.2 2 {VSS dac_high_bar VSS} out_int}
+    {tap psd VSS}
+    {gap 0.6}
     {well VDDD}
+    {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
+    {axis begin}
     {tap nsd VDDD}
+    {axis end}
     {mos xresetp pmos 0.3 0.13 1 {VDDD reset_bar} out_vth}
-    {tap nsd VDDD}
+    {endwell}
+    {gap 0.6}
+    {tap psd VSS}
+    {mos xresetn nmos 3 0.2 2 {VSS reset_bar VSS} out_vth}
+    {mos xdonen2 nmos 1 0.13 1 {done_bar VSS} out_vth}
+    {mos xlatchnv nmos 0.5 0.13 1 {out_vth VSS} out_int}
+    {tap psd VSS}
+    {gap 0.6}
+    {well VDDA}
+    {mos xlatchpv pmos 3 0.13 8 {latch_top out_vth latch_top out_vth latch_top out_vth latch_top out_vth latch_top} out_int}
+    {mos xprechvth pmos 1 0.13 1 {fall_vth VDDA} PS}
+    {mos xtail2_b pmos 3 0.13 8 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
+    {tap nsd VDDA}
     {endwell}
 }
 
@@ -100,7 +99,7 @@ lappend rows {
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {mos xsetn2 nmos 2 0.13 4 {VSS setmid VSS setmid VSS} dac_high_bar}
+    {mos xsetn2 nmos 3 0.13 4 {VSS setmid VSS setmid VSS} dac_high_bar}
     {mos xsetn1 nmos 3 0.13 4 {setmid D setmid D setmid} d_bar}
     {mos xclearn1 nmos 0.5 0.13 1 {d_bar resetmid} D}
     {mos xclearn2 nmos 0.5 0.13 1 {resetmid VSS} reset_bar}
@@ -135,7 +134,7 @@ lappend rows {
     {mos xsetp pmos 2 0.13 4 {VDDD D VDDD D VDDD} dac_high_bar}
     {mos xkeepd pmos 0.3 0.13 1 {D VDDD} d_bar}
     {mos xclearp2 pmos 0.3 0.13 1 {VDDD d_bar} D}
-    {mos xclearp1 pmos 2 0.13 4 {VDDD d_bar VDDD d_bar VDDD} reset_bar}
+    {mos xclearp1 pmos 3 0.13 4 {VDDD d_bar VDDD d_bar VDDD} reset_bar}
     {tap nsd VDDD}
     {mos xtrackp pmos 3 0.13 1 {VDDD track_bar} PH}
     {mos xonp pmos 2 0.13 1 {VDDD on} track_bar}
@@ -509,6 +508,10 @@ proc trunk_clear {x net} {
 # trunks keep apart where their spans overlap
 set taken {}
 foreach net $cap_nets {lappend taken [list $trunk($net) $span($net) $net]}
+
+# ps starts the decision, so its trunk runs on the axis and kicks both halves alike
+set trunk(PS) $axis
+lappend taken [list $axis $span(PS) PS]
 foreach {left right} $pairs {
     set low [expr {min([lindex $span($left) 0], [lindex $span($right) 0])}]
     set high [expr {max([lindex $span($left) 1], [lindex $span($right) 1])}]
@@ -548,6 +551,7 @@ foreach key [array names stubs] {
 }
 
 # a pair net alone in a band gets an unconnected mirror image of its track on its partner, for equal wiring
+# the set and reset drives are mirrored only in the comparator's own channels, the latch beyond them is not symmetric
 foreach key [array names reach] {
     lassign [split $key ,] channel band net
     if {[lsearch -exact {out_int out_vth fall_int fall_vth} $net] < 0} continue
@@ -555,10 +559,18 @@ foreach key [array names reach] {
     lassign $reach($key) left right
     set reach($channel,$band,$partner($net)) [list [mirror $right] [mirror $left]]
 }
+# the clocks of the comparator reach equally far on both sides of the axis in its channels
+foreach key [array names reach] {
+    lassign [split $key ,] channel band net
+    if {$channel > 2 || [lsearch -exact {PS PH} $net] < 0} continue
+    lassign $reach($key) left right
+    set reach($key) [list [expr {min($left, [mirror $right])}] [expr {max($right, [mirror $left])}]]
+}
 foreach key [array names reach] {
     lassign [split $key ,] channel band net
     lassign $reach($key) left right
-    if {[info exists partner($net)] && [info exists reach($channel,$band,$partner($net))]} {
+    set mirrored [expr {$channel <= 1 || [lsearch -exact {out_int out_vth fall_int fall_vth} $net] >= 0}]
+    if {$mirrored && [info exists partner($net)] && [info exists reach($channel,$band,$partner($net))]} {
         lassign $reach($channel,$band,$partner($net)) other_left other_right
         set left [expr {min($left, [mirror $other_right])}]
         set right [expr {max($right, [mirror $other_left])}]
@@ -566,8 +578,14 @@ foreach key [array names reach] {
     lappend band_items($channel,$band) [list $net $left $right]
 }
 
+# the clocks that start a decision keep five slots from the comparator's inner nets, so that the
+# nearer of two mirrored tracks picks up little more of the edge than the farther one
+set inner {out_int out_vth fall_int fall_vth}
+set clocks {PS PH}
 proc near_ok {net other distance} {
-    global quiet static friends partner
+    global quiet static friends partner inner clocks
+    if {[lsearch -exact $inner $net] >= 0 && [lsearch -exact $clocks $other] >= 0} {return 0}
+    if {$distance > 2} {return 1}
     if {[lsearch -exact $quiet $net] < 0} {return 1}
     if {[info exists friends($net)] && [lsearch -exact $friends($net) $other] >= 0} {return 1}
     if {$distance == 1} {return 0}
@@ -576,7 +594,7 @@ proc near_ok {net other distance} {
 }
 proc slot_ok {key slot left right net} {
     global used
-    for {set distance -2} {$distance <= 2} {incr distance} {
+    for {set distance -4} {$distance <= 4} {incr distance} {
         set other_slot [expr {$slot + $distance}]
         if {![info exists used($key,$other_slot)]} continue
         foreach use $used($key,$other_slot) {
@@ -614,7 +632,9 @@ for {set k 0} {$k <= $row_count} {incr k} {
         if {![info exists band_tracks($k,$band)]} continue
         foreach key [array names slot_of $k,$band,*] {
             set net [lindex [split $key ,] 2]
-            set track_y($k,$band,$net) [expr {$y + $slot_of($key) * $pitch}]
+            set slot $slot_of($key)
+            if {$band eq "hi"} {set slot [expr {$band_tracks($k,$band) - 1 - $slot}]}
+            set track_y($k,$band,$net) [expr {$y + $slot * $pitch}]
         }
         set y [expr {$y + $band_tracks($k,$band) * $pitch + $band_gap}]
     }

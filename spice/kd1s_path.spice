@@ -39,14 +39,14 @@ xgateoff cascode track_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.
 * the second stage starts from low outputs, so its pmos pair regenerates with the full supply at 1.08 v
 * ph is the complement of ps and clocks the second tail, so no clock buffer is needed
 * out_int rises when int is above vth, out_vth drives the vss switch directly
-xtail1 tail PS VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 ad=0.374p as=0.748p pd=2.88u ps=5.76u $ weak, a slower first stage integrates more input
+xtail1 tail PS VSS VSS sg13_lv_nmos w=3.3u l=0.13u ng=2 ad=0.561p as=1.122p pd=3.98u ps=7.96u $ weak, a slower first stage integrates more input, but strong enough to decide in 250 ps at ss_cold with the drawn fall wiring
 xpairint fall_int INT tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ vth 0.42 v at ss_cold, wide for gain at 10 mv
 xpairvth fall_vth VTH tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ vth 0.42 v at ss_cold, wide for gain at 10 mv
 xprechint fall_int PS VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets fall_int and its wiring before the outputs clear
 xprechvth fall_vth PS VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ resets fall_vth and its wiring before the outputs clear
-xtail2 latch_top PH VDDA VDDA sg13_lv_pmos w=36u l=0.13u ng=12 ad=6.12p as=7.14p pd=40.08u ps=46.76u $ feeds both halves during regeneration, sized for ss_cold and the drawn wiring
-xlatchpi out_int out_vth latch_top VDDA sg13_lv_pmos w=18u l=0.13u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u $ regeneration, pulls the winner up
-xlatchpv out_vth out_int latch_top VDDA sg13_lv_pmos w=18u l=0.13u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u $ regeneration, pulls the winner up
+xtail2 latch_top PH VDDA VDDA sg13_lv_pmos w=48u l=0.13u ng=16 ad=8.16p as=9.18p pd=53.44u ps=60.12u $ feeds both halves during regeneration, twice the latch pair
+xlatchpi out_int out_vth latch_top VDDA sg13_lv_pmos w=24u l=0.13u ng=8 ad=5.44p as=5.44p pd=35.63u ps=35.63u $ regeneration, pulls the winner up through about 25 fF of drawn output wiring
+xlatchpv out_vth out_int latch_top VDDA sg13_lv_pmos w=24u l=0.13u ng=8 ad=5.44p as=5.44p pd=35.63u ps=35.63u $ regeneration, pulls the winner up through about 25 fF of drawn output wiring
 xlatchni out_int out_vth VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, keeps the loser low once decided
 xlatchnv out_vth out_int VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, keeps the loser low once decided
 xclearint out_int fall_int VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ holds out_int low until fall_int drops, so the first stage decides and not the output loads
@@ -72,8 +72,8 @@ xresetp reset_bar out_vth VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p a
 xsetp D dac_high_bar VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ d rises in 60 ps into the flop, 10 fF and the drawn wiring
 xkeepd D d_bar VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds d high, min size
 xsetn1 D d_bar setmid VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u $ d falls in 40 ps, d_bar arrives last
-xsetn2 setmid dac_high_bar VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ already on when d_bar rises
-xclearp1 d_bar reset_bar VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ starts every clear, d_bar carries only xsetn1
+xsetn2 setmid dac_high_bar VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u $ already on when d_bar rises, as wide as xsetn1 so that the stack is not limited by it
+xclearp1 d_bar reset_bar VDDD VDDD sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u $ starts every clear, d_bar carries only xsetn1; wider than xsetp because the clear has one stage more to d
 xclearp2 d_bar D VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds d_bar high only
 xclearn1 d_bar D resetmid VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on d
 xclearn2 resetmid reset_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on reset_bar
