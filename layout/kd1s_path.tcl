@@ -580,11 +580,17 @@ foreach key [array names reach] {
 
 # the clocks that start a decision keep five slots from the comparator's inner nets, so that the
 # nearer of two mirrored tracks picks up little more of the edge than the farther one
-set inner {out_int out_vth fall_int fall_vth}
-set clocks {PS PH}
+# the plates keep the same distance from the nets that switch while a plate is being isolated
+set guarded {
+    {{out_int out_vth fall_int fall_vth} {PS PH}}
+    {{top bottom} {track_bar on done_bar done hold WELL PS PH}}
+}
 proc near_ok {net other distance} {
-    global quiet static friends partner inner clocks
-    if {[lsearch -exact $inner $net] >= 0 && [lsearch -exact $clocks $other] >= 0} {return 0}
+    global quiet static friends partner guarded
+    foreach rule $guarded {
+        lassign $rule victims aggressors
+        if {[lsearch -exact $victims $net] >= 0 && [lsearch -exact $aggressors $other] >= 0} {return 0}
+    }
     if {$distance > 2} {return 1}
     if {[lsearch -exact $quiet $net] < 0} {return 1}
     if {[info exists friends($net)] && [lsearch -exact $friends($net) $other] >= 0} {return 1}
