@@ -335,8 +335,29 @@ slice, ss_cold: D = 1 at −10 mV, and a wider latch made it worse). The compara
 images with xtail1 between the pair halves, the middle of the comparator carries no trunk, every
 comparator and plate net keeps its neighbouring track empty, and the clears are doubled so that the
 first stage decides. The offset is under 2 mV, and the comparator takes 245.6 ps at tt and 348.4 ps at
-ss_cold (blk_comparator on the extracted slice of 136be50, outside CI). Open against the 250 ps target:
-the latch outputs carry 34 and 36 fF of channel wiring and need local routing.
+ss_cold (blk_comparator on the extracted slice of 136be50, outside CI).
+
+**Extracted comparator too slow at ss_cold.** The latch outputs carried 34 and 36 fF of wiring, because
+their terminals were spread over both comparator rows and the clears and latch PMOS were split on both
+sides of the pair, so out_int and out_vth ran through channels 0 to 2 with tracks of 17 to 25 µm. The
+set and reset drives also carried mirror images of each other's tracks up to the top row. The decision
+took 312.0 ps at ss_cold (blk_comparator on the extracted slice of f76f042). The latch, its NMOS and
+all output loads are now in one row with int on the left and vth on the right, the weak VDDD pull-ups
+share one well on the axis, and the clears are no longer split, so the outputs stay within channels 1
+and 2. dac_high_bar and reset_bar are mirrored only in the comparator's channels. The in-device
+coupling of the latch PMOS to latch_top (about 1 fF per finger edge) cannot be routed away, so the
+sizes also changed: latch PMOS 24 µm, second tail 48 µm, first tail 3.3 µm, xclearp1 and xsetn2 12 µm.
+The comparator decides in 243.0 ps at ss_cold, 179.3 ps at tt and 128.6 ps at ff, with the offset
+under 0.5 mV at ss_cold, under 1 mV at tt and under 1.5 mV at ff (blk_comparator on 823fe40, with
+the input step reduced to 0.5 to 2 mV in a copy of the deck for the offset).
+
+**Comparator offset after the latch moved into one row.** D stayed high at −5 mV at ss_cold, because
+the PS trunk had been pushed out of the comparator's middle on one side and put 1.78 fF on out_vth
+and 0.40 fF on fall_vth against 0.23 and 0.06 fF on the int side (blk_comparator, ss_cold, on the
+working layout after 7a081a9). PS now runs on the axis, and the PS and PH tracks reach equally far on
+both sides in the comparator's channels. PH still sat three slots from out_int and five from out_vth
+in channel 2, which left an offset of 1 to 1.5 mV. The clocks now keep five slots from out_int,
+out_vth, fall_int and fall_vth.
 
 **Boost short after extraction.** The gate island shares its charge with about 10 fF of wiring, so the
 gate rose only 0.58 V above VS at 0.8 V (switch bench on the extracted slice, tt) and the switch read
@@ -365,11 +386,16 @@ once Cb and the channels grew. Cs is now placed at least 4 µm above Cb.
 the track_bar and on trunks and under Cb's well plate, and took 1.5 fF from each. After the plate is
 isolated `on` keeps falling, so the untrimmed offset read +16.2 mV at tt and +25.8 mV at ff (convert on
 the extracted slice, 0.30 V). The bottom-plate trunk also ran beside PS (1.28 fF), which rises before the
-top plate is isolated. In a trial layout, whose branch was lost before it was merged, Cs sits over the top-plate switches, the NMOS
-halves sit under their PMOS, the top-plate trunk climbs beyond every row and the bottom-plate trunk runs
-between the VDDA and VCM wells: every wiring coupling of the top plate is below 0.04 fF, and the offset
-reads −0.23 mV at tt and +5.10 mV at ff (convert, tt and ff). About 0.17 fF each to track_bar and
-done_bar remains inside xvcm and xsum themselves. That layout is being drawn again for the converter.
+top plate is isolated. Cs now sits over the top-plate switches, the NMOS halves sit under their PMOS,
+the top-plate trunk climbs right of every row and the bottom-plate trunk runs between the VDDA and VCM
+wells. About 0.2 fF each to track_bar and done_bar remains inside xvcm and xsum themselves, and the
+offset read −0.24 mV at tt and +5.06 mV at ff (convert on 7a081a9). The plate tracks also keep five
+slots from the nets that switch while a plate is isolated, which took the bottom plate's coupling to
+track_bar from 0.56 to 0.41 fF. With the faster comparator the offset reads −4.82 mV at tt and
+−1.89 mV at ff (convert on 823fe40), so it moves by 2.9 mV. The plate wiring no longer contributes to
+that movement: with every plate coupling to a switching net deleted from the extracted netlist the two
+figures stayed within 0.07 mV. The comparator change alone moved the offset at tt from −0.24 to
+−4.72 mV (convert on 6bf1c80), and its cause has not been isolated.
 
 **D = 1 resistances read at the turn-off edge.** The model's `ids` is the channel current in the
 device's own conducting direction, so it was positive while the plate fell from VREF, the sign test
@@ -415,8 +441,9 @@ to track_bar and on (Top plate charged by its neighbours' edges, above).
 **residual_offset and integrator_ugf on the extracted slices.** Both were met on the schematic slices
 (CI run of 6e3cde8). On the extracted slices the residual reads +8.47 to +11.10 mV at ff for the three
 seeds (same cause as accuracy at ff) and the integrator 177.7 MHz at ss (pre-release signoff run of
-0e9a40f). The first attempt on the layout was the trial layout of that note, which brought the
-untrimmed offset to −0.23 mV at tt and +5.10 mV at ff but was not yet run through the converter's rows.
+0e9a40f). The first attempt on the layout is the redrawn plate wiring of that note, which moves the
+untrimmed offset by 2.9 mV from tt to ff (convert on 823fe40), but the trim and accuracy benches have
+not yet been run on it.
 The OTA has not yet been resized for the extracted load on SUM and INT.
 
 **trim_range.** First converter (CI run of c47a01f): 28.9 mV at ss, with two-frame TEST readings that
@@ -434,6 +461,6 @@ less and gave the better worst figure. On the extracted slices the row reads 27.
 (pre-release signoff run of 0e9a40f).
 
 **Drawn slice.** DRC clean and LVS matching since the wire loads left the schematic, switch_ron met on
-the extracted slice (747.9 Ω at ss_cold in the converter's switch bench, pre-release signoff run of
-0e9a40f). The extracted comparator takes 348.4 ps at ss_cold against the 250 ps target (305.7 ps with
-the trial layout, not kept).
+the extracted slice (748.0 Ω at ss_cold, signoff run of signoff/kd1s_path.toml on 823fe40, 4298.8 µm²).
+The extracted comparator takes 243.0 ps at ss_cold against the 250 ps target (blk_comparator on
+823fe40), after 348.4 ps on 136be50.
