@@ -31,67 +31,67 @@ set spacing 0.4
 # {mos name type w l nf {source and drain nets, left to right} gate ?flip?}, w is one finger
 # flip turns one device of a row the other way, to keep the boosted gate in one channel
 # {tap type net}, {gap dx}, {well net} ... {endwell}, {iso}
+# {mark name} keeps an x for a trunk, {under name} centres the next device under a device or mark of another row
 set rows {}
 set styles {}
 
-# comparator nmos, each half the mirror image of the other about the input pair
-# the clear devices sit on both sides of the pair, int outside and vth inside
+# comparator nmos: the input pair on the axis between the clears
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {mos xhighn nmos 3 0.2 2 {VSS dac_high_bar VSS} out_int}
-    {mos xdonen1 nmos 1 0.13 1 {VSS done_bar} out_int}
-    {mos xlatchni nmos 0.5 0.13 1 {VSS out_int} out_vth}
-    {tap psd VSS}
-    {mos xclearint_a nmos 3 0.13 1 {VSS out_int} fall_int}
-    {mos xclearvth_a nmos 3 0.13 1 {out_vth VSS} fall_vth}
+    {mos xclearint nmos 3 0.13 2 {out_int VSS out_int} fall_int}
     {tap psd VSS}
     {mos xdummy1 nmos 3 0.3 1 {VSS VSS} VSS}
     {mos xpairint_a nmos 3 0.3 1 {fall_int tail} INT}
     {axis begin}
     {mos xpairvth_a nmos 3 0.3 1 {tail fall_vth} VTH}
-    {mos xtail1 nmos 1.1 0.13 2 {VSS tail VSS} PS}
+    {mos xtail1 nmos 1.65 0.13 2 {VSS tail VSS} PS}
     {mos xpairvth_b nmos 3 0.3 1 {fall_vth tail} VTH}
     {axis end}
     {mos xpairint_b nmos 3 0.3 1 {tail fall_int} INT}
     {mos xdummy2 nmos 3 0.3 1 {VSS VSS} VSS}
     {tap psd VSS}
-    {mos xclearvth_b nmos 3 0.13 1 {VSS out_vth} fall_vth}
-    {mos xclearint_b nmos 3 0.13 1 {out_int VSS} fall_int}
-    {tap psd VSS}
-    {mos xlatchnv nmos 0.5 0.13 1 {out_vth VSS} out_int}
-    {mos xdonen2 nmos 1 0.13 1 {done_bar VSS} out_vth}
-    {mos xresetn nmos 3 0.2 2 {VSS reset_bar VSS} out_vth}
+    {mos xclearvth nmos 3 0.13 2 {out_vth VSS out_vth} fall_vth}
     {tap psd VSS}
 }
 
-# comparator pmos on vdda between the vddd pull-ups of both halves
+# latch and output loads: every latch output terminal lies in this row or the clears below,
+# so out_int and out_vth stay within channels 1 and 2
+# int on the left, vth on the right, the weak vddd pull-ups share one well on the axis
 lappend styles p
 lappend rows {
-    {well VDDD}
-    {tap nsd VDDD}
-    {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
-    {tap nsd VDDD}
-    {endwell}
-    {gap 2.0}
     {well VDDA}
     {tap nsd VDDA}
+    {mos xtail2_a pmos 3 0.13 8 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
     {mos xprechint pmos 1 0.13 1 {VDDA fall_int} PS}
-    {mos xlatchpi_a pmos 3 0.13 3 {latch_top out_int latch_top out_int} out_vth}
-    {mos xlatchpv_a pmos 3 0.13 3 {out_vth latch_top out_vth latch_top} out_int}
-    {axis begin}
-    {mos xtail2 pmos 3 0.13 12 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
-    {axis end}
-    {mos xlatchpv_b pmos 3 0.13 3 {latch_top out_vth latch_top out_vth} out_int}
-    {mos xlatchpi_b pmos 3 0.13 3 {out_int latch_top out_int latch_top} out_vth}
-    {mos xprechvth pmos 1 0.13 1 {fall_vth VDDA} PS}
-    {tap nsd VDDA}
+    {mos xlatchpi pmos 3 0.13 8 {latch_top out_int latch_top out_int latch_top out_int latch_top out_int latch_top} out_vth}
     {endwell}
-    {gap 2.0}
+    {gap 0.6}
+    {tap psd VSS}
+    {mos xlatchni nmos 0.5 0.13 1 {VSS out_int} out_vth}
+    {mos xdonen1 nmos 1 0.13 1 {VSS done_bar} out_int}
+    {mos xhighn nmos 3 0.2 2 {VSS dac_high_bar VSS} out_int}
+    {tap psd VSS}
+    {gap 0.6}
     {well VDDD}
+    {mos xhighp pmos 0.3 0.13 1 {dac_high_bar VDDD} out_int}
+    {axis begin}
     {tap nsd VDDD}
+    {axis end}
     {mos xresetp pmos 0.3 0.13 1 {VDDD reset_bar} out_vth}
-    {tap nsd VDDD}
+    {endwell}
+    {gap 0.6}
+    {tap psd VSS}
+    {mos xresetn nmos 3 0.2 2 {VSS reset_bar VSS} out_vth}
+    {mos xdonen2 nmos 1 0.13 1 {done_bar VSS} out_vth}
+    {mos xlatchnv nmos 0.5 0.13 1 {out_vth VSS} out_int}
+    {tap psd VSS}
+    {gap 0.6}
+    {well VDDA}
+    {mos xlatchpv pmos 3 0.13 8 {latch_top out_vth latch_top out_vth latch_top out_vth latch_top out_vth latch_top} out_int}
+    {mos xprechvth pmos 1 0.13 1 {fall_vth VDDA} PS}
+    {mos xtail2_b pmos 3 0.13 8 {VDDA latch_top VDDA latch_top VDDA latch_top VDDA latch_top VDDA} PH}
+    {tap nsd VDDA}
     {endwell}
 }
 
@@ -99,7 +99,7 @@ lappend rows {
 lappend styles n
 lappend rows {
     {tap psd VSS}
-    {mos xsetn2 nmos 2 0.13 4 {VSS setmid VSS setmid VSS} dac_high_bar}
+    {mos xsetn2 nmos 3 0.13 4 {VSS setmid VSS setmid VSS} dac_high_bar}
     {mos xsetn1 nmos 3 0.13 4 {setmid D setmid D setmid} d_bar}
     {mos xclearn1 nmos 0.5 0.13 1 {d_bar resetmid} D}
     {mos xclearn2 nmos 0.5 0.13 1 {resetmid VSS} reset_bar}
@@ -117,9 +117,12 @@ lappend rows {
     {tap psd VSS}
     {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
     {tap psd VSS}
-    {mos xvcmn nmos 1 0.5 1 {VCM top} on}
-    {mos xsumn nmos 1 0.5 1 {top SUM} done}
     {mos xdoneinvn nmos 1 0.13 1 {VSS done} done_bar}
+    {tap psd VSS}
+    {under xvcm}
+    {mos xvcmn nmos 1 0.5 1 {VCM top} on}
+    {under xsum}
+    {mos xsumn nmos 1 0.5 1 {top SUM} done}
     {tap psd VSS}
 }
 
@@ -131,7 +134,7 @@ lappend rows {
     {mos xsetp pmos 2 0.13 4 {VDDD D VDDD D VDDD} dac_high_bar}
     {mos xkeepd pmos 0.3 0.13 1 {D VDDD} d_bar}
     {mos xclearp2 pmos 0.3 0.13 1 {VDDD d_bar} D}
-    {mos xclearp1 pmos 2 0.13 4 {VDDD d_bar VDDD d_bar VDDD} reset_bar}
+    {mos xclearp1 pmos 3 0.13 4 {VDDD d_bar VDDD d_bar VDDD} reset_bar}
     {tap nsd VDDD}
     {mos xtrackp pmos 3 0.13 1 {VDDD track_bar} PH}
     {mos xonp pmos 2 0.13 1 {VDDD on} track_bar}
@@ -156,7 +159,9 @@ lappend rows {
     {mos xdach pmos 1 0.13 2 {VREF bottom VREF} dac_high_bar flip}
     {tap nsd VDDA}
     {endwell}
-    {gap 2.0}
+    {gap 1.0}
+    {mark bottom}
+    {gap 1.0}
     {well VCM}
     {tap nsd VCM}
     {mos xvcm pmos 2.5 0.2 2 {VCM top VCM} track_bar}
@@ -236,9 +241,15 @@ proc gate_stub {k net x y {style ""}} {
 }
 
 proc place_mos {k part x base} {
-    global drawing styles
+    global drawing styles centre_of below
     lassign $part kind name type w l nf strips gate flip
     set style [lindex $styles $k]
+    if {$below ne ""} {
+        if {[info exists centre_of($below)]} {
+            set x [expr {max($x, $centre_of($below) - [mos_width $type $l $nf] / 2.0)}]
+        }
+        set below ""
+    }
     if {$flip eq "flip"} {set style [expr {$style eq "n" ? "p" : "n"}]}
     if {$drawing} {
         box [f $x] [f $base] [f $x] [f $base]
@@ -252,6 +263,7 @@ proc place_mos {k part x base} {
     set height [mos_height $w]
     set cx [expr {$x + $width / 2.0}]
     set cy [expr {$base + $height / 2.0}]
+    set centre_of($name) $cx
     set step [expr {$l + 0.38}]
     set i 0
     foreach net $strips {
@@ -351,8 +363,9 @@ proc place_iso {k x base} {
     return $x1
 }
 
+set below ""
 proc place_rows {} {
-    global rows row_base spacing drawing row_shift axis_marks
+    global rows row_base spacing drawing row_shift axis_marks centre_of below
     set k 0
     foreach row $rows {
         set x [expr {1.0 + $row_shift($k)}]
@@ -363,6 +376,8 @@ proc place_rows {} {
                 mos {set x [expr {[place_mos $k $item $x $base] + $spacing}]}
                 tap {set x [expr {[place_tap $k [lindex $item 1] [lindex $item 2] $x $base] + $spacing}]}
                 gap {set x [expr {$x + [lindex $item 1]}]}
+                mark {set centre_of([lindex $item 1]) $x}
+                under {set below [lindex $item 1]}
                 axis {
                     if {[lindex $item 1] eq "begin"} {
                         lappend axis_marks($k) $x
@@ -406,7 +421,9 @@ array unset axis_marks
 set row_right [place_rows]
 
 # cb sits low over the bootstrap devices, with its top-plate trunk between their boost_high contacts
-# cs sits above it, with its bottom-plate trunk over the input switch
+# cs sits above it over the top-plate switches
+# its top-plate trunk climbs right of every row, so no switching trunk runs beside it,
+# and its bottom-plate trunk runs in the gap between the vdda and vcm wells
 proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / [llength $values]}
 }
@@ -418,9 +435,11 @@ foreach key [array names stubs *,boost_high] {lappend boost_xs {*}$stubs($key)}
 set trunk(boost_high) [expr {round([mean $boost_xs] * 4) / 4.0}]
 set trunk(WELL) [expr {$trunk(boost_high) - 3.0}]
 set cb_x [expr {$trunk(boost_high) - 1.5 - $cb_plate / 2.0}]
-set trunk(bottom) [expr {round([mean [lrange [lsort -real $stubs(4,lo,bottom)] 0 1]] * 4) / 4.0}]
-set trunk(top) [expr {$trunk(bottom) + 3.0}]
-set cs_x [expr {$trunk(bottom) + 1.5 - $cs_plate / 2.0}]
+set trunk(bottom) [expr {round($centre_of(bottom) * 4) / 4.0}]
+set right_edge 0
+foreach {k right} $row_right {set right_edge [expr {max($right_edge, $right)}]}
+set trunk(top) [expr {ceil(($right_edge + 0.6) * 4) / 4.0}]
+set cs_x [expr {($trunk(bottom) + $trunk(top) - $cs_plate) / 2.0}]
 set cap_nets {top bottom boost_high WELL}
 
 # nets that reach more than one band get an m4 trunk near the middle of their stubs
@@ -489,6 +508,10 @@ proc trunk_clear {x net} {
 # trunks keep apart where their spans overlap
 set taken {}
 foreach net $cap_nets {lappend taken [list $trunk($net) $span($net) $net]}
+
+# ps starts the decision, so its trunk runs on the axis and kicks both halves alike
+set trunk(PS) $axis
+lappend taken [list $axis $span(PS) PS]
 foreach {left right} $pairs {
     set low [expr {min([lindex $span($left) 0], [lindex $span($right) 0])}]
     set high [expr {max([lindex $span($left) 1], [lindex $span($right) 1])}]
@@ -528,6 +551,7 @@ foreach key [array names stubs] {
 }
 
 # a pair net alone in a band gets an unconnected mirror image of its track on its partner, for equal wiring
+# the set and reset drives are mirrored only in the comparator's own channels, the latch beyond them is not symmetric
 foreach key [array names reach] {
     lassign [split $key ,] channel band net
     if {[lsearch -exact {out_int out_vth fall_int fall_vth} $net] < 0} continue
@@ -535,10 +559,18 @@ foreach key [array names reach] {
     lassign $reach($key) left right
     set reach($channel,$band,$partner($net)) [list [mirror $right] [mirror $left]]
 }
+# the clocks of the comparator reach equally far on both sides of the axis in its channels
+foreach key [array names reach] {
+    lassign [split $key ,] channel band net
+    if {$channel > 2 || [lsearch -exact {PS PH} $net] < 0} continue
+    lassign $reach($key) left right
+    set reach($key) [list [expr {min($left, [mirror $right])}] [expr {max($right, [mirror $left])}]]
+}
 foreach key [array names reach] {
     lassign [split $key ,] channel band net
     lassign $reach($key) left right
-    if {[info exists partner($net)] && [info exists reach($channel,$band,$partner($net))]} {
+    set mirrored [expr {$channel <= 1 || [lsearch -exact {out_int out_vth fall_int fall_vth} $net] >= 0}]
+    if {$mirrored && [info exists partner($net)] && [info exists reach($channel,$band,$partner($net))]} {
         lassign $reach($channel,$band,$partner($net)) other_left other_right
         set left [expr {min($left, [mirror $other_right])}]
         set right [expr {max($right, [mirror $other_left])}]
@@ -546,8 +578,20 @@ foreach key [array names reach] {
     lappend band_items($channel,$band) [list $net $left $right]
 }
 
+# the clocks that start a decision keep five slots from the comparator's inner nets, so that the
+# nearer of two mirrored tracks picks up little more of the edge than the farther one
+# the plates keep the same distance from the nets that switch while a plate is being isolated
+set guarded {
+    {{out_int out_vth fall_int fall_vth} {PS PH}}
+    {{top bottom} {track_bar on done_bar done hold WELL PS PH}}
+}
 proc near_ok {net other distance} {
-    global quiet static friends partner
+    global quiet static friends partner guarded
+    foreach rule $guarded {
+        lassign $rule victims aggressors
+        if {[lsearch -exact $victims $net] >= 0 && [lsearch -exact $aggressors $other] >= 0} {return 0}
+    }
+    if {$distance > 2} {return 1}
     if {[lsearch -exact $quiet $net] < 0} {return 1}
     if {[info exists friends($net)] && [lsearch -exact $friends($net) $other] >= 0} {return 1}
     if {$distance == 1} {return 0}
@@ -556,7 +600,7 @@ proc near_ok {net other distance} {
 }
 proc slot_ok {key slot left right net} {
     global used
-    for {set distance -2} {$distance <= 2} {incr distance} {
+    for {set distance -4} {$distance <= 4} {incr distance} {
         set other_slot [expr {$slot + $distance}]
         if {![info exists used($key,$other_slot)]} continue
         foreach use $used($key,$other_slot) {
@@ -594,7 +638,9 @@ for {set k 0} {$k <= $row_count} {incr k} {
         if {![info exists band_tracks($k,$band)]} continue
         foreach key [array names slot_of $k,$band,*] {
             set net [lindex [split $key ,] 2]
-            set track_y($k,$band,$net) [expr {$y + $slot_of($key) * $pitch}]
+            set slot $slot_of($key)
+            if {$band eq "hi"} {set slot [expr {$band_tracks($k,$band) - 1 - $slot}]}
+            set track_y($k,$band,$net) [expr {$y + $slot * $pitch}]
         }
         set y [expr {$y + $band_tracks($k,$band) * $pitch + $band_gap}]
     }
@@ -639,15 +685,22 @@ proc place_cap {name size x0 top_net bottom_net base} {
     global trunk
     box [f $x0] [f $base] [f $x0] [f $base]
     magic::gencell sg13g2::cap_cmim $name w $size l $size
+    set middle [expr {$x0 + $size / 2.0 + 0.6}]
+    set reach [expr {$size / 2.0 - 1.0}]
 
-    # bottom plate tab in metal5
+    # bottom plate tab in metal5, with a foot along the plate's edge when the trunk is off the plate
     set bx $trunk($bottom_net)
     rect metal5 [expr {$bx - 0.3}] [expr {$base - 2.6}] [expr {$bx + 0.3}] [expr {$base + 0.1}]
+    if {$bx < $middle - $reach} {
+        rect metal5 [expr {$bx - 0.3}] [expr {$base - 0.5}] [expr {$middle - $reach}] [expr {$base + 0.1}]
+    } elseif {$bx > $middle + $reach} {
+        rect metal5 [expr {$middle + $reach}] [expr {$base - 0.5}] [expr {$bx + 0.3}] [expr {$base + 0.1}]
+    }
     via via4 $bx [expr {$base - 2.4}]
 
     # top plate tab in topmetal1, down through topvia1 and via4
     set tx $trunk($top_net)
-    rect metal6 [expr {$tx - 0.82}] [expr {$base - 2.3}] [expr {$tx + 0.82}] [expr {$base + 2.0}]
+    rect metal6 [expr {min($tx - 0.82, $middle + $reach - 0.82)}] [expr {$base - 2.3}] [expr {max($tx + 0.82, $middle - $reach + 0.82)}] [expr {$base + 2.0}]
     rect metal5 [expr {$tx - 0.31}] [expr {$base - 2.6}] [expr {$tx + 0.31}] [expr {$base - 1.28}]
     rect via5 [expr {$tx - 0.31}] [expr {$base - 1.9}] [expr {$tx + 0.31}] [expr {$base - 1.28}]
     via via4 $tx [expr {$base - 2.4}]
