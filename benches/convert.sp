@@ -3,7 +3,7 @@ zappathsense convert, untrimmed dc conversion in two windows of 16 frames
 .include converter.inc
 .param vin=0.30 test=0 code=16 fr1=16 fr2=16
 
-.tran 0.1n {tend} 0 0.5n
+.tran 0.1n {tend} 0 0.2n
 
 .control
 run

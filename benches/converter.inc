@@ -1,4 +1,7 @@
 * whole converter: a short run-in, then two windows of fr1 and fr2 frames, each between clock holds
+* the decks that use it cap the time step at 0.2 ns. with 0.5 ns a run stopped now and then with a time
+* step too small in a well junction as its path began to track, and the two-frame trim readings scattered
+* by several millivolts more
 
 .param vin=0.45 test=0 code=16 pre=1 fr1=4 fr2=4
 .param period=1.25n t0=2n

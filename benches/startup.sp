@@ -54,7 +54,8 @@ xlck ck100 0 cparasitic c=30f
 
 .save v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.p4) v(xdut.p5) v(xdut.p6) v(xdut.p7)
 .save v(xdut.int) v(xdut.vcm) v(xdut.vth) v(xdut.vhalf) v(vdda_s) v(rst_n)
-.tran 0.1n 140n 0 0.5n uic
+* the same 0.2 ns step ceiling as the converter decks
+.tran 0.1n 140n 0 0.2n uic
 
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@ zappathsense trim_range, TEST-mode readings at trim codes 0, 15, 16, 17 and 31
 .param vin=0.45 test=1 code=16 fr1=2 fr2=2
 
 .save v(xdut.vhalf)
-.tran 0.1n {tend} 0 0.5n
+.tran 0.1n {tend} 0 0.2n
 
 .control
 set wr_singlescale

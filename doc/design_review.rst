@@ -134,9 +134,10 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
        NAND set-reset latch that holds D. PH is already the complement of PS, so no clock buffer was
        added.
      - blk_comparator: 245.3 ps at ss_cold for 10 mV, 168.9 ps at tt, both signs correct at every
-       corner (run while the slice was designed). The resized comparator takes 227.7 ps on the
-       schematic and 348.4 ps on the extracted slice at ss_cold (blk_comparator, commit 136be50). Open
-       on the extracted slice (signoff/pending, kd1s_path_comparator).
+       corner (run while the slice was designed). The extracted slice took 348.4 ps at ss_cold
+       (commit 136be50) until the latch and its output loads were drawn in one row with wider latch
+       and tail devices: now 243.0 ps at ss_cold, 179.3 ps at tt and 128.6 ps at ff, and at most
+       241.6 ps at every crossing of `make crossings` (blk_comparator on commit 2bd8938). Done.
    * - R17
      - SUM is never settled when a path leaves it: up to 29, 46, 29 and 15 mV at tt, ss, ss_cold and
        ff, so short windows scatter by about 3 mV.

@@ -82,7 +82,7 @@ def deck(name, header, netlist, vin, test, code, frames):
         f".include {ROOT}/spice/kd1s_top.spice",
         f".include {ROOT}/benches/converter.inc",
         f".param vin={vin} test={test} code={code} fr1={frames[0]} fr2={frames[1]}",
-        ".tran 0.1n {tend} 0 0.5n",
+        ".tran 0.1n {tend} 0 0.2n",
         ".control",
         "run",
         "set wr_singlescale",
