@@ -125,8 +125,8 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
      - The well is a port of kd1s_path, and kd1s_top and every slice bench place the kit's isolbox
        (5.38 by 7.0 µm) beside each slice. The boost tie is 0.3/0.3 µm and Cb 80 fF.
      - switch_ron at ss_cold with the junction: 692 Ω on the schematic (CI 6e3cde8). Cb is now 155 fF
-       for the drawn gate wiring, and the extracted slice reads 747.9 Ω at ss_cold in the converter's
-       configuration (pre-release signoff run of 0e9a40f). Done.
+       for the drawn gate wiring, and the extracted slice reads 732.6 Ω at ss_cold in the converter's
+       configuration (pre-release signoff run of 86965e9). Done.
    * - R16
      - The comparator held D with a weak keeper, not the specified NAND set-reset latch with buffers.
      - serious
@@ -143,10 +143,12 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
        ff, so short windows scatter by about 3 mV.
      - serious
      - The convert bench prints the mean and worst SUM − VCM at the departures.
-     - Open. Worst 26.7, 42.0, 27.9 and 13.7 mV at tt, ss, ss_cold and ff, mean 3.3, 0.7, 1.8 and 2.8 mV
-       (CI 6e3cde8). The wide-swing OTA did not change the settling of a single 100 fF kick, and one-code
-       steps of the two-frame TEST readings in trim_range read 1.6 to 6.6 mV at ss_cold, so a one-frame
-       reading within 0.5 mV is not shown.
+     - Open. On the extracted slices the worst is +21.9, +38.2, +26.8 and +5.5 mV at tt, ss, ss_cold
+       and ff, the mean −1.1, −3.0, −2.2 and −0.7 mV (convert, pre-release signoff run of 86965e9). SUM
+       is kicked by another path's transfer about 0.6 ns before each departure, and the loop's time
+       constant is about half a path slot, so about an eighth of each kick remains. The two-frame TEST
+       readings of trim_range still spread by up to 4 mV between their windows, so a one-frame reading
+       within 0.5 mV is not shown.
    * - R18
      - The OTA swung 0.37 to 0.645 V at ss against an INT range of about 0.41 to 0.79 V, and the
        averaging accepted holds with SUM off VCM.
@@ -155,9 +157,8 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
        SUM is more than 10 mV off VCM (tests/test_codeavg.py).
      - Mended as far as a folded cascode reaches at 1.08 V. blk_ota: 0.285 to 0.770 V at ss, 0.193 to
        0.854 V at ss_cold. The averaging refuses INT only near a rail, because holds at 0.276 and
-       0.893 V kept SUM within 3.6 mV of VCM. accuracy has a value at every point and corner, at most
-       0.589 %FS at tt, ss and ss_cold on the extracted slices; ff is open for another cause
-       (signoff/pending) (pre-release signoff run of 0e9a40f).
+       0.893 V kept SUM within 3.6 mV of VCM. accuracy: at most 0.613 %FS at every point and corner
+       on the extracted slices (ff, 0.15 V; pre-release signoff run of 86965e9). Done.
    * - R19
      - The reset precharge sagged VREF and left a slow tail: 117 ns at ss, and stops at ss_cold and ff.
      - serious
@@ -165,7 +166,7 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
        so the taps follow the supply ramp.
      - Done. The OTA's bias replica now runs at three times the pin current, since its slow start held
        INT near 0.3 V for 35 ns after release, and the bench reads INT against the settled loop's range.
-       startup: 50.8 to 69.9 ns at every corner on the extracted slices (pre-release signoff run of 0e9a40f).
+       startup: 53.8 to 70.4 ns at every corner on the extracted slices (pre-release signoff run of 86965e9).
    * - R20
      - The trim search had lost its second reading.
      - serious
@@ -226,14 +227,14 @@ the taps stay ratiometric through the TEST-mode drop of VREF.
      - serious
      - An OTA whose output range covers the swing INT really has, about 0.33 to 0.90 V at 1.08 V.
      - The OTA reaches 0.285 to 0.770 V at ss, and INT's steady swing is judged through the virtual
-       ground instead of a fixed window. startup row met at every corner (pre-release signoff run of 0e9a40f).
+       ground instead of a fixed window. startup row met at every corner (pre-release signoff run of 86965e9).
    * - F2
      - The OTA's DC gain is 45.1 to 48.0 dB against the 50 dB target, and its range at ss ends at 0.752 V,
        so INT sits above it 36 % of the time at 0.75 V. At ss the untrimmed error moves by 4.9 mV between
        0.15 and 0.75 V, most of the ±4 mV gain and nonlinearity budget.
      - serious
      - More cascode-branch current, or longer sources under a lower-Vdsat cascode bias.
-     - Peak gain stays at 44 to 46 dB. accuracy at ss reads at most 0.432 %FS (pre-release signoff run of 0e9a40f). Open on the 50 dB
+     - Peak gain stays at 44 to 46 dB. accuracy at ss reads at most 0.386 %FS (pre-release signoff run of 86965e9). Open on the 50 dB
        target.
    * - F3
      - With the well junction modelled, each slice draws 2.32 µA at 0.8 V from VS beyond its Cs charge

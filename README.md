@@ -99,7 +99,7 @@ fixes the logic's behaviour, and signoff/pending lists every part still open.
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V |
 
 D[0] to D[3] must be captured on the rising edge of CK100 and D[4] to D[7] on its falling edge, which
-leaves at least 2.35 ns of setup and 3.78 ns of hold (convert bench, CI run of 6e3cde8). TEST mode draws
+leaves at least 2.31 ns of setup and 3.78 ns of hold (convert bench, pre-release signoff run of 86965e9). TEST mode draws
 5.5 mA at tt (3.8 to 8.0 mA over the corners) from VREF through the VTEST string, which drops a 5 Ω
 reference source by 27 mV (18 to 39 mV) (blk_divider at every corner, run while the divider was
 designed); the taps and VTEST are ratios of the same pin, so the reading does not move with it. The tester
@@ -206,11 +206,11 @@ These runs are make targets and gate nothing.
 | Target | Run | Result |
 |---|---|---|
 | `make speed` | convert deck at tt, idle machine, commit f76f042 | 0.629 CPU s per simulated ns (349.75 ns in 219.8 s) |
-| `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives, commit f450e9b | two misses, both in signoff/pending: the integrator's speed state reaches 196.7 MHz at sf and 125 °C, and D falls 455.9 ps after the strobe at ff, 1.08 V and 125 °C. Elsewhere the switch stays at or below 774 Ω, the comparator decides within 243 ps, the integrator keeps at least 207.7 MHz and 68.1°, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 73 ps, the divider draws at most 134 µA and the mux at most 35 Ω |
-| `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit 6e3cde8 | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.03 to +3.79 mV), but seed 8 reads +5.76 mV at ss_cold after +2.85 mV at tt; untrimmed offset −5.60 to +0.11 mV over the ten seeds; the ±2 mV stretch is missed in 9 of 40 runs. 44.4 minutes on 8 cores; eight converter runs of seeds 6 and 7 stopped with a time step too small and were run again at reltol 1e-3, as the trim search does |
-| `make comparator` | blk_comparator at ss_cold, 10 mV input, commit 6e3cde8 | 245.4 ps, against at most 250 ps |
-| `make stress` | switch at ff, commit 6e3cde8 | largest gate-to-terminal voltage 1.227 V, against 1.65 V; on resistance at most 366 Ω |
-| `make timing` | convert at ss_cold and ff | the CI run's convert bench printed the same figures: least setup 2.42 ns (D7, ss_cold), least hold 3.78 ns (D0, ff) |
+| `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives; the slice's and the OTA's benches on commit 2bd8938 with the extracted slice, the others on f76f042, whose divider, trim array, mux and clock generator are those of 2bd8938 | no miss. The switch stays at or below 1019.5 Ω (sf, 125 °C), the comparator decides within 241.6 ps, the integrator keeps at least 238.3 MHz and 60.9°, the OTA's output covers 0.287 to 0.745 V at its narrowest with 44.1 to 45.9 dB of gain, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 74 ps, the divider draws at most 134 µA and the mux at most 35.4 Ω |
+| `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit 6e3cde8, schematic slices; not yet run on the extracted slices | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.03 to +3.79 mV), but seed 8 reads +5.76 mV at ss_cold after +2.85 mV at tt; untrimmed offset −5.60 to +0.11 mV over the ten seeds; the ±2 mV stretch is missed in 9 of 40 runs. 44.4 minutes on 8 cores; eight converter runs of seeds 6 and 7 stopped with a time step too small and were run again at reltol 1e-3, as the trim search does |
+| `make comparator` | blk_comparator at ss_cold, 10 mV input, extracted slice, commit 2bd8938 | 243.0 ps, against at most 250 ps (179.3 ps at tt, 128.6 ps at ff) |
+| `make stress` | switch at ff, schematic slice, commit 6e3cde8 | largest gate-to-terminal voltage 1.227 V, against 1.65 V; on resistance at most 366 Ω |
+| `make timing` | convert at ss_cold and ff | the convert bench of the pre-release signoff run of 86965e9 printed the same figures at every corner: least setup 2.31 ns (D7, ss_cold), least hold 3.78 ns (D0, ff) |
 | `make deadzone` | convert at 0.449, 0.450 and 0.451 V at tt | last run on commit c47a01f, before this revision: steps of 0.60 and 1.61 mV with windows that spread by up to 2.0 mV; not run again |
 
 ## Open items

@@ -421,11 +421,19 @@ probe on xin did not exist. The bench reads a sensing copy of the switch whose t
 real switch's nodes, which agrees with the real probe to 0.00 % on the schematic at tt, ss_cold and ff.
 Reading the VS source current instead would have read 2 to 5 % low.
 
+**Time step ceiling of the converter decks.** With a 0.5 ns step ceiling the code-0 TEST reading of
+trim_range at tt stopped at 18.7 ns with a time step too small in path 0's well junction, just as the
+path began to track (pre-release signoff run of 2bd8938), and the startup run at 0.75 V at tt had
+stopped the same way on the earlier layout (signoff run of bab4b39). A rerun of that reading with a
+0.2 ns ceiling passes the same instant. The two-frame TEST readings also depend on the ceiling:
+trim_range at ss read 27.02 mV with 0.5 ns and 32.19 mV with 0.2 ns, while convert at tt moved by only
+0.05 mV (−4.19 against −4.24 mV) at about the same CPU time (trim_range at ss and convert at tt on
+2bd8938 with the ceiling changed). Every whole-converter deck now caps the step at 0.2 ns.
+
 ## Open rows and their attempts
 
-Each open row of signoff/pending with the attempts made on it so far. trim_range has three recorded
-attempts. The rows that the extracted slices opened again (accuracy at ff, residual_offset at ff and
-integrator_ugf at ss) have one each on the drawn slice.
+Each open row of signoff/pending with the attempts made on it so far, and the rows that such attempts
+closed.
 
 **startup.** Met. First converter (CI run of c47a01f): 117.0 ns at ss, because the reset precharge
 sagged VREF to 0.886 V and VTH sat behind its filter, and the ramp stopped with a time step too small at
@@ -436,43 +444,52 @@ are within 2 mV of their ratio at release at every corner, but the converter rea
 INT's steady swing at 0.75 V reaching above the fixed 0.35 to 0.85 V window that the bench required.
 The bias replica now runs at three times the pin current, and the bench reads INT against the range
 the settled loop covers over the last four frames, widened by 25 mV, with a loop that does not hold the
-threshold counted as not running (tests/test_startup.py). The extracted converter is ready in 50.8 to
-69.9 ns at every corner (pre-release signoff run of 0e9a40f).
+threshold counted as not running (tests/test_startup.py). The extracted converter is ready in 53.8 to
+70.4 ns at every corner (pre-release signoff run of 86965e9).
 
-**accuracy.** First converter (CI run of c47a01f): 1.58 %FS at ss_cold and 0.15 V, and no value at
+**accuracy.** Met. First converter (CI run of c47a01f): 1.58 %FS at ss_cold and 0.15 V, and no value at
 0.75 V at ss and ss_cold, where INT was above the OTA's 0.645 V ceiling at a hold. Second attempt, the
 wide-swing OTA and the NMOS top-plate halves: at most 0.608 %FS where a value exists, but the averaging
 refused holds at INT 0.276 V (ss, 0.15 V) and 0.893 V (ss_cold, 0.75 V). Third attempt: those holds kept
 SUM within 3.6 mV of VCM, so the averaging now refuses INT only near a rail and relies on the direct
 virtual-ground check (Holds refused by the amplifier's nominal range, above), and the OTA's range was
-widened. Every point has a value now, at most 0.589 %FS at tt, ss and ss_cold, but on the extracted
-slices ff reads 1.502 %FS at 0.75 V, because the untrimmed offset moves by about 10 mV from tt, where
-the trim is set, to ff (pre-release signoff run of 0e9a40f). The cause is the drawn top plate's coupling
-to track_bar and on (Top plate charged by its neighbours' edges, above).
+widened. On the first extracted slices ff then read 1.502 %FS at 0.75 V, because the untrimmed offset
+moved by about 10 mV from tt, where the trim is set, to ff (pre-release signoff run of 0e9a40f). With
+the plate wiring redrawn (Top plate charged by its neighbours' edges, above) the row reads at most
+0.613 %FS at every point and corner (ff, 0.15 V; pre-release signoff run of 86965e9).
 
-**residual_offset and integrator_ugf on the extracted slices.** Both were met on the schematic slices
-(CI run of 6e3cde8). On the extracted slices the residual reads +8.47 to +11.10 mV at ff for the three
-seeds (same cause as accuracy at ff) and the integrator 177.7 MHz at ss (pre-release signoff run of
-0e9a40f). The first attempt on the layout is the redrawn plate wiring of that note, which moves the
-untrimmed offset by 2.9 mV from tt to ff (convert on 823fe40). A shorter input pair and shorter mirror
-sinks in the OTA bring integrator_ugf to 241.1 MHz at ss on the extracted slices (UGF 177.7 MHz at ss on
-the extracted slices, above).
+**integrator_ugf.** Met. 177.7 MHz at ss on the first extracted slices (pre-release signoff run of
+0e9a40f). The OTA's shorter input pair and mirror sinks (UGF 177.7 MHz at ss on the extracted slices,
+above) give 262.2 MHz at ss, and the planted half-tail fault is caught again (pre-release signoff run of
+2bd8938).
 
-**trim_range.** First converter (CI run of c47a01f): 28.9 mV at ss, with two-frame TEST readings that
-scatter by about 3 mV. Second attempt, the ones' complement decode, the NMOS halves and the wide-swing
-OTA: 29.56 mV at ss_cold, where blk_trim itself reaches 31.7 mV, so the converter's readings, not the
-array, miss the row; one-code steps read 1.6 to 6.6 mV there (pre-release run of f450e9b). Third
-attempt, TEST windows of four frames in place of two (trim_range at ss and ss_cold on e89433a with the
-deck's windows changed, outside CI): 31.56 mV at ss_cold but 29.21 mV at ss, and the two windows of
-one reading still differ by 3 to 4 mV. The scatter does not shrink with the window, so it is charge that
-the correction does not see rather than a reading error at the holds. At ss the window with the larger
-rise of INT reads lower at every code, and the windows would agree with a CF/Cs of about 4.4 instead of
-4.0. The likely carrier is the charge that each path takes away when it leaves SUM while SUM is still
-off VCM (R17), which depends on the decision pattern. The windows went back to two frames, which cost
-less and gave the better worst figure. On the extracted slices the row reads 27.87 mV at ss_cold
-(pre-release signoff run of 0e9a40f).
+**residual_offset.** Met on the schematic slices (CI run of 6e3cde8). On the first extracted slices it
+read +8.47 to +11.10 mV at ff for the three seeds (pre-release signoff run of 0e9a40f), through the
+plate coupling that moved the untrimmed offset by about 10 mV from tt to ff. First attempt, the plate
+wiring redrawn and the comparator's latch drawn in one row: the ff figures became −0.29 to +2.71 mV, but
+seed 1 read +4.78 mV at ss and +4.42 mV at ss_cold after +0.52 mV at tt, where seeds 2 and 3 drift by
+only 0.6 and 1.3 mV from tt to ss (pre-release signoff run of 2bd8938). Second attempt, the 0.2 ns step ceiling (Time step
+ceiling of the converter decks, above), which changed the TEST readings that pick each seed's code:
+seed 1 reads +1.31 mV at ss but +4.44 mV at ss_cold, and seed 2 +3.89 and +3.35 mV there (pre-release
+signoff run of 86965e9). The untrimmed offsets of the three seeds differ by less than 2 mV at tt, so
+the seed-dependent drift to the slow corners is the open question for the next attempt.
+
+**trim_range.** Met. First converter (CI run of c47a01f): 28.9 mV at ss, with two-frame TEST readings
+that scatter by about 3 mV. Second attempt, the ones' complement decode, the NMOS halves and the
+wide-swing OTA: 29.56 mV at ss_cold, where blk_trim itself reaches 31.7 mV, so the converter's readings,
+not the array, miss the row; one-code steps read 1.6 to 6.6 mV there (pre-release run of f450e9b).
+Third attempt, TEST windows of four frames in place of two (trim_range at ss and ss_cold on e89433a
+with the deck's windows changed, outside CI): 31.56 mV at ss_cold but 29.21 mV at ss, and the two
+windows of one reading still differ by 3 to 4 mV. The scatter does not shrink with the window, so it is
+charge that the correction does not see rather than a reading error at the holds. The likely carrier
+is the charge that each path takes away when it leaves SUM while SUM is still off VCM (R17). The windows
+went back to two frames. On the extracted slices the row read 27.87 mV at ss_cold (pre-release signoff
+run of 0e9a40f) and 27.02 mV at ss, with the code-0 reading at tt stopped by the simulator (pre-release
+signoff run of 2bd8938). Fourth attempt, a 0.2 ns step ceiling on every whole-converter deck (Time step
+ceiling of the converter decks, above): 31.20 mV at ss_cold, 31.59 at tt, 32.19 at ss and 33.46 at ff
+(pre-release signoff run of 86965e9).
 
 **Drawn slice.** DRC clean and LVS matching since the wire loads left the schematic, switch_ron met on
 the extracted slice (748.0 Ω at ss_cold, signoff run of signoff/kd1s_path.toml on 823fe40, 4298.8 µm²).
 The extracted comparator takes 243.0 ps at ss_cold against the 250 ps target (blk_comparator on
-823fe40), after 348.4 ps on 136be50.
+2bd8938), after 348.4 ps on 136be50.
