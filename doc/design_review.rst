@@ -172,14 +172,19 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
      - serious
      - The search reads at code 16, steps, reads again and corrects once beyond half a step. Each
        reading is two windows of two frames.
-     - trim bench: the residual offsets of the three seeds lie between −2.03 and +3.18 mV at every
-       corner, so residual_offset is met; the ±2 mV stretch is missed at tt and ss_cold (CI 6e3cde8).
+     - trim bench: on the schematic slices the residual offsets of the three seeds lay between −2.03
+       and +3.18 mV at every corner (CI 6e3cde8). On the extracted slices they lie between −1.29 and
+       +4.44 mV, and seed 1 misses ±4 mV at ss_cold (pre-release signoff run of 86965e9). The search
+       itself works: at tt the normal-mode residuals are −1.29 to +0.44 mV. Open on that row
+       (signoff/pending).
    * - R21
      - CI took 6547 s of its 7200 s.
      - serious
      - `klu`, a four-flop clock generator (176 MOS, CK100 from P1), a ones' complement trim decode (86
        MOS), a one-frame run-in, three seeds in CI and ten in `make mismatch`.
-     - The CI wall time and `make speed` are in the README.
+     - Local CI run of 6be2042 on a clean clone: 2021 s on 8 cores. `make speed` right after it:
+       0.702 and 0.670 CPU s per simulated ns in two runs, at the 0.7 s/ns bar, since the 0.2 ns step
+       ceiling of the converter decks costs about 10 % (signoff/pending, speed_bar).
    * - R22
      - Charge is conserved to about 0.7 fC per period at reltol 2e-3.
      - minor

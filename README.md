@@ -34,38 +34,38 @@ offset in 2.25 mV steps, and only the abs(code − 16) active units switch.
 Only SIGNOFF PASS is signed off, and this design is not. CI ends SIGNOFF OPEN for the converter: every
 row that fails is listed with its reason and best figure in signoff/pending, which CI prints. The drawn
 slice (signoff/kd1s_path.toml) ends SIGNOFF PASS. Every whole-converter bench simulates eight copies of
-the extracted slice. On them the converter converts and starts at every corner, and the convert, power,
-startup and switch rows are met. Open are accuracy and the residual offset at ff, the integrator's
-unity-gain frequency at ss, the trim range at ss_cold, the comparator's speed on the drawn slice, the
+the extracted slice, and on them every transistor row of the specification is met at its corners except
+the residual offset, which one of the three mismatch seeds misses at ss_cold. Open are also the
 real-number model, the logic and its flow.
 
 ## Results
 
-Figures are from the pre-release signoff run of commit 0e9a40f on a clean clone (`signoff run` of
-both configurations, the design of the landed commit ea5ff48) on eight copies of the extracted slice.
+Figures are from the local CI run of commit 6be2042 on a clean clone (`bash .ci/run` with CI=true and
+an empty HOME), on eight copies of the extracted slice. The pre-release signoff run of 86965e9, the same
+design, printed the same figures.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| convert_tt | at most 5 %FS | 1.755 %FS | tt | met |
-| convert | at most 5 %FS | 2.839 %FS | ff | met |
-| power | at most 2.5 mW | 2.219 mW | tt | met |
-| startup | at most 100 ns | 69.9 ns | worst of every corner at 0.15 and 0.75 V (50.8 ns at best) | met |
-| accuracy | at most 1 %FS | 1.502 %FS | ff, 0.75 V (1.150 at 0.45 V, 0.801 at 0.15 V); at most 0.589 at tt, ss and ss_cold | open |
-| trim_range | at least 30 mV | 27.87 mV | ss_cold (27.9 to 32.7 mV over the corners) | open |
-| offset_untrimmed | reported | +16.76 to +18.59 mV | tt, three seeds | stretch |
-| residual_offset | ±4 mV | +8.47 to +11.10 mV | ff, three seeds (−1.28 to +1.94 mV at tt, ss and ss_cold) | open |
-| switch_ron | at most 1250 Ω | 747.9 Ω | ss_cold, tracks after D = 0 and D = 1 | met |
-| integrator_ugf | at least 200 MHz | 177.7 MHz | ss | open |
-| integrator_pm | at least 55° | 66.0° | ff | met |
-| sampling_noise | reported | 126.3 µV rms | tt | stretch, a .noise estimate |
-| drawn slice DRC, LVS and switch_ron | zero errors, match, at most 1250 Ω | SIGNOFF PASS, 4786.2 µm² | extracted, tt, ss_cold and ff | met |
+| convert_tt | at most 5 %FS | 0.471 %FS | tt | met |
+| convert | at most 5 %FS | 0.574 %FS | ss (0.217 at ss_cold, 0.198 at ff) | met |
+| power | at most 2.5 mW | 2.199 mW | tt | met |
+| startup | at most 100 ns | 70.4 ns | ss_cold, 0.75 V (53.8 to 68.3 ns elsewhere at 0.15 and 0.75 V) | met |
+| accuracy | at most 1 %FS | 0.613 %FS | ff, 0.15 V (at most 0.544 at tt, ss and ss_cold) | met |
+| trim_range | at least 30 mV | 31.20 mV | ss_cold (31.59 at tt, 32.19 at ss, 33.46 at ff) | met |
+| offset_untrimmed | reported | −6.40 to −4.68 mV | tt, three seeds | stretch |
+| residual_offset | ±4 mV | +4.44 mV | ss_cold, seed 1 (−1.29 to +3.89 mV for the other 11 runs, at most +2.72 mV at ff) | open |
+| switch_ron | at most 1250 Ω | 732.6 Ω | ss_cold, tracks after D = 0 and D = 1 | met |
+| integrator_ugf | at least 200 MHz | 262.2 MHz | ss | met |
+| integrator_pm | at least 55° | 61.5° | ff | met |
+| sampling_noise | reported | 125.4 µV rms | tt | stretch, a .noise estimate |
+| drawn slice DRC, LVS and switch_ron | zero errors, match, at most 1250 Ω | SIGNOFF PASS, 4298.8 µm² | extracted, tt, ss_cold and ff (pre-release signoff run of 2bd8938) | met |
 | sndr, sndr_stretch, model_agreement | | not measured | | open, the model is not built |
 | logic_failures, logic_reset_unknowns | | not measured | | open, the logic is not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not measured | | open, the logic is not built |
 
-The untrimmed offset moves by about 10 mV from tt, where the trim is set, to ff. Its carrier is the
-drawn top plate's coupling to track_bar and `on` (doc/failures.md, "Top plate charged by its
-neighbours' edges"), which also sets accuracy and the residual offset at ff.
+The planted faults are caught: half_tail fails integrator_ugf and thin_via_pads fails DRC. Over the
+same runs the two windows of convert agree within 0.37 mV at every corner, and SUM is off VCM by up to
+38 mV as the paths leave it (design review R17).
 
 ## Blocks
 
@@ -116,10 +116,10 @@ figures against the specification. Its last line is the verdict, and only SIGNOF
 is missing.
 
     make setup convert VIN=0.45     # one DC conversion at tt, about 5 minutes
-    make test                       # the whole check, about 30 minutes on 8 cores
+    make test                       # the whole check, about 35 minutes on 8 cores
 
-The times are those of `make speed` (220 s for the convert deck at tt, commit f76f042) and of the CI
-run that landed commit ea5ff48 (1564 s).
+The times are those of `make speed` (246 s for the convert deck at tt) and of the local CI run of
+6be2042 (2021 s).
 
 `make convert` prints the input, the corrected mean code against the ideal, the error and the
 input-referred offset, the power and the path-sum codes; `CORNER=ss_cold` selects another corner.
@@ -182,15 +182,17 @@ reltol=2e-3, KLU and rshunt=1e12 (1 TΩ from every node to ground, which keeps f
 defined at the operating point). The trim search reruns a converter run once at reltol=1e-3 when it
 stops with a time step too small, and prints a note when it does.
 
-The whole converter has 707 MOS devices: 416 in the eight extracted slices (99 fingers each in the
+The whole converter has 707 MOS devices: 416 in the eight extracted slices (107 fingers each in the
 layout, merged into 52 devices with their wiring capacitance kept), 176 in the clock generator, 86 in
 the trim array and 29 in the rest. CI simulates 19,705 ns of whole converter in all: twelve accuracy
 runs of 809 ns, twelve trim runs of 489 ns and three TEST readings of 70 ns, four convert runs of
-350 ns, four startup runs of twice 140 ns and twenty trim_range readings of 70 ns. The CI run that
-landed commit ea5ff48 took 1564 s (26.1 minutes) on 8 cores. `make speed` on this machine, idle,
-reported 0.629 CPU seconds per simulated ns for the convert deck at tt on commit f76f042, which has
-the same design (0.617 s/ns of ngspice's own analysis time, which follows the wall clock in this
-build). At 2.2 times that per core, CI would need about 60 minutes.
+350 ns, four startup runs of twice 140 ns and twenty trim_range readings of 70 ns. Every one of these
+decks caps the time step at 0.2 ns (doc/failures.md, "Time step ceiling of the converter decks"). The
+local CI run of commit 6be2042 took 2021 s (33.7 minutes) on this 8-core machine, and `make speed` on
+the same machine, idle, right after it reported 0.702 and then 0.670 CPU seconds per simulated ns for
+the convert deck at tt in two runs (0.689 and 0.656 s/ns of ngspice's own analysis time, which follows
+the wall clock in this build), against 0.629 s/ns with the earlier 0.5 ns ceiling (commit f76f042). At 2.2 times that per core, CI would need
+about 75 minutes. The CI run that landed commit ea5ff48 took 1564 s.
 
 The simulator's own charge error bounds what the figures can resolve. blk_charge counts the charge one
 slice delivers to SUM over eight frames at reltol 2e-3 and again at 1e-4; the difference is 0.071,
@@ -205,7 +207,7 @@ These runs are make targets and gate nothing.
 
 | Target | Run | Result |
 |---|---|---|
-| `make speed` | convert deck at tt, idle machine, commit f76f042 | 0.629 CPU s per simulated ns (349.75 ns in 219.8 s) |
+| `make speed` | convert deck at tt, idle machine, commit 6be2042 | 0.702 and 0.670 CPU s per simulated ns in two runs (349.75 ns in 245.5 and 234.3 s); 0.629 s/ns on f76f042 with the 0.5 ns step ceiling |
 | `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives; the slice's and the OTA's benches on commit 2bd8938 with the extracted slice, the others on f76f042, whose divider, trim array, mux and clock generator are those of 2bd8938 | no miss. The switch stays at or below 1019.5 Ω (sf, 125 °C), the comparator decides within 241.6 ps, the integrator keeps at least 238.3 MHz and 60.9°, the OTA's output covers 0.287 to 0.745 V at its narrowest with 44.1 to 45.9 dB of gain, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 74 ps, the divider draws at most 134 µA and the mux at most 35.4 Ω |
 | `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit 6e3cde8, schematic slices; not yet run on the extracted slices | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.03 to +3.79 mV), but seed 8 reads +5.76 mV at ss_cold after +2.85 mV at tt; untrimmed offset −5.60 to +0.11 mV over the ten seeds; the ±2 mV stretch is missed in 9 of 40 runs. 44.4 minutes on 8 cores; eight converter runs of seeds 6 and 7 stopped with a time step too small and were run again at reltol 1e-3, as the trim search does |
 | `make comparator` | blk_comparator at ss_cold, 10 mV input, extracted slice, commit 2bd8938 | 243.0 ps, against at most 250 ps (179.3 ps at tt, 128.6 ps at ff) |
