@@ -8,8 +8,8 @@ SIGNAL_BINS = 3
 DC_BINS = 3
 
 
-def sndr_db(codes, rate, tone, band):
-    """SNDR in dB of the tone within 0 to band, with a Hann window over the whole record.
+def powers(codes, rate, tone, band):
+    """Tone power and in-band noise and distortion power of one record, with a Hann window over the whole record.
 
     The tone's power is taken from its bin and SIGNAL_BINS bins either side; every other bin up to the
     band edge, less the lowest DC_BINS, counts as noise and distortion.
@@ -32,4 +32,20 @@ def sndr_db(codes, rate, tone, band):
     noise = power[DC_BINS:edge + 1].sum() - signal
     if noise <= 0:
         raise MeasureError("no noise in the band: the record is not a converter's")
+    return signal, noise
+
+
+def sndr_db(codes, rate, tone, band):
+    """SNDR in dB of the tone within 0 to band, from one record."""
+    signal, noise = powers(codes, rate, tone, band)
     return 10 * np.log10(signal / noise)
+
+
+def pooled_sndr_db(records, rate, tone, band):
+    """SNDR in dB of several records of equal length: their tone and noise powers are summed before the ratio."""
+    if len(records) == 0:
+        raise MeasureError("no record to pool")
+    if len({len(record) for record in records}) != 1:
+        raise MeasureError("pooled records must be of one length")
+    found = [powers(record, rate, tone, band) for record in records]
+    return 10 * np.log10(sum(signal for signal, _ in found) / sum(noise for _, noise in found))

@@ -1,12 +1,6 @@
 `timescale 1ns / 1ps
 
-module kd1s_model_bench;
-
-`ifdef SIXTEEN
-    localparam int PATHS = 16;
-`else
-    localparam int PATHS = 8;
-`endif
+module kd1s_model_harness #(parameter int PATHS = 8);
 
     logic clk = 0;
     logic rst_n = 0;
@@ -26,49 +20,51 @@ module kd1s_model_bench;
     int frames = 64;
     int settle_frames = 16;
     int trim_code = 16;
+    int test_mode = 0;
     string out = "codes.txt";
     int file;
-    int frame;
-    int early;
-    real start_time;
+    int frame = 0;
+    int early = 0;
+    real start_time = 0.0;
 
     initial begin
-        void'($value$plusargs("period_ns=%f", period_ns));
-        void'($value$plusargs("vdc=%f", vdc));
-        void'($value$plusargs("amplitude=%f", amplitude));
-        void'($value$plusargs("tone_cycles=%f", tone_cycles));
-        void'($value$plusargs("tone_phase=%f", tone_phase));
-        void'($value$plusargs("frames=%d", frames));
-        void'($value$plusargs("settle_frames=%d", settle_frames));
-        void'($value$plusargs("trim=%d", trim_code));
-        void'($value$plusargs("out=%s", out));
-        trim = trim_code[4:0];
-        file = $fopen(out, "w");
-        if (file == 0) begin
-            $display("cannot write %s", out);
-            $finish;
+        if ($test$plusargs("sixteen") == (PATHS == 16)) begin
+            void'($value$plusargs("period_ns=%f", period_ns));
+            void'($value$plusargs("vdc=%f", vdc));
+            void'($value$plusargs("amplitude=%f", amplitude));
+            void'($value$plusargs("tone_cycles=%f", tone_cycles));
+            void'($value$plusargs("tone_phase=%f", tone_phase));
+            void'($value$plusargs("frames=%d", frames));
+            void'($value$plusargs("settle_frames=%d", settle_frames));
+            void'($value$plusargs("trim=%d", trim_code));
+            void'($value$plusargs("test=%d", test_mode));
+            void'($value$plusargs("out=%s", out));
+            trim = trim_code[4:0];
+            test = test_mode != 0;
+            file = $fopen(out, "w");
+            if (file == 0) begin
+                $display("cannot write %s", out);
+                $finish;
+            end
+            vin = vdc + amplitude * $sin(tone_phase);
+            #(2.0 * period_ns) rst_n = 1;
+            forever #(period_ns / 2.0) clk = ~clk;
         end
-        vin = vdc + amplitude * $sin(tone_phase);
-        #(2.0 * period_ns) rst_n = 1;
     end
 
-    always #(period_ns / 2.0) clk = ~clk;
-
-    // tone in frames, sampled on every clock edge
+    // the tone is timed from the first recorded frame, so a record holds whole cycles
     always @(negedge clk) begin
         if (rst_n)
             vin = vdc + amplitude * $sin(2.0 * 3.14159265358979 * tone_cycles * ($realtime - start_time)
                                           / (period_ns * PATHS * frames) + tone_phase);
     end
 
-    initial start_time = 0.0;
-
-    // path-sum code as the logic forms it, with the integrator once the frame has settled
+    // path-sum code as the logic forms it, and the integrator once the frame's transfers have settled
     always @(posedge ck100) early = $countones(d[PATHS/2-1:0]);
 
     always @(negedge ck100) begin
         if (rst_n) begin
-            if (frame == settle_frames)
+            if (frame == settle_frames - 1)
                 start_time = $realtime;
             if (frame >= settle_frames)
                 $fwrite(file, "%0d %.9f\n", early + $countones(d[PATHS-1:PATHS/2]), dut.frame_int);
@@ -80,4 +76,10 @@ module kd1s_model_bench;
         end
     end
 
+endmodule
+
+// +sixteen selects the 16-path harness, which runs alone
+module kd1s_model_bench;
+    kd1s_model_harness #(.PATHS(8)) eight_paths ();
+    kd1s_model_harness #(.PATHS(16)) sixteen_paths ();
 endmodule
