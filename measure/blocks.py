@@ -252,6 +252,69 @@ def capacitors(folder, header, netlist):
     return {name: value * 1e-15 for name, value in zip(sizes, values)}
 
 
+# charge groups of the slice: input level and decision, each a settling frame and CHARGE_FRAMES transfers
+CHARGE_GROUPS = ((0.15, 1), (0.15, 0), (0.75, 1), (0.75, 0))
+CHARGE_FRAMES = 4
+
+
+def charge_deck(header, netlist):
+    """The slice's charge bench with SUM held at VCM by a source whose current is integrated."""
+    text = (ROOT / "benches/blocks/charge.sp").read_text()
+    vs_points, int_points = ["0 0.45"], ["0 0.59"]
+    for number, (level, decision) in enumerate(CHARGE_GROUPS):
+        # levels move mid-transfer, before the group's first track and strobe
+        change = 10 * (1 + (CHARGE_FRAMES + 1) * number) - 2.5
+        previous_vs = vs_points[-1].split()[-1]
+        previous_int = int_points[-1].split()[-1]
+        vs_points.append(f"{change}n {previous_vs} {change + 0.05:.2f}n {level}")
+        int_points.append(f"{change}n {previous_int} {change + 0.05:.2f}n {0.61 if decision else 0.59}")
+    replacements = {r"^vint .*$": "vint int_src 0 pwl(" + " ".join(int_points) + ")",
+                    r"^vvs .*$": "vvs vs_src 0 pwl(" + " ".join(vs_points) + ")",
+                    r"^vsum .*$": "vsum sum 0 0.6",
+                    r"^rsum .*$": "", r"^csum .*$": ""}
+    for pattern, line in replacements.items():
+        text, replaced = re.subn(pattern, line, text, flags=re.MULTILINE)
+        if replaced != 1:
+            raise MeasureError(f"the charge bench has no single line matching {pattern}")
+    text = text.replace("v(sum)=0.6", "")
+    end = 10 * (1 + (CHARGE_FRAMES + 1) * len(CHARGE_GROUPS)) + 2
+    control = [f".tran 0.1n {end}n", ".control", "run"]
+    for number, _ in enumerate(CHARGE_GROUPS):
+        # from the end of the group's settling frame to the end of its last transfer, just before the path leaves SUM
+        start = 10 * (2 + (CHARGE_FRAMES + 1) * number) - 0.1
+        stop = start + 10 * CHARGE_FRAMES
+        control += [f"meas tran q_{number} integ i(vsum) from={start}n to={stop}n",
+                    f"let charge_fc_{number} = q_{number} * 1e15 / {CHARGE_FRAMES}", f"print charge_fc_{number}"]
+    control += [".endc", ".end", ""]
+    text = re.sub(r"(?ms)^\.save .*", "\n".join([".save i(vsum)"] + control), text)
+    return with_corner(text, header, netlist)
+
+
+def charge_errors(levels, decisions, charges_fc, cs, vref):
+    """Charge error of a transfer against Cs*(VDAC - VS), as offset and slope in VS for D = 0 and D = 1.
+
+    The charge is what the slice pushes into SUM in one transfer, in fC; the result is in fC and fC/V.
+    """
+    found = {}
+    for decision in (0, 1):
+        points = [(level, charge - 1e15 * cs * ((vref if decision else 0.0) - level))
+                  for level, bit, charge in zip(levels, decisions, charges_fc) if bit == decision]
+        if len(points) != 2 or points[0][0] == points[1][0]:
+            raise MeasureError(f"need the charge at two input levels for D = {decision}")
+        (low, low_error), (high, high_error) = sorted(points)
+        slope = (high_error - low_error) / (high - low)
+        found[f"qerr{decision}_fc"] = low_error - slope * low
+        found[f"qslope{decision}_fc"] = slope
+    return found
+
+
+def charge(folder, header, netlist, cs, vref):
+    found = printed(run_deck(folder, "block_charge", charge_deck(header, netlist)))
+    charges = need(found, [f"charge_fc_{number}" for number in range(len(CHARGE_GROUPS))], "block_charge")
+    levels, decisions = zip(*CHARGE_GROUPS)
+    return charge_errors(levels, decisions, charges, cs, vref)
+
+
 def measure(folder, vref, temp):
     """Every model parameter at the corner, by plusarg name."""
     header, netlist = corner_files()
@@ -263,6 +326,7 @@ def measure(folder, vref, temp):
     found.update(integrator(folder, header, netlist))
     found.update(comparator(folder, header, netlist))
     found.update(switch(folder, header, netlist))
+    found.update(charge(folder, header, netlist, found["cs"], vref))
     # sampled noise of Cs at the corner's temperature
     found["noise_uv"] = 1e6 * math.sqrt(BOLTZMANN * (temp + 273.15) / found["cs"])
     return found

@@ -39,19 +39,25 @@ def plusargs(parameters):
     return [f"+{name}={value:.9g}" for name, value in sorted(parameters.items())]
 
 
-def build(folder):
-    """Compile the model and its bench in both simulators; the two executables' paths."""
+def build_icarus(folder):
     folder = Path(folder).resolve()
-    for tool in ("iverilog", "vvp", "verilator"):
+    for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not on PATH")
     icarus = folder / "model_icarus.vvp"
     run(["iverilog", "-g2012", "-s", TOP, "-o", str(icarus), *map(str, SOURCES)], folder, "icarus_build")
+    return ["vvp", "-n", str(icarus)]
+
+
+def build_verilator(folder):
+    folder = Path(folder).resolve()
+    if shutil.which("verilator") is None:
+        raise MeasureError("verilator is not on PATH")
     verilator_dir = folder / "verilator"
     run(["verilator", "--binary", "--timing", "-j", "2", "--no-sched-zero-delay", "-Wno-fatal", "-Wno-lint",
          "-Wno-style", "--top-module", TOP, "-Mdir", str(verilator_dir), "-o", "model", *map(str, SOURCES)],
         folder, "verilator_build")
-    return {"icarus": ["vvp", "-n", str(icarus)], "verilator": [str(verilator_dir / "model")]}
+    return [str(verilator_dir / "model")]
 
 
 def run(command, folder, name):
@@ -151,7 +157,7 @@ def main():
     parameters = corner_parameters(folder)
     for name, value in sorted(parameters.items()):
         print(f"{name} = {value:.6g}")
-    simulators = build(folder)
+    simulators = {"icarus": build_icarus(folder), "verilator": build_verilator(folder)}
 
     # the pooled figures come from Verilator, and the first record of each from Icarus as well
     for paths, suffix in ((8, ""), (16, "16")):

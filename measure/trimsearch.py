@@ -11,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import model
 from .converter import analyse
 from .wave import MeasureError, main_guard, run_folder
 
@@ -21,6 +22,7 @@ TEST_FRAMES = (2, 2)
 RESIDUAL_FRAMES = (16, 16)
 ACCURACY_FRAMES = (32, 32)
 ROOT = Path(__file__).resolve().parent.parent
+AGREEMENT_CORNER = "ss"
 
 VECTORS = ("v(clk800) v(ck100) " + " ".join(f"v(d{path})" for path in range(8)) + " "
            + " ".join(f"v(xdut.p{path})" for path in range(8))
@@ -133,6 +135,21 @@ def reading(folder, name, header, netlist, vref, code, test=1, vin=None, frames=
     return result, probe
 
 
+def agreement(folder, vin, code, transistor_code):
+    """The model at the same input and trim code, with its parameters from block runs at this corner."""
+    folder.mkdir(exist_ok=True)
+    parameters = model.corner_parameters(folder)
+    simulator = model.build_icarus(folder)
+    model_code = model.corrected_code(simulator, folder, "agreement", parameters, vin, code)
+    print(f"model_code = {model_code:.6f}")
+    print(f"transistor_code = {transistor_code:.6f}")
+    print(f"model_error_pct = {model_error_pct(model_code, transistor_code):.4f}")
+
+
+def model_error_pct(model_code, transistor_code):
+    return abs(model_code - transistor_code) / model.codeavg.PATHS * 100
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode not in ("trim", "accuracy"):
@@ -176,6 +193,8 @@ def main():
         print(f"error_pct = {abs(normal.error_pct):.4f}")
         print(f"signed_error_pct = {normal.error_pct:.4f}")
         print(f"window_spread_mv = {normal.window_mv():.4f}")
+        if os.environ.get("SIGNOFF_CORNER") == AGREEMENT_CORNER:
+            agreement(folder / "model", vin, final, normal.code)
     print(f"mismatch_probe_typical_v = {probe_typical:.6e}")
     print(f"mismatch_probe_corner_v = {probe_corner:.6e}")
 

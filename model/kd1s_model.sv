@@ -22,8 +22,12 @@ module kd1s_model #(parameter int PATHS = 8) (
     real cf = 400e-15;
     real trim_unit = 4e-15;
 
-    // input switch
+    // input switch, and the charge a transfer puts on SUM beyond Cs*(VDAC - VS), in fC and fC/V
     real ron = 733.0;
+    real qerr0_fc = 0.0;
+    real qerr1_fc = 0.0;
+    real qslope0_fc = 0.0;
+    real qslope1_fc = 0.0;
 
     // integrator
     real ugf_mhz = 262.0;
@@ -70,6 +74,10 @@ module kd1s_model #(parameter int PATHS = 8) (
         void'($value$plusargs("cf=%f", cf));
         void'($value$plusargs("trim_unit=%f", trim_unit));
         void'($value$plusargs("ron=%f", ron));
+        void'($value$plusargs("qerr0_fc=%f", qerr0_fc));
+        void'($value$plusargs("qerr1_fc=%f", qerr1_fc));
+        void'($value$plusargs("qslope0_fc=%f", qslope0_fc));
+        void'($value$plusargs("qslope1_fc=%f", qslope1_fc));
         void'($value$plusargs("ugf_mhz=%f", ugf_mhz));
         void'($value$plusargs("tail_ua=%f", tail_ua));
         void'($value$plusargs("cload_ff=%f", cload_ff));
@@ -171,7 +179,7 @@ module kd1s_model #(parameter int PATHS = 8) (
 
     // johnson counter, sampling, strobe and transfer
     always @(posedge clk or negedge rst_n) begin
-        real now, kick, noise, vs;
+        real now, kick, noise, vs, excess;
         int sample_path;
         now = $realtime;
         if (!rst_n) begin
@@ -199,13 +207,15 @@ module kd1s_model #(parameter int PATHS = 8) (
             if (int_v + comp_offset_mv * 1e-3 > vth) begin
                 d[sample_path] <= #(comp_delay_ns) 1'b1;
                 vdac[sample_path] = vref;
+                excess = qerr1_fc + qslope1_fc * plate[sample_path];
             end else begin
                 d[sample_path] <= #(comp_delay_ns) 1'b0;
                 vdac[sample_path] = 0.0;
+                excess = qerr0_fc + qslope0_fc * plate[sample_path];
             end
 
             // transfer starts with the decision
-            kick = (cs / cf) * (plate[sample_path] - vdac[sample_path]) - leak * (target - vcm);
+            kick = (cs / cf) * (plate[sample_path] - vdac[sample_path]) - excess * 1e-15 / cf - leak * (target - vcm);
             if (sample_path == 0)
                 kick = kick + (real'(trim) - 16.0) * trim_unit * vhalf / cf;
             int_v = clip(settle(int_v, target, comp_delay_ns));
