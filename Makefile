@@ -5,7 +5,7 @@ VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools layout netlist picture convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
+.PHONY: all setup tools layout netlist picture convert model test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
 
 all: convert
 
@@ -57,6 +57,12 @@ convert: tools $(NETLIST)
 	  || { tail -n 5 build/main.log; echo "the run failed: see build/main.log"; exit 1; }
 	@test -f build/main/spec/convert/$(CORNER)/post.log || { tail -n 5 build/main.log; echo "no result: see build/main.log"; exit 1; }
 	@grep -v " = " build/main/spec/convert/$(CORNER)/post.log
+
+# the model bench at ss: block runs, then the model in icarus and verilator
+model: tools $(NETLIST)
+	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH: it runs the model"; exit 1; }
+	@command -v verilator >/dev/null || { echo "verilator is not on PATH: it runs the model"; exit 1; }
+	signoff sim $(CONFIG) model --corner ss --out build/model
 
 test: tools layout netlist pytest signoff pending
 

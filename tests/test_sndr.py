@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.sndr import sndr_db
+from measure.sndr import pooled_sndr_db, sndr_db
 from measure.wave import MeasureError
 
 RATE = 100e6
@@ -53,3 +53,19 @@ def test_bad_records_fail(codes):
     with pytest.raises(MeasureError):
         sndr_db(codes, RATE, 1e6, 3.125e6)
 
+
+
+def test_pooled_records_weigh_power_not_ratio():
+    # two records at 40 and 20 dB pool to the ratio of summed powers, not the mean of the ratios
+    first = 4 + tone(1e6, 2.0) + tone(2.5e6, 0.02)
+    second = 4 + tone(1e6, 2.0) + tone(2.5e6, 0.2)
+    expected = 10 * np.log10(2 * 2.0 ** 2 / (0.02 ** 2 + 0.2 ** 2))
+    assert pooled_sndr_db([first, second], RATE, 1e6, 3.125e6) == pytest.approx(expected, abs=0.05)
+    assert pooled_sndr_db([second, first], RATE, 1e6, 3.125e6) == pytest.approx(expected, abs=0.05)
+
+
+def test_pooled_records_must_match_in_length():
+    with pytest.raises(MeasureError):
+        pooled_sndr_db([4 + tone(1e6, 2.0), 4 + tone(1e6, 2.0, COUNT // 2)], RATE, 1e6, 3.125e6)
+    with pytest.raises(MeasureError):
+        pooled_sndr_db([], RATE, 1e6, 3.125e6)

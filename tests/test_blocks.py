@@ -1,0 +1,100 @@
+import pytest
+
+from measure import blocks
+from measure.wave import MeasureError
+
+
+def test_printed_reads_names_and_numbers():
+    text = "ugf_speed_mhz = 2.6223e+02\nnoise line\ncload_speed_ff = 436.12\nbit_0 = -1.5e-3\n"
+    assert blocks.printed(text) == {"ugf_speed_mhz": 262.23, "cload_speed_ff": 436.12, "bit_0": -1.5e-3}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(MeasureError):
+        blocks.need({"ugf_speed_mhz": 262.0}, ("ugf_speed_mhz", "cload_speed_ff"), "deck")
+    with pytest.raises(MeasureError):
+        blocks.need({"ugf_speed_mhz": float("nan")}, ("ugf_speed_mhz",), "deck")
+
+
+STEPS = list(blocks.OFFSET_STEPS_MV)
+
+
+def decide(offset_mv):
+    return [step + offset_mv > 0 for step in STEPS]
+
+
+@pytest.mark.parametrize("offset_mv, expected", [(1.6, 1.5), (-1.6, -1.5), (0.1, 0.0), (-3.0, -3.0)])
+def test_comparator_offset_known_answers(offset_mv, expected):
+    assert blocks.offset_from_bits(STEPS, decide(offset_mv)) == pytest.approx(expected)
+
+
+def test_comparator_offset_beyond_steps_fails():
+    with pytest.raises(MeasureError):
+        blocks.offset_from_bits(STEPS, decide(9.0))
+    with pytest.raises(MeasureError):
+        blocks.offset_from_bits(STEPS, decide(-9.0))
+
+
+def test_comparator_decisions_against_input_fail():
+    # a comparator with swapped inputs decides low above its threshold
+    with pytest.raises(MeasureError):
+        blocks.offset_from_bits(STEPS, [not bit for bit in decide(0.1)])
+
+
+def test_comparator_bits_must_match_steps():
+    with pytest.raises(MeasureError):
+        blocks.offset_from_bits(STEPS, decide(0.1)[:-1])
+
+
+def test_offset_source_steps_around_vth():
+    source, count = blocks.offset_source()
+    assert count == 4 + len(STEPS)
+    assert source.startswith("vint int_src 0 pwl(0 0.610000")
+    assert source.rstrip(")").endswith("0.599750")
+
+
+CS = 100e-15
+VREF = 0.9
+
+
+def ideal_charges(levels, decisions, cs=CS):
+    return [1e15 * cs * ((VREF if bit else 0.0) - level) for level, bit in zip(levels, decisions)]
+
+
+def test_charge_error_of_an_ideal_slice_is_zero():
+    levels, decisions = zip(*blocks.CHARGE_GROUPS)
+    found = blocks.charge_errors(levels, decisions, ideal_charges(levels, decisions), CS, VREF)
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value in found.values())
+
+
+def test_charge_error_offset_and_slope():
+    levels, decisions = zip(*blocks.CHARGE_GROUPS)
+    # D = 1 transfers carry 0.5 fC more, D = 0 transfers 2 fC/V of input less
+    charges = [charge + (0.5 if bit else -2.0 * level)
+               for charge, level, bit in zip(ideal_charges(levels, decisions), levels, decisions)]
+    found = blocks.charge_errors(levels, decisions, charges, CS, VREF)
+    assert found["qerr1_fc"] == pytest.approx(0.5)
+    assert found["qslope1_fc"] == pytest.approx(0.0, abs=1e-9)
+    assert found["qerr0_fc"] == pytest.approx(0.0, abs=1e-9)
+    assert found["qslope0_fc"] == pytest.approx(-2.0)
+
+
+def test_charge_error_of_a_larger_capacitor_is_a_slope():
+    levels, decisions = zip(*blocks.CHARGE_GROUPS)
+    charges = ideal_charges(levels, decisions, cs=2 * CS)
+    found = blocks.charge_errors(levels, decisions, charges, CS, VREF)
+    assert found["qerr1_fc"] == pytest.approx(90.0)
+    assert found["qslope1_fc"] == pytest.approx(-100.0)
+    assert found["qslope0_fc"] == pytest.approx(-100.0)
+
+
+def test_charge_error_needs_two_levels():
+    with pytest.raises(MeasureError):
+        blocks.charge_errors((0.15, 0.15), (1, 0), (82.4, -16.5), CS, VREF)
+
+
+def test_capacitor_sizes_are_read_from_the_cells():
+    sizes = blocks.capacitor_sizes()
+    assert sizes["cs"] == (8.11, 8.11)
+    assert sizes["cf"] == (16.27, 16.27)
+    assert sizes["trim_unit"] == (1.58, 1.58)

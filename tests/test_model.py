@@ -1,0 +1,80 @@
+import shutil
+
+import pytest
+
+from measure import model, trimsearch
+from measure.wave import MeasureError
+
+PARAMETERS = {"vref": 0.9, "vcm": 0.6, "vth": 0.6, "vhalf": 0.45, "vtest": 0.45, "cs": 100e-15, "cf": 400e-15,
+              "trim_unit": 4e-15, "ron": 800.0, "ugf_mhz": 260.0, "tail_ua": 400.0, "cload_ff": 430.0,
+              "int_min": 0.28, "int_max": 0.77, "gain_db": 60.0, "comp_delay_ns": 0.27, "comp_offset_mv": 0.0,
+              "noise_uv": 0.0, "qerr0_fc": 0.0, "qerr1_fc": 0.0, "qslope0_fc": 0.0, "qslope1_fc": 0.0}
+
+
+def test_tone_counts_are_odd_and_near_the_tone():
+    counts = model.tone_counts(8, 2 ** 14)
+    assert counts == [161, 163, 165, 167]
+    assert model.tone_counts(16, 2 ** 13)[0] % 2 == 1
+
+
+def test_record_plan_gives_every_count_equal_seeds():
+    plan = model.record_plan(8, 2 ** 14)
+    assert len(plan) == 32
+    assert len({seed for _, seed in plan}) == 32
+    assert all(sum(1 for count, _ in plan if count == wanted) == 8 for wanted in (161, 163, 165, 167))
+
+
+def test_model_error_in_percent_of_full_scale():
+    assert trimsearch.model_error_pct(4.02, 4.00) == pytest.approx(0.25)
+    assert trimsearch.model_error_pct(4.00, 4.02) == pytest.approx(0.25)
+    assert trimsearch.model_error_pct(2.0, 4.0) == pytest.approx(25.0)
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    return folder, model.build_icarus(folder)
+
+
+@needs_icarus
+@pytest.mark.parametrize("vin", [0.15, 0.3, 0.75])
+def test_model_code_follows_the_input(icarus, vin):
+    folder, simulator = icarus
+    code = model.corrected_code(simulator, folder, f"dc_{vin}", PARAMETERS, vin, 16)
+    assert code == pytest.approx(8 * vin / 0.9, abs=0.002)
+
+
+@needs_icarus
+@pytest.mark.parametrize("trim, shift_mv", [(20, 9.0), (12, -9.0)])
+def test_trim_shifts_the_code_both_ways(icarus, trim, shift_mv):
+    folder, simulator = icarus
+    middle = model.corrected_code(simulator, folder, "trim_16", PARAMETERS, 0.45, 16)
+    moved = model.corrected_code(simulator, folder, f"trim_{trim}", PARAMETERS, 0.45, trim)
+    assert (moved - middle) * 0.9 / 8 * 1e3 == pytest.approx(shift_mv, abs=0.3)
+
+
+@needs_icarus
+def test_charge_error_reads_as_an_input_offset(icarus):
+    folder, simulator = icarus
+    # 0.9 fC more into SUM on every transfer is 9 mV less input on 100 fF
+    found = model.corrected_code(simulator, folder, "excess", {**PARAMETERS, "qerr0_fc": 0.9, "qerr1_fc": 0.9}, 0.45, 16)
+    assert (found - 4.0) * 0.9 / 8 * 1e3 == pytest.approx(-9.0, abs=0.3)
+
+
+def test_a_run_without_codes_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.simulate(["true"], tmp_path, "silent", [], 8)
+
+
+def test_a_failed_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.simulate(["false"], tmp_path, "failed", [], 8)
+
+
+def test_garbled_codes_fail(tmp_path):
+    writer = ["python3", "-c", "open('garbled.txt', 'w').write('4 0.6\\n4 x\\n')"]
+    with pytest.raises(MeasureError):
+        model.simulate(writer, tmp_path, "garbled", [], 2)
