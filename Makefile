@@ -5,7 +5,7 @@ VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools layout netlist picture convert model test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
+.PHONY: all setup tools layout netlist picture convert model model-lengths test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
 
 all: convert
 
@@ -63,6 +63,10 @@ model: tools $(NETLIST)
 	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH: it runs the model"; exit 1; }
 	@command -v verilator >/dev/null || { echo "verilator is not on PATH: it runs the model"; exit 1; }
 	signoff sim $(CONFIG) model --corner ss --out build/model
+
+# the model bench at ss with the sndr also at 2^13, 2^14 and 2^15 frames, outside ci
+model-lengths: tools $(NETLIST)
+	MODEL_LENGTHS=13,14,15 signoff sim $(CONFIG) model --corner ss --out build/model_lengths
 
 test: tools layout netlist pytest signoff pending
 

@@ -172,5 +172,11 @@ def main():
         if difference > SIMULATOR_TOLERANCE_DB or not np.array_equal(codes, records[0]):
             raise MeasureError(f"Icarus and Verilator disagree at {paths} paths ({difference:.4f} dB)")
 
+    # the same procedure at other record lengths, for the repeatability record (make model-lengths)
+    for power in (int(word) for word in os.environ.get("MODEL_LENGTHS", "").split(",") if word.strip()):
+        frames = 2 ** power
+        figure, _ = sndr(simulators["verilator"], folder, "length", 8, parameters, record_plan(8, frames), frames)
+        print(f"sndr_db_2e{power} = {figure:.3f}")
+
 if __name__ == "__main__":
     main_guard(main)
