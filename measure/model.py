@@ -21,12 +21,12 @@ TOP = "kd1s_model_bench"
 TONE_HZ = 1e6
 BAND_HZ = 3.125e6
 AMPLITUDE_DBFS = -6.0
-RECORDS = 32
+RECORDS = 64
 # the loop's idle tones move the figure by about 1.5 dB between neighbouring tone bins, so the records
 # spread their tones over this fraction either side of 1 MHz
-TONE_SPAN = 0.02
+TONE_SPAN = 0.1
 START_SPREAD = 0.1
-FRAMES = {8: 2 ** 14, 16: 2 ** 13}
+FRAMES = {8: 2 ** 14, 16: 2 ** 12}
 CLOCK_NS = {8: 1.25, 16: 5.0}
 SETTLE_FRAMES = 16
 AGREEMENT_FRAMES = 64

@@ -13,15 +13,15 @@ PARAMETERS = {"vref": 0.9, "vcm": 0.6, "vth": 0.6, "vhalf": 0.45, "vtest": 0.45,
 
 def test_tone_counts_are_odd_and_near_the_tone():
     counts = model.tone_counts(8, 2 ** 14)
-    assert counts == [161, 163, 165, 167]
+    assert counts == list(range(149, 181, 2))
     assert model.tone_counts(16, 2 ** 13)[0] % 2 == 1
 
 
 def test_record_plan_gives_every_count_equal_seeds():
     plan = model.record_plan(8, 2 ** 14)
-    assert len(plan) == 32
-    assert len({seed for _, seed in plan}) == 32
-    assert all(sum(1 for count, _ in plan if count == wanted) == 8 for wanted in (161, 163, 165, 167))
+    assert len(plan) == 64
+    assert len({seed for _, seed in plan}) == 64
+    assert all(sum(1 for count, _ in plan if count == wanted) == 4 for wanted in range(149, 181, 2))
 
 
 def test_model_error_in_percent_of_full_scale():

@@ -1,0 +1,149 @@
+# kd1s_model
+
+kd1s_model (model/kd1s_model.sv) is the real-number SystemVerilog model of kd1s_top. It follows the
+converter's charge equations on the edges of its clock, so it runs the long records that the SNDR row
+needs, and it stands in for the converter in the logic bench. Every analog parameter enters as a real
+plusarg, and the model bench sets each of them from block simulations at the corner.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | bench clock, 800 MHz for 8 paths, 200 MHz for 16 |
+| rst_n | in | active low, holds the Johnson counter at zero |
+| test | in | high selects VTEST as the input |
+| trim[4:0] | in | offset binary, 16 is no shift |
+| vin | in, real | input in volts |
+| d[PATHS-1:0] | out | path decisions, each held for one frame after its strobe |
+| ck100 | out | frame clock, rising one clock period after P0 rises |
+
+The parameter PATHS is 8 or 16. The timescale is 1 ns / 1 ps. The model draws its noise from its own
+xorshift generator with Box-Muller, so Icarus (`iverilog -g2012`) and Verilator 5 (`--binary --timing`)
+write identical codes.
+
+## Timing
+
+A Johnson counter of PATHS/2 stages advances on every rising clock edge, and phase Pk is high for PATHS/2
+periods from edge k. Path k tracks while Pk is high and samples on its falling edge, where the comparator
+strobes INT. D[k] changes comp_delay_ns after the strobe, and the transfer into the integrator starts at
+the same moment. The trim array injects its charge once per frame, on the edge where P0 falls. ck100
+rises on edge 1 and falls on edge 1 + PATHS/2, so the first half of the decisions is captured on its
+rising edge and the second half on its falling edge, as in the transistor converter.
+
+## Equations
+
+Between edges the plate of every tracking path settles towards VS through the input switch:
+
+    v_plate(t + T) = VS + (v_plate(t) − VS)·exp(−T / (Ron·Cs))
+
+and each track starts from the plate's last DAC level (VREF or 0). VS is VIN, or VTEST while test is
+high. At the strobe the plate takes a Gaussian sample of sqrt(kT/Cs), and the decision is
+
+    D = 1 when INT + Vos > VTH.
+
+The transfer moves the settled integrator output INT* by
+
+    ΔINT* = (Cs/CF)·(v_plate − VDAC) − (q_D + s_D·v_plate)/CF − (Cs/CF)·(INT* − VCM)/A
+
+where VDAC is VREF for D = 1 and 0 for D = 0, q_D and s_D are the slice's excess charge per transfer
+(offset and slope in the input) and A is the OTA's DC gain. The trim adds (code − 16)·Cu·VHALF/CF to
+INT* once per frame. INT* is clipped at the OTA's output range. INT follows INT* as a single pole of
+time constant 1/(2π·f_u), where f_u is the loop's unity-gain frequency, and its slope is limited to
+I_tail/C_L. The comparator therefore sees the four transfers in flight only partly settled.
+
+## Parameters
+
+Every value is measured by measure/blocks.py at the corner through the corner's header and netlist.
+The values are those of the ss corner (1.08 V, 125 °C, wcs passives), printed by the model bench run
+listed under Results.
+
+| Plusarg | Meaning | Block run | Value at ss |
+|---|---|---|---|
+| cs, cf, trim_unit | Cs, CF and one trim unit | cap_cmim at their drawn sizes, AC at 1 MHz | 109.86 fF, 439.54 fF, 4.373 fF |
+| vcm, vth, vhalf, vtest | divider taps, scaled to the bench's VREF | kd1s_divider operating point with its loads, TEST low and high | 0.600, 0.600, 0.450, 0.450 V |
+| ugf_mhz, cload_ff | loop unity-gain frequency and OTA load | integrator deck, speed state (four paths in transfer) | 262.2 MHz, 436.1 fF |
+| tail_ua, gain_db, int_min, int_max | OTA tail, peak DC gain and output range (gain within 6 dB of peak) | kd1s_ota operating point and DC sweep | 402.5 µA, 44.3 dB, 0.282 to 0.771 V |
+| comp_delay_ns | strobe to D, slower edge at 10 mV | comparator deck with a capture flop | 0.272 ns |
+| comp_offset_mv | comparator input offset | the same deck, INT stepped ±8 to ±0.25 mV about VTH | +1.5 mV |
+| ron | largest input-switch resistance over 0.1 to 0.8 V | switch deck and measure/switchres.py | 947.6 Ω |
+| qerr0_fc, qslope0_fc, qerr1_fc, qslope1_fc | slice charge beyond Cs·(VDAC − VS), for D = 0 and 1 | charge deck with SUM held by a source, 0.15 and 0.75 V | −0.880 fC, +1.016 fC/V, +1.267 fC, −1.358 fC/V |
+| noise_uv | sqrt(kT/Cs) at the corner's temperature | from cs | 223.7 µV |
+
+The default values in the model serve the logic bench only. The model bench passes every plusarg.
+
+## SNDR procedure
+
+The stream is the path-sum code of every frame, formed as the logic forms it. The input is a sine of
+VREF/4 amplitude (−6 dBFS) about VREF/2. measure/sndr.py takes a Hann window over the record, counts the
+tone bin and three bins either side as signal, and every other bin up to 3.125 MHz, less the lowest
+three, as noise and distortion. Signal and noise powers are summed over 32 records before the ratio.
+
+Every record is coherent: its tone has an odd whole number of cycles in the record, and the cycle
+counts are those within ±2 % of 1 MHz (161, 163, 165 and 167 cycles in 2^14 frames for 8 paths), each
+with the same number of records. Each record has its own seed, which sets the tone's phase, the
+integrator's start within ±0.1 V of VTH and the sampling noise, and 16 frames run before the record
+starts. The figures come from Verilator. The first record of each figure is run in Icarus as well, and
+the bench fails unless the two give identical codes and SNDR within 0.01 dB.
+
+The spread of tones is needed because the first-order loop's idle tones move the figure by up to 1.5 dB
+between neighbouring tone bins. With 32 records at a single cycle count the figure moved by 0.43 dB
+between 2^13 and 2^15 frames, while with the spread it stays within 0.2 dB (table below).
+
+The 16-path version runs the same model with PATHS = 16 at a 200 MHz clock, so a code from 0 to 16
+comes every 80 ns. Its records hold 2^13 frames, with the cycle counts within ±2 % of 1 MHz (39
+records) and the same band.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| sndr_db (8 paths, 2^14 frames, 32 records) | 42.37 dB | model bench at ss, commit c09d374 |
+| sndr16_db (16 paths, 2^13 frames, 39 records) | 23.36 dB | the same run |
+| Icarus against Verilator | identical codes, 0.000 dB | the same run |
+| sndr_db at 2^13, 2^14 and 2^15 frames | RECORD_LENGTHS | `make model-lengths` on commit 773383d |
+| sndr_db with tests/faults/wide_bias_diode.patch | 42.24 dB (ugf 149.3 MHz, tail 211.3 µA) | model bench at ss on a patched copy of c09d374 |
+
+The sndr row (at least 45 dB) is not met.
+
+## Ceiling
+
+The loop is a first-order modulator at 800 MHz, and the path sum is a boxcar of eight decisions
+decimated to 100 MHz. The boxcar passes the shaped noise near every multiple of 100 MHz into the band,
+so the in-band noise is set by the loop and the frame, not by the blocks. The model bench's parameters
+were replaced one group at a time on the records of the figure (run by hand from the block values of the
+model bench run above):
+
+| Model | SNDR |
+|---|---|
+| every block as measured | 42.37 dB |
+| every block ideal (no delay, settling, leak, clip, offset, noise or charge error) | 42.17 dB |
+| ideal blocks with the sampling noise | 42.34 dB |
+| as measured, DC gain infinite | 42.28 dB |
+| as measured, no clip | 42.37 dB |
+| as measured, comparator delay removed | 42.65 dB |
+| as measured, OTA infinitely fast | 42.93 dB |
+| as measured, OTA and comparator both ideal | 42.93 dB |
+| as measured, sampling noise 1 mV and 3 mV rms | 42.31 and 42.14 dB |
+| as measured, trim codes 8, 12, 17, 18, 20, 24, 28 and 31 | 43.52, 42.43, 42.08, 41.72, 42.54, 43.59, 41.48 and 41.35 dB |
+
+The blocks at ss cost nothing against ideal ones, and even an ideal OTA and comparator gain only
+0.6 dB. The figure sits at the ceiling of the architecture, about 42 to 43 dB, which the ideal
+calculation puts below the 45 dB row. A DC shift by the trim moves the figure by ±1 dB without a trend,
+as the idle tones move, and added noise lowers it. Reaching 45 dB needs a change of the loop or of the
+decimation, for example a second integrator or a longer filter than the 8-decision path sum, and
+neither is within this architecture.
+
+## Agreement with the transistors
+
+At ss the accuracy bench runs the model beside the transistors. After the transistor run it makes the
+same block runs in a folder of its own, builds the model in Icarus, and converts the same input with
+the trim code that the transistor search chose. The model's corrected mean code is counted over 64
+frames after 16 settling frames with the charge-balance correction of measure/codeavg.py, using the
+settled INT* at the window's ends. The bench prints model_code, transistor_code and model_error_pct,
+the difference of the two codes in percent of the 8-code full scale.
+
+AGREEMENT_TEXT
+
+## Cost
+
+MODEL_COST
