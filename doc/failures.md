@@ -493,3 +493,27 @@ ceiling of the converter decks, above): 31.20 mV at ss_cold, 31.59 at tt, 32.19 
 the extracted slice (748.0 Ω at ss_cold, signoff run of signoff/kd1s_path.toml on 823fe40, 4298.8 µm²).
 The extracted comparator takes 243.0 ps at ss_cold against the 250 ps target (blk_comparator on
 2bd8938), after 348.4 ps on 136be50.
+
+## Model
+
+**sndr.** Open. The model bench reads 42.64 dB at ss against 45 dB (`make model-lengths` on b055944,
+doc/model.md, "SNDR procedure"). Each attempt below replaced block values in the model on the same 64
+records, with the block values of that run.
+First attempt, a check of what limits the figure: with every block ideal the model reads 42.43 dB, so
+the blocks at ss cost nothing and the first-order loop with its 8-decision path sum sets the ceiling.
+Second attempt, the transfer made faster: an OTA of unlimited bandwidth and slew gives 43.12 dB, and
+removing the comparator's 0.27 ns delay as well adds nothing more. More tail current or a shorter
+decision would gain at most 0.5 dB.
+Third attempt, moving the idle tones: sampling noise of 1 and 3 mV rms lowers the figure to 42.63 and
+42.45 dB, and a DC shift by the trim gives 44.07 dB at code 24 (+18 mV) and 43.76 dB at code 8, but
+42.54 to 42.65 dB at codes 12, 20 and 28, so no operating point reaches 45 dB.
+The row needs a second loop order or a decimation longer than one frame, which are outside this
+architecture.
+
+**model_agreement.** Open. At 0.45 V and trim code 19 the model reads 4.0497 against 4.0083 for the
+transistors, 0.517 %FS against 0.5 %FS (accuracy at ss on c09d374). The first model had no charge error
+and would have read the full trim shift of +6.7 mV as offset. The slice's charge block run now gives
+each transfer its excess charge for D = 0 and D = 1 as an offset and a slope in the input, which carries
+about 2 mV of the converter's untrimmed offset of about −6 mV. The rest is not measured by any block run
+yet. The likely carrier is the charge each path takes away as it leaves SUM while SUM is off VCM (design
+review R17), which the model's ideal virtual ground does not have.

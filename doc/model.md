@@ -76,62 +76,63 @@ The default values in the model serve the logic bench only. The model bench pass
 The stream is the path-sum code of every frame, formed as the logic forms it. The input is a sine of
 VREF/4 amplitude (−6 dBFS) about VREF/2. measure/sndr.py takes a Hann window over the record, counts the
 tone bin and three bins either side as signal, and every other bin up to 3.125 MHz, less the lowest
-three, as noise and distortion. Signal and noise powers are summed over 32 records before the ratio.
+three, as noise and distortion. Signal and noise powers are summed over 64 records before the ratio.
 
-Every record is coherent: its tone has an odd whole number of cycles in the record, and the cycle
-counts are those within ±2 % of 1 MHz (161, 163, 165 and 167 cycles in 2^14 frames for 8 paths), each
-with the same number of records. Each record has its own seed, which sets the tone's phase, the
-integrator's start within ±0.1 V of VTH and the sampling noise, and 16 frames run before the record
-starts. The figures come from Verilator. The first record of each figure is run in Icarus as well, and
-the bench fails unless the two give identical codes and SNDR within 0.01 dB.
+Every record holds 2^14 frames and is coherent: its tone has an odd whole number of cycles in the
+record. The cycle counts are every odd count whose tone lies within ±10 % of 1 MHz (149 to 179 cycles,
+0.91 to 1.09 MHz), each with four records. Each record has its own seed, which sets the tone's phase,
+the integrator's start within ±0.1 V of VTH and the sampling noise, and 16 frames run before the record
+starts. The pooled figure comes from Verilator. The first record is run in Icarus as well, and the bench
+fails unless the two write identical codes and give SNDR within 0.01 dB.
 
 The spread of tones is needed because the first-order loop's idle tones move the figure by up to 1.5 dB
 between neighbouring tone bins. With 32 records at a single cycle count the figure moved by 0.43 dB
-between 2^13 and 2^15 frames, while with the spread it stays within 0.2 dB (table below).
+between 2^13 and 2^15 frames (block values of the ss corner, commit c09d374). With the tones spread it
+moves by 0.13 and 0.14 dB from one record length to the next (Results).
 
 The 16-path version runs the same model with PATHS = 16 at a 200 MHz clock, so a code from 0 to 16
-comes every 80 ns. Its records hold 2^13 frames, with the cycle counts within ±2 % of 1 MHz (39
-records) and the same band.
+comes every 80 ns. Its records hold 2^12 frames, with 33 cycle counts within ±10 % of 1 MHz, two records
+each, in the same band.
 
 ## Results
 
 | Figure | Value | Run |
 |---|---|---|
-| sndr_db (8 paths, 2^14 frames, 32 records) | 42.37 dB | model bench at ss, commit c09d374 |
-| sndr16_db (16 paths, 2^13 frames, 39 records) | 23.36 dB | the same run |
-| Icarus against Verilator | identical codes, 0.000 dB | the same run |
-| sndr_db at 2^13, 2^14 and 2^15 frames | RECORD_LENGTHS | `make model-lengths` on commit 773383d |
-| sndr_db with tests/faults/wide_bias_diode.patch | 42.24 dB (ugf 149.3 MHz, tail 211.3 µA) | model bench at ss on a patched copy of c09d374 |
+| sndr_db (8 paths) | 42.64 dB | `make model-lengths` on commit b055944 |
+| sndr16_db (16 paths at 200 MHz) | 23.55 dB | the same run |
+| Icarus against Verilator, 8 and 16 paths | identical codes, 0.000 dB | the same run |
+| sndr_db at 2^13, 2^14 and 2^15 frames | 42.51, 42.64 and 42.78 dB | the same run |
+| sndr_db with tests/faults/wide_bias_diode.patch | 42.24 dB against 42.37 dB without it (ugf 149.3 against 262.2 MHz, tail 211.3 against 402.5 µA) | model bench at ss on a patched copy of c09d374, with the earlier 32-record procedure |
 
-The sndr row (at least 45 dB) is not met.
+The sndr row (at least 45 dB) and its 48 dB stretch are not met.
 
 ## Ceiling
 
 The loop is a first-order modulator at 800 MHz, and the path sum is a boxcar of eight decisions
 decimated to 100 MHz. The boxcar passes the shaped noise near every multiple of 100 MHz into the band,
-so the in-band noise is set by the loop and the frame, not by the blocks. The model bench's parameters
-were replaced one group at a time on the records of the figure (run by hand from the block values of the
-model bench run above):
+so the in-band noise is set by the loop and the frame rather than by the blocks. The table replaces the
+block values of the ss corner one group at a time, on the 64 records of the figure (block values of the
+`make model-lengths` run above, model run by hand).
 
 | Model | SNDR |
 |---|---|
-| every block as measured | 42.37 dB |
-| every block ideal (no delay, settling, leak, clip, offset, noise or charge error) | 42.17 dB |
-| ideal blocks with the sampling noise | 42.34 dB |
-| as measured, DC gain infinite | 42.28 dB |
-| as measured, no clip | 42.37 dB |
-| as measured, comparator delay removed | 42.65 dB |
-| as measured, OTA infinitely fast | 42.93 dB |
-| as measured, OTA and comparator both ideal | 42.93 dB |
-| as measured, sampling noise 1 mV and 3 mV rms | 42.31 and 42.14 dB |
-| as measured, trim codes 8, 12, 17, 18, 20, 24, 28 and 31 | 43.52, 42.43, 42.08, 41.72, 42.54, 43.59, 41.48 and 41.35 dB |
+| every block as measured | 42.64 dB |
+| every block ideal (no delay, settling, leak, clip, offset, noise or charge error) | 42.43 dB |
+| ideal blocks with the sampling noise | 42.52 dB |
+| as measured, DC gain infinite | 42.54 dB |
+| as measured, no clip | 42.64 dB |
+| as measured, comparator delay removed | 42.90 dB |
+| as measured, OTA infinitely fast | 43.12 dB |
+| as measured, OTA and comparator both ideal | 43.12 dB |
+| as measured, sampling noise 1 mV and 3 mV rms | 42.63 and 42.45 dB |
+| as measured, trim codes 8, 12, 20, 24 and 28 (−18, −9, +9, +18 and +27 mV) | 43.76, 42.60, 42.54, 44.07 and 42.65 dB |
 
-The blocks at ss cost nothing against ideal ones, and even an ideal OTA and comparator gain only
-0.6 dB. The figure sits at the ceiling of the architecture, about 42 to 43 dB, which the ideal
-calculation puts below the 45 dB row. A DC shift by the trim moves the figure by ±1 dB without a trend,
-as the idle tones move, and added noise lowers it. Reaching 45 dB needs a change of the loop or of the
-decimation, for example a second integrator or a longer filter than the 8-decision path sum, and
-neither is within this architecture.
+The blocks at ss cost nothing against ideal ones, and an ideal OTA and comparator gain less than 0.5 dB.
+The figure sits at the ceiling of the architecture, which the ideal calculation puts at about 42 to
+44 dB, below the 45 dB row. A DC shift of ±18 mV by the trim raises the figure by 1.1 to 1.4 dB, while
+±9 and +27 mV leave it within 0.1 dB, so the gain follows the idle tones at particular levels and still
+stays below 45 dB. Added noise lowers the figure. Reaching 45 dB needs another loop order or a longer
+decimation than the 8-decision path sum, and neither is within this architecture.
 
 ## Agreement with the transistors
 
@@ -142,8 +143,19 @@ frames after 16 settling frames with the charge-balance correction of measure/co
 settled INT* at the window's ends. The bench prints model_code, transistor_code and model_error_pct,
 the difference of the two codes in percent of the 8-code full scale.
 
-AGREEMENT_TEXT
+| Input | Trim code | Transistors | Model | model_error_pct | Run |
+|---|---|---|---|---|---|
+| 0.45 V | 19 | 4.0083 | 4.0497 | 0.517 %FS | accuracy at ss, commit c09d374 |
+
+The row model_agreement (at most 0.5 %FS at 0.15, 0.45 and 0.75 V) is missed at 0.45 V, and the runs
+at 0.15 and 0.75 V have not been made. The model reads 4.7 mV high. The transistor search found an
+untrimmed offset of −6.41 mV at typical and set code 19, and the model's charge error accounts for only
+about 2 mV of that offset at ss. The rest is charge that no block run measures yet, most likely the charge
+each path takes away as it leaves SUM while SUM is off VCM.
 
 ## Cost
 
-MODEL_COST
+The model bench at ss takes 104 CPU seconds (`make model` on commit b055944, 1 min 40 s wall), of which
+the block runs are about 75 s, the Verilator build 9 s and Icarus 14 s. At ss the agreement adds about
+50 s to each accuracy run, the block runs and one Icarus conversion (accuracy at ss, commit c09d374,
+on a loaded machine). The accuracy bench skips the model at every other corner.
