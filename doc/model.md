@@ -57,17 +57,20 @@ Every value is measured by measure/blocks.py at the corner through the corner's 
 The values are those of the ss corner (1.08 V, 125 °C, wcs passives), printed by the model bench run
 listed under Results.
 
-| Plusarg | Meaning | Block run | Value at ss |
-|---|---|---|---|
-| cs, cf, trim_unit | Cs, CF and one trim unit | cap_cmim at their drawn sizes, AC at 1 MHz | 109.86 fF, 439.54 fF, 4.373 fF |
-| vcm, vth, vhalf, vtest | divider taps, scaled to the bench's VREF | kd1s_divider operating point with its loads, TEST low and high | 0.600, 0.600, 0.450, 0.450 V |
-| ugf_mhz, cload_ff | loop unity-gain frequency and OTA load | integrator deck, speed state (four paths in transfer) | 262.2 MHz, 436.1 fF |
-| tail_ua, gain_db, int_min, int_max | OTA tail, peak DC gain and output range (gain within 6 dB of peak) | kd1s_ota operating point and DC sweep | 402.5 µA, 44.3 dB, 0.282 to 0.771 V |
-| comp_delay_ns | strobe to D, slower edge at 10 mV | comparator deck with a capture flop | 0.272 ns |
-| comp_offset_mv | comparator input offset | the same deck, INT stepped ±8 to ±0.25 mV about VTH | +1.5 mV |
-| ron | largest input-switch resistance over 0.1 to 0.8 V | switch deck and measure/switchres.py | 947.6 Ω |
-| qerr0_fc, qslope0_fc, qerr1_fc, qslope1_fc | slice charge beyond Cs·(VDAC − VS), for D = 0 and 1 | charge deck with SUM held by a source, 0.15 and 0.75 V | −0.880 fC, +1.016 fC/V, +1.267 fC, −1.358 fC/V |
-| noise_uv | sqrt(kT/Cs) at the corner's temperature | from cs | 223.7 µV |
+| Plusarg | Meaning | Block run | Value at ss | Default |
+|---|---|---|---|---|
+| cs, cf, trim_unit | Cs, CF and one trim unit | cap_cmim at their drawn sizes, AC at 1 MHz | 109.86, 439.54 and 4.373 fF | 100, 400 and 4 fF |
+| vcm, vth, vhalf, vtest | divider taps, scaled to the bench's VREF | kd1s_divider operating point with its loads, TEST low and high | 0.600, 0.600, 0.450 and 0.450 V | the same |
+| vref | reference | the bench's VREF | 0.9 V | 0.9 V |
+| ugf_mhz, cload_ff | loop unity-gain frequency and OTA load | integrator deck, speed state (four paths in transfer) | 262.2 MHz, 436.1 fF | 262 MHz, 370 fF |
+| tail_ua, gain_db | OTA tail current and peak DC gain | kd1s_ota operating point and DC sweep | 402.5 µA, 44.3 dB | 150 µA, 45 dB |
+| int_min, int_max | OTA output range (gain within 6 dB of its peak) | the same sweep | 0.282 and 0.771 V | 0.29 and 0.75 V |
+| comp_delay_ns | strobe to D, slower edge at 10 mV | comparator deck with a capture flop | 0.272 ns | 0.3 ns |
+| comp_offset_mv | comparator input offset | the same deck, INT stepped ±8 to ±0.25 mV about VTH | +1.5 mV | 0 |
+| ron | largest input-switch resistance over 0.1 to 0.8 V | switch deck and measure/switchres.py | 947.6 Ω | 733 Ω |
+| qerr0_fc, qslope0_fc, qerr1_fc, qslope1_fc | slice charge beyond Cs·(VDAC − VS), for D = 0 and 1 | charge deck with SUM held by a source, 0.15 and 0.75 V | −0.880 fC, +1.016 fC/V, +1.267 fC, −1.358 fC/V | 0 |
+| noise_uv | sqrt(kT/Cs) at the corner's temperature | from cs | 223.7 µV | 0 |
+| seed, int_start | noise seed and starting INT | set by the bench for each record | | 1, 0.6 V |
 
 The default values in the model serve the logic bench only. The model bench passes every plusarg.
 
