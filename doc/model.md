@@ -1,0 +1,164 @@
+# kd1s_model
+
+kd1s_model (model/kd1s_model.sv) is the real-number SystemVerilog model of kd1s_top. It follows the
+converter's charge equations on the edges of its clock, so it runs the long records that the SNDR row
+needs, and it stands in for the converter in the logic bench. Every analog parameter enters as a real
+plusarg, and the model bench sets each of them from block simulations at the corner.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | bench clock, 800 MHz for 8 paths, 200 MHz for 16 |
+| rst_n | in | active low, holds the Johnson counter at zero |
+| test | in | high selects VTEST as the input |
+| trim[4:0] | in | offset binary, 16 is no shift |
+| vin | in, real | input in volts |
+| d[PATHS-1:0] | out | path decisions, each held for one frame after its strobe |
+| ck100 | out | frame clock, rising one clock period after P0 rises |
+
+The parameter PATHS is 8 or 16. The timescale is 1 ns / 1 ps. The model draws its noise from its own
+xorshift generator with Box-Muller, so Icarus (`iverilog -g2012`) and Verilator 5 (`--binary --timing`)
+write identical codes.
+
+## Timing
+
+A Johnson counter of PATHS/2 stages advances on every rising clock edge, and phase Pk is high for PATHS/2
+periods from edge k. Path k tracks while Pk is high and samples on its falling edge, where the comparator
+strobes INT. D[k] changes comp_delay_ns after the strobe, and the transfer into the integrator starts at
+the same moment. The trim array injects its charge once per frame, on the edge where P0 falls. ck100
+rises on edge 1 and falls on edge 1 + PATHS/2, so the first half of the decisions is captured on its
+rising edge and the second half on its falling edge, as in the transistor converter.
+
+## Equations
+
+Between edges the plate of every tracking path settles towards VS through the input switch:
+
+    v_plate(t + T) = VS + (v_plate(t) − VS)·exp(−T / (Ron·Cs))
+
+and each track starts from the plate's last DAC level (VREF or 0). VS is VIN, or VTEST while test is
+high. At the strobe the plate takes a Gaussian sample of sqrt(kT/Cs), and the decision is
+
+    D = 1 when INT + Vos > VTH.
+
+The transfer moves the settled integrator output INT* by
+
+    ΔINT* = (Cs/CF)·(v_plate − VDAC) − (q_D + s_D·v_plate)/CF − (Cs/CF)·(INT* − VCM)/A
+
+where VDAC is VREF for D = 1 and 0 for D = 0, q_D and s_D are the slice's excess charge per transfer
+(offset and slope in the input) and A is the OTA's DC gain. The trim adds (code − 16)·Cu·VHALF/CF to
+INT* once per frame. INT* is clipped at the OTA's output range. INT follows INT* as a single pole of
+time constant 1/(2π·f_u), where f_u is the loop's unity-gain frequency, and its slope is limited to
+I_tail/C_L. The comparator therefore sees the four transfers in flight only partly settled.
+
+## Parameters
+
+Every value is measured by measure/blocks.py at the corner through the corner's header and netlist.
+The values are those of the ss corner (1.08 V, 125 °C, wcs passives), printed by the model bench run
+listed under Results.
+
+| Plusarg | Meaning | Block run | Value at ss | Default |
+|---|---|---|---|---|
+| cs, cf, trim_unit | Cs, CF and one trim unit | cap_cmim at their drawn sizes, AC at 1 MHz | 109.86, 439.54 and 4.373 fF | 100, 400 and 4 fF |
+| vcm, vth, vhalf, vtest | divider taps, scaled to the bench's VREF | kd1s_divider operating point with its loads, TEST low and high | 0.600, 0.600, 0.450 and 0.450 V | the same |
+| vref | reference | the bench's VREF | 0.9 V | 0.9 V |
+| ugf_mhz, cload_ff | loop unity-gain frequency and OTA load | integrator deck, speed state (four paths in transfer) | 262.2 MHz, 436.1 fF | 262 MHz, 370 fF |
+| tail_ua, gain_db | OTA tail current and peak DC gain | kd1s_ota operating point and DC sweep | 402.5 µA, 44.3 dB | 150 µA, 45 dB |
+| int_min, int_max | OTA output range (gain within 6 dB of its peak) | the same sweep | 0.282 and 0.771 V | 0.29 and 0.75 V |
+| comp_delay_ns | strobe to D, slower edge at 10 mV | comparator deck with a capture flop | 0.272 ns | 0.3 ns |
+| comp_offset_mv | comparator input offset | the same deck, INT stepped ±8 to ±0.25 mV about VTH | +1.5 mV | 0 |
+| ron | largest input-switch resistance over 0.1 to 0.8 V | switch deck and measure/switchres.py | 947.6 Ω | 733 Ω |
+| qerr0_fc, qslope0_fc, qerr1_fc, qslope1_fc | slice charge beyond Cs·(VDAC − VS), for D = 0 and 1 | charge deck with SUM held by a source, 0.15 and 0.75 V | −0.880 fC, +1.016 fC/V, +1.267 fC, −1.358 fC/V | 0 |
+| noise_uv | sqrt(kT/Cs) at the corner's temperature | from cs | 223.7 µV | 0 |
+| seed, int_start | noise seed and starting INT | set by the bench for each record | | 1, 0.6 V |
+
+The default values in the model serve the logic bench only. The model bench passes every plusarg.
+
+## SNDR procedure
+
+The stream is the path-sum code of every frame, formed as the logic forms it. The input is a sine of
+VREF/4 amplitude (−6 dBFS) about VREF/2. measure/sndr.py takes a Hann window over the record, counts the
+tone bin and three bins either side as signal, and every other bin up to 3.125 MHz, less the lowest
+three, as noise and distortion. Signal and noise powers are summed over 64 records before the ratio.
+
+Every record holds 2^14 frames and is coherent: its tone has an odd whole number of cycles in the
+record. The cycle counts are every odd count whose tone lies within ±10 % of 1 MHz (149 to 179 cycles,
+0.91 to 1.09 MHz), each with four records. Each record has its own seed, which sets the tone's phase,
+the integrator's start within ±0.1 V of VTH and the sampling noise, and 16 frames run before the record
+starts. The pooled figure comes from Verilator. The first record is run in Icarus as well, and the bench
+fails unless the two write identical codes and give SNDR within 0.01 dB.
+
+The spread of tones is needed because the first-order loop's idle tones move the figure by up to 1.5 dB
+between neighbouring tone bins. With 32 records at a single cycle count the figure moved by 0.43 dB
+between 2^13 and 2^15 frames (block values of the ss corner, commit c09d374). With the tones spread it
+moves by 0.13 and 0.14 dB from one record length to the next (Results).
+
+The 16-path version runs the same model with PATHS = 16 at a 200 MHz clock, so a code from 0 to 16
+comes every 80 ns. Its records hold 2^12 frames, with 33 cycle counts within ±10 % of 1 MHz, two records
+each, in the same band.
+
+## Results
+
+| Figure | Value | Run |
+|---|---|---|
+| sndr_db (8 paths) | 42.64 dB | `make model-lengths` on commit b055944 |
+| sndr16_db (16 paths at 200 MHz) | 23.55 dB | the same run |
+| Icarus against Verilator, 8 and 16 paths | identical codes, 0.000 dB | the same run |
+| sndr_db at 2^13, 2^14 and 2^15 frames | 42.51, 42.64 and 42.78 dB | the same run |
+| sndr_db with tests/faults/wide_bias_diode.patch | 42.24 dB against 42.37 dB without it (ugf 149.3 against 262.2 MHz, tail 211.3 against 402.5 µA) | model bench at ss on a patched copy of c09d374, with the earlier 32-record procedure |
+
+The sndr row (at least 45 dB) and its 48 dB stretch are not met.
+
+## Ceiling
+
+The loop is a first-order modulator at 800 MHz, and the path sum is a boxcar of eight decisions
+decimated to 100 MHz. The boxcar passes the shaped noise near every multiple of 100 MHz into the band,
+so the in-band noise is set by the loop and the frame rather than by the blocks. The table replaces the
+block values of the ss corner one group at a time, on the 64 records of the figure (block values of the
+`make model-lengths` run above, model run by hand).
+
+| Model | SNDR |
+|---|---|
+| every block as measured | 42.64 dB |
+| every block ideal (no delay, settling, leak, clip, offset, noise or charge error) | 42.43 dB |
+| ideal blocks with the sampling noise | 42.52 dB |
+| as measured, DC gain infinite | 42.54 dB |
+| as measured, no clip | 42.64 dB |
+| as measured, comparator delay removed | 42.90 dB |
+| as measured, OTA infinitely fast | 43.12 dB |
+| as measured, OTA and comparator both ideal | 43.12 dB |
+| as measured, sampling noise 1 mV and 3 mV rms | 42.63 and 42.45 dB |
+| as measured, trim codes 8, 12, 20, 24 and 28 (−18, −9, +9, +18 and +27 mV) | 43.76, 42.60, 42.54, 44.07 and 42.65 dB |
+
+The blocks at ss cost nothing against ideal ones, and an ideal OTA and comparator gain less than 0.5 dB.
+The figure sits at the ceiling of the architecture, which the ideal calculation puts at about 42 to
+44 dB, below the 45 dB row. A DC shift of ±18 mV by the trim raises the figure by 1.1 to 1.4 dB, while
+±9 and +27 mV leave it within 0.1 dB, so the gain follows the idle tones at particular levels and still
+stays below 45 dB. Added noise lowers the figure. Reaching 45 dB needs another loop order or a longer
+decimation than the 8-decision path sum, and neither is within this architecture.
+
+## Agreement with the transistors
+
+At ss the accuracy bench runs the model beside the transistors. After the transistor run it makes the
+same block runs in a folder of its own, builds the model in Icarus, and converts the same input with
+the trim code that the transistor search chose. The model's corrected mean code is counted over 64
+frames after 16 settling frames with the charge-balance correction of measure/codeavg.py, using the
+settled INT* at the window's ends. The bench prints model_code, transistor_code and model_error_pct,
+the difference of the two codes in percent of the 8-code full scale.
+
+| Input | Trim code | Transistors | Model | model_error_pct | Run |
+|---|---|---|---|---|---|
+| 0.45 V | 19 | 4.0083 | 4.0497 | 0.517 %FS | accuracy at ss, commit c09d374 |
+
+The row model_agreement (at most 0.5 %FS at 0.15, 0.45 and 0.75 V) is missed at 0.45 V, and the runs
+at 0.15 and 0.75 V have not been made. The model reads 4.7 mV high. The transistor search found an
+untrimmed offset of −6.41 mV at typical and set code 19, and the model's charge error accounts for only
+about 2 mV of that offset at ss. The rest is charge that no block run measures yet, most likely the charge
+each path takes away as it leaves SUM while SUM is off VCM.
+
+## Cost
+
+The model bench at ss takes 104 CPU seconds (`make model` on commit b055944, 1 min 40 s wall), of which
+the block runs are about 75 s, the Verilator build 9 s and Icarus 14 s. At ss the agreement adds about
+50 s to each accuracy run, the block runs and one Icarus conversion (accuracy at ss, commit c09d374,
+on a loaded machine). The accuracy bench skips the model at every other corner.
