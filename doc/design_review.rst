@@ -106,8 +106,10 @@ local CI run of commit c47a01f on a clean clone, and CI 6e3cde8 the local CI run
        code (about 8.5 mV of offset that was already removed) or never gets a second total.
      - serious
      - One total per rise of TEST, and TRIM changes only while TEST is low (doc/logic.md).
-     - the logic bench must take two totals with a TRIM change between them. The logic is not
-       built yet, so this stands in signoff/pending.
+     - The logic bench takes totals at TRIM 16, 24 and 8 with TEST low across each change, holds TEST
+       high for 1100 frames after the first total while TRIM moves, and checks that no second total
+       appears there and that each total moves by the new code alone. 0 failed checks in Icarus and
+       Verilator (signoff sim of the logic bench on commit 9484958). Done.
    * - R14
      - The top-plate switches were PMOS only. A plate kicked below 0.6 V had 0.6 V of gate drive at
        ss_cold, so it ended 82.9 mV off VCM after tracking, and every seed read 3 to 7 mV higher at
