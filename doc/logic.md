@@ -85,8 +85,8 @@ drops TEST, sets TRIM and raises TEST again for every reading.
 ## Special cases
 
 If TEST falls before the last bit has been shifted out, the reading is abandoned on the third rising
-edge of CK100 after it falls, SDO_VALID falls and no total is delivered. A total therefore never contains codes converted
-after TEST has dropped, when TRIM may have moved.
+edge of CK100 after the fall, SDO_VALID falls and no total is delivered. A total therefore never
+contains codes converted after TEST has dropped, when TRIM may have moved.
 
 RST_N clears every register at once. The internal reset is released on the second rising edge of CK100
 after RST_N rises, and the first code of real decisions appears on the fourth. CODE is zero until then.
