@@ -5,7 +5,7 @@ VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools layout netlist picture convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
+.PHONY: all setup tools layout netlist picture convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings flow
 
 all: convert
 
@@ -97,3 +97,7 @@ crossings: tools $(NETLIST)
 timing: tools $(NETLIST)
 	signoff sim $(CONFIG) convert --corner ss_cold
 	signoff sim $(CONFIG) convert --corner ff
+
+# kd1s_logic through the stock openroad flow in build/flow, about 3 minutes on 2 cores
+flow:
+	bash flow/run_flow.sh
