@@ -24,5 +24,10 @@ export CTS_BUF_DISTANCE = 100
 # fillers without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# A global layer adjustment of 0.3 (0.05 in the platform) cuts global routing from about 45 s to 9 s.
+# routing speed
+# The platform's Metal2 and Metal4 tracks (0.42 um) miss the 0.48 um site, which slows pin access.
+# On the site pitch the flow's stages took 108 s in place of 142 s.
+# Metal1, Metal3 and Metal5 stay on the platform's tracks, because a 0.42 um pitch on them left a
+# Metal3 spacing violation that 16 detailed routing iterations did not clear.
+export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -7,7 +7,11 @@ if [ -n "${SIGNOFF_DIR:-}" ]; then
 else
     work=$root/build/flow
 fi
-cores=${NUM_CORES:-2}
+cores=${FLOW_CORES:-2}
+case $cores in
+    1|2|3|4) ;;
+    *) echo "FLOW_CORES must be 1 to 4, not '$cores'"; exit 1 ;;
+esac
 
 # tools and sources
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1; }
