@@ -11,14 +11,14 @@ flow times its own slow and fast Liberty corners.
     signoff sim signoff/zappathsense.toml flow           # as the bench, in the run folder
 
 The work folder is emptied at the start of every run, so every figure comes from reports of that run.
-NUM_CORES sets the flow's threads (2 unless set). The flow's own `make lvs` fails as installed and is
-never called.
+FLOW_CORES sets the flow's NUM_CORES (2 unless set, at most 4). Note that the platform's Liberty
+copies are revision 0.1.3, while the PDK's own are 0.1.4.
 
 ## Settings
 
 | Variable | Value | Purpose |
 |---|---|---|
-| PLATFORM | ihp-sg13g2 | the platform's Liberty copies are revision 0.1.3 |
+| PLATFORM | ihp-sg13g2 | stock platform |
 | SYNTH_HDL_FRONTEND | slang | SystemVerilog read by Yosys' read_slang |
 | CORNERS | slow fast | both corners repaired |
 | SLOW_LIB_FILES | sg13g2_stdcell_slow_1p08V_125C.lib | slow corner |
@@ -29,6 +29,7 @@ never called.
 | CTS_CLUSTER_SIZE | 8 | Liberty's fanout limit of 8 binds the clock tree leaves |
 | CTS_BUF_DISTANCE | 100 µm | clock tree root |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| MAKE_TRACKS | flow/tracks.tcl | Metal2 and Metal4 tracks on the 0.48 µm site pitch |
 | FASTROUTE_TCL | flow/fastroute.tcl | global layer adjustment 0.3 on Metal2 to Metal5 |
 
 ## Constraints
@@ -36,8 +37,8 @@ never called.
 CK100 is a 10 ns clock (100 MHz) on its port. D[3:0] are captured on its rising edge and D[7:4] on
 its falling edge, and the converter leaves at least 2.31 ns of setup and 3.78 ns of hold at those
 edges (zappathsense, "Ports of kd1s_top"). Each group is therefore given input delays from its own
-capture edge: the latest arrival is the period less the setup margin and the earliest is the hold
-margin.
+capture edge, with the latest arrival at the period less the setup margin and the earliest at the
+hold margin.
 
 | Ports | Clock edge | Max delay | Min delay |
 |---|---|---|---|
@@ -52,9 +53,9 @@ timing reads.
 
 ## Figures
 
-The bench prints the figures below. Routing violations are those left by the detailed router: the
-route stage's metric `detailedroute__route__drc_errors` and the last `DRT-0199` line of its log must
-both be present and agree. Each corner is timed by its own OpenROAD session with only that corner's
+The bench prints the figures below. Routing violations are those left by the detailed router, read
+from the route stage's metric `detailedroute__route__drc_errors` and from the last `DRT-0199` line of
+its log, which must both be present and agree. Each corner is timed by its own OpenROAD session with only that corner's
 Liberty, the final ODB, SDC and SPEF, and `report_checks -format slack_only` for setup and hold. The
 worst group of the two corners is the figure. A missing report, an unreadable line, a missing CK100
 group or a failed stage stops the bench with a non-zero exit.
@@ -68,19 +69,23 @@ group or a failed stage stops the bench with a non-zero exit.
 Setup and hold slack of each corner are also printed (setup_slack_slow_ns and so on) and gate nothing.
 measure/flowreport.py reads the reports, and tests/test_flowreport.py tests it.
 
+The routed logic is not checked by KLayout DRC or LVS here. The flow's own `make lvs` fails as
+installed and is never called, and the routing figure covers only what the detailed router checks.
+
 ## Results
 
-Figures are from `signoff sim signoff/zappathsense.toml flow` on commit cddb48f with the
-rtl/kd1s_logic.sv of 44 registers, on 2 cores. The design has 317 standard cells (4819 µm², 22.8 %
-of a 21098 µm² core) after routing.
+Figures are from `signoff sim signoff/zappathsense.toml flow` on commit 6f51623 with the
+rtl/kd1s_logic.sv of 44 registers, on 2 cores. After routing the design has 316 standard cells
+(4812 µm², 22.8 % of a 21098 µm² core).
 
 | Figure | Slow | Fast | Bench |
 |---|---|---|---|
 | routing violations | | | 0 |
-| setup slack | 2.255 ns | 2.299 ns | 2.255 ns |
-| hold slack | 0.290 ns | 0.123 ns | 0.123 ns |
+| setup slack | 2.258 ns | 2.305 ns | 2.258 ns |
+| hold slack | 0.288 ns | 0.123 ns | 0.123 ns |
 
 The least setup slack is at the D[3:0] inputs, where it is the converter's 2.31 ns margin less the
-input buffer and the setup time of the flip-flop, plus the clock tree latency. The least hold slack is between the first
-two stages of the TEST synchroniser at the fast corner. The run took 202 s of wall time and 308 CPU
-seconds (flow, both corner timings and signoff), which CI adds once.
+input buffer and the setup time of the flip-flop, plus the clock tree latency. The least hold slack
+is between the first two stages of the TEST synchroniser at the fast corner. The run took 145 s of
+wall time and 206 CPU seconds (flow, both corner timings and signoff) on a machine shared with other
+runs, and CI adds it once.
