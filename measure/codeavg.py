@@ -1,8 +1,8 @@
 """Corrected mean code of the converter from its decisions and the integrator's charge.
 
 Over a window that starts and ends in a clock hold, charge balance gives the mean path-sum code
-8/M * (sum of D + (CF/Cs) * (VF_end - VF_start) / VREF) for M decisions strobed inside it, where VF is
-the voltage across CF (INT less SUM).
+K/M * (sum of D + (CF/Cs) * (VF_end - VF_start) / VREF) for M decisions strobed inside it, where K is the
+path count (8, or 16 for the 16-path version) and VF is the voltage across CF (INT less SUM).
 """
 
 import dataclasses
@@ -55,20 +55,21 @@ class Decision:
     value: int
 
 
-def decisions(time, phases, bits, frame_clock, level, reads):
+def decisions(time, phases, bits, frame_clock, level, reads, paths=PATHS):
     """Each strobe (falling edge of a path's phase) with its decision, captured as the logic does.
 
-    D0 to D3 are taken on the frame clock's rising edge and D4 to D7 on its falling edge, the first such edge
-    after the strobe. Where a clock hold comes first, the bit is read at the end of that hold instead.
+    The first half of the paths (D0 to D3 of eight) are taken on the frame clock's rising edge and the
+    second half on its falling edge, the first such edge after the strobe. Where a clock hold comes first,
+    the bit is read at the end of that hold instead.
     """
-    if len(phases) != PATHS or len(bits) != PATHS:
-        raise MeasureError(f"need {PATHS} phases and {PATHS} decision bits")
+    if len(phases) != paths or len(bits) != paths:
+        raise MeasureError(f"need {paths} phases and {paths} decision bits, not {len(phases)} and {len(bits)}")
     rises = crossings(time, frame_clock, level, rising=True)
     falls = crossings(time, frame_clock, level, rising=False)
     found = []
-    for path in range(PATHS):
+    for path in range(paths):
         strobes = crossings(time, phases[path], level, rising=False)
-        edges = rises if path < PATHS // 2 else falls
+        edges = rises if path < paths // 2 else falls
         for number, strobe in enumerate(strobes):
             if not reads[0] < strobe < reads[-1]:
                 continue
@@ -82,14 +83,14 @@ def decisions(time, phases, bits, frame_clock, level, reads):
     return sorted(found, key=lambda decision: decision.strobe)
 
 
-def window_code(chosen, int_start, int_end, vref, cf_over_cs):
+def window_code(chosen, int_start, int_end, vref, cf_over_cs, paths=PATHS):
     if not chosen:
         raise MeasureError("no decision inside the window")
     total = sum(decision.value for decision in chosen)
-    return PATHS / len(chosen) * (total + cf_over_cs * (int_end - int_start) / vref)
+    return paths / len(chosen) * (total + cf_over_cs * (int_end - int_start) / vref)
 
 
-def corrected_codes(time, feedback, chosen, reads, vref, cf_over_cs):
+def corrected_codes(time, feedback, chosen, reads, vref, cf_over_cs, paths=PATHS):
     """The corrected mean code of each window between consecutive holds, with its decision count.
 
     feedback is the voltage across CF, INT less SUM.
@@ -97,18 +98,21 @@ def corrected_codes(time, feedback, chosen, reads, vref, cf_over_cs):
     found = []
     for start, end in zip(reads[:-1], reads[1:]):
         inside = [decision for decision in chosen if start < decision.strobe < end]
-        code = window_code(inside, value_at(time, feedback, start), value_at(time, feedback, end), vref, cf_over_cs)
+        code = window_code(inside, value_at(time, feedback, start), value_at(time, feedback, end), vref, cf_over_cs,
+                           paths)
         found.append((code, len(inside)))
     return found
 
 
-def setup_hold(time, bits, frame_clock, level, chosen):
+def setup_hold(time, bits, frame_clock, level, chosen, paths=PATHS):
     """Least setup and hold of each bit around the frame-clock edges that captured it, in seconds."""
+    if len(bits) != paths:
+        raise MeasureError(f"need {paths} decision bits, not {len(bits)}")
     found = {}
-    for path in range(PATHS):
+    for path in range(paths):
         moves = np.sort(np.concatenate([crossings(time, bits[path], level, rising) for rising in (True, False)]))
         captures = [decision.capture for decision in chosen if decision.path == path]
-        edges = crossings(time, frame_clock, level, rising=path < PATHS // 2)
+        edges = crossings(time, frame_clock, level, rising=path < paths // 2)
         setups, holds = [], []
         for capture in captures:
             if not np.any(np.isclose(edges, capture, rtol=0, atol=1e-15)):

@@ -1,6 +1,8 @@
-"""Post script of the convert bench."""
+"""Post script of the convert bench, and with --paths 16 of the convert16 bench."""
 
-from .converter import analyse, report
+import argparse
+
+from .converter import VERSIONS, analyse, report
 from .wave import main_guard, run_folder
 
 
@@ -16,8 +18,15 @@ def summary(result):
             "path-sum codes: " + " ".join(map(str, result.frame_codes))]
 
 
-def main():
-    result = analyse(run_folder() / "convert.txt")
+def wave_name(paths):
+    return "convert.txt" if paths == 8 else f"convert{paths}.txt"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.convert")
+    parser.add_argument("--paths", type=int, choices=sorted(VERSIONS), default=8)
+    paths = parser.parse_args(arguments).paths
+    result = analyse(run_folder() / wave_name(paths), paths)
     for line in summary(result):
         print(line)
     for line in report(result):

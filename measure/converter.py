@@ -17,6 +17,18 @@ RAIL_MARGIN = 0.1
 SUM_BOUND = 10e-3
 
 
+@dataclasses.dataclass(frozen=True)
+class Version:
+    paths: int
+    clock: str
+    frame_clock: str
+    least_hold: float
+
+
+# the 16-path clock rises every 5 ns, so a hold there needs a longer gap between rises than at 800 MHz
+VERSIONS = {8: Version(8, "v(clk800)", "v(ck100)", LEAST_HOLD), 16: Version(16, "v(clk200)", "v(ckf)", 10e-9)}
+
+
 @dataclasses.dataclass
 class Conversion:
     vin: float
@@ -29,18 +41,19 @@ class Conversion:
     timing: dict
     int_range: tuple
     departures: np.ndarray
+    paths: int = codeavg.PATHS
 
     @property
     def ideal(self):
-        return codeavg.PATHS * self.vin / self.vref
+        return self.paths * self.vin / self.vref
 
     @property
     def error_pct(self):
-        return 100 * (self.code - self.ideal) / codeavg.PATHS
+        return 100 * (self.code - self.ideal) / self.paths
 
     def offset_mv(self, nominal):
         """Input-referred offset against a nominal input, in mV."""
-        return 1e3 * (self.code * self.vref / codeavg.PATHS - nominal)
+        return 1e3 * (self.code * self.vref / self.paths - nominal)
 
     def departure_mv(self):
         """Mean and worst (largest in size, with its sign) virtual-ground error as the paths leave SUM, in mV."""
@@ -52,11 +65,13 @@ class Conversion:
     def window_mv(self):
         """Spread of the windows' corrected codes, input-referred, in mV."""
         codes = [code for code, _ in self.windows]
-        return 1e3 * (max(codes) - min(codes)) * self.vref / codeavg.PATHS
+        return 1e3 * (max(codes) - min(codes)) * self.vref / self.paths
 
 
-def frame_codes(chosen):
-    """Path-sum codes as the logic forms them: D0 to D3 of one frame-clock rise and D4 to D7 of the fall after it."""
+def frame_codes(chosen, paths=codeavg.PATHS):
+    """Path-sum codes as the logic forms them: the first half of the bits (D0 to D3 of eight) captured at one
+    frame-clock rise and the second half at the fall after it."""
+    early_paths, late_paths = set(range(paths // 2)), set(range(paths // 2, paths))
     captured = {}
     for decision in chosen:
         captured.setdefault(decision.capture, []).append(decision)
@@ -64,7 +79,7 @@ def frame_codes(chosen):
     codes = []
     for first, second in zip(times[:-1], times[1:]):
         early, late = captured[first], captured[second]
-        if {decision.path for decision in early} == {0, 1, 2, 3} and {decision.path for decision in late} == {4, 5, 6, 7}:
+        if {decision.path for decision in early} == early_paths and {decision.path for decision in late} == late_paths:
             codes.append(sum(decision.value for decision in early + late))
     return codes
 
@@ -88,7 +103,10 @@ def supply_power(time, table, start, stop):
     return 1e3 * np.trapezoid(drawn[inside], span) / (span[-1] - span[0])
 
 
-def analyse(path):
+def analyse(path, paths=codeavg.PATHS):
+    if paths not in VERSIONS:
+        raise MeasureError(f"no converter with {paths} paths (there are {', '.join(map(str, VERSIONS))})")
+    version = VERSIONS[paths]
     table = read_wrdata(path)
     time = column(table, "time")
     vdd = float(np.median(column(table, "v(vdda_s)")))
@@ -99,11 +117,11 @@ def analyse(path):
     # the charge on CF is CF times INT less SUM, so a drift of the virtual ground between holds drops out
     across = integrator - column(table, "v(xdut.sum)")
     ground_error = column(table, "v(xdut.sum)") - column(table, "v(xdut.vcm)")
-    phases = [column(table, f"v(xdut.p{path})") for path in range(codeavg.PATHS)]
-    bits = [column(table, f"v(d{path})") for path in range(codeavg.PATHS)]
-    frame_clock = column(table, "v(ck100)")
+    phases = [column(table, f"v(xdut.p{path})") for path in range(paths)]
+    bits = [column(table, f"v(d{path})") for path in range(paths)]
+    frame_clock = column(table, version.frame_clock)
 
-    reads, edges = codeavg.hold_reads(time, column(table, "v(clk800)"), level, LEAST_HOLD)
+    reads, edges = codeavg.hold_reads(time, column(table, version.clock), level, version.least_hold)
     if len(reads) < 2:
         raise MeasureError("the run has no window between two clock holds")
     held = [codeavg.value_at(time, integrator, read) for read in reads]
@@ -116,21 +134,21 @@ def analyse(path):
     if not all(abs(volts) <= SUM_BOUND for volts in unsettled):
         raise MeasureError(f"SUM is off VCM by more than {SUM_BOUND * 1e3:g} mV at a hold "
                            f"({', '.join(f'{1e3 * v:.2f}' for v in unsettled)} mV), so the charge balance does not hold")
-    chosen = codeavg.decisions(time, phases, bits, frame_clock, level, reads)
-    windows = codeavg.corrected_codes(time, across, chosen, reads, vref, CF_OVER_CS)
+    chosen = codeavg.decisions(time, phases, bits, frame_clock, level, reads, paths)
+    windows = codeavg.corrected_codes(time, across, chosen, reads, vref, CF_OVER_CS, paths)
     inside = [decision for decision in chosen if reads[0] < decision.strobe < reads[-1]]
     code = codeavg.window_code(inside, codeavg.value_at(time, across, reads[0]),
-                               codeavg.value_at(time, across, reads[-1]), vref, CF_OVER_CS)
+                               codeavg.value_at(time, across, reads[-1]), vref, CF_OVER_CS, paths)
     if len(inside) != len(edges[(edges > reads[0]) & (edges < reads[-1])]):
         raise MeasureError(f"{len(inside)} decisions for {len(edges)} clock edges: a strobe was missed or doubled")
 
     first_window = edges[(edges > reads[0]) & (edges < reads[1])]
     power = supply_power(time, table, first_window[0], first_window[-1])
     running = (time > reads[0]) & (time < reads[-1])
-    return Conversion(vin, vref, windows, code, len(inside), frame_codes(chosen), power,
-                      codeavg.setup_hold(time, bits, frame_clock, level, chosen),
+    return Conversion(vin, vref, windows, code, len(inside), frame_codes(chosen, paths), power,
+                      codeavg.setup_hold(time, bits, frame_clock, level, chosen, paths),
                       (float(integrator[running].min()), float(integrator[running].max())),
-                      departures(time, phases, ground_error, level, reads[0], reads[-1]))
+                      departures(time, phases, ground_error, level, reads[0], reads[-1]), paths)
 
 
 def report(result):

@@ -18,35 +18,43 @@ def _levels(time, changes, start, high):
     return wave
 
 
+# clock and frame-clock columns of each version
+CLOCKS = {8: ("v(clk800)", "v(ck100)"), 16: ("v(clk200)", "v(ckf)")}
+
+
 def converter(vin=0.3, vref=0.9, vdd=1.2, frames=(4, 4), gain=0.25, vth=0.6, int_start=0.6,
-              hold=8e-9, gap=5, strobe_delay=0.05e-9, decide=0.3e-9, transfer=0.5e-9):
-    """An ideal eight-path loop between clock holds; returns the columns and the exact mean code."""
+              hold=8e-9, gap=5, strobe_delay=0.05e-9, decide=0.3e-9, transfer=0.5e-9,
+              paths=8, period=PERIOD, frame_lag=1, tail=6.5e-9, step=STEP):
+    """An ideal loop of 8 or 16 paths between clock holds; returns the columns and the exact mean code.
+
+    The frame clock follows the phase frame_lag periods after P0.
+    """
+    half = paths // 2
     edges, start = [], hold
     for count in frames:
-        edges += [start + index * PERIOD for index in range(8 * count)]
-        start = edges[-1] + (gap + 1) * PERIOD
-    stop = edges[-1] + 6.5e-9
-    time = np.arange(0, stop, STEP)
+        edges += [start + index * period for index in range(paths * count)]
+        start = edges[-1] + (gap + 1) * period
+    stop = edges[-1] + tail
+    time = np.arange(0, stop, step)
 
-    state = [0, 0, 0, 0]
-    phase_changes = {path: [] for path in range(8)}
+    state = [0] * half
+    phase_changes = {path: [] for path in range(paths)}
     strobes = []
     clock = []
     for when in edges:
-        clock += [(when, 1), (when + PERIOD / 2, 0)]
-        state = [1 - state[3]] + state[:3]
-        for path in range(8):
-            level = state[path] if path < 4 else 1 - state[path - 4]
-            previous = phase_changes[path][-1][1] if phase_changes[path] else (0 if path < 4 else 1)
+        clock += [(when, 1), (when + period / 2, 0)]
+        state = [1 - state[-1]] + state[:-1]
+        for path in range(paths):
+            level = state[path] if path < half else 1 - state[path - half]
+            previous = phase_changes[path][-1][1] if phase_changes[path] else (0 if path < half else 1)
             if level != previous:
                 phase_changes[path].append((when + strobe_delay, level))
                 if level == 0:
                     strobes.append((when + strobe_delay, path))
-    frame_clock = [(when + strobe_delay + PERIOD, level)
-                   for when, level in [(change, lvl) for change, lvl in phase_changes[0]]]
+    frame_clock = [(change + strobe_delay + frame_lag * period, level) for change, level in phase_changes[0]]
 
-    integrator_steps, bit_changes = [], {path: [] for path in range(8)}
-    level, bits = int_start, [0] * 8
+    integrator_steps, bit_changes = [], {path: [] for path in range(paths)}
+    level, bits = int_start, [0] * paths
     for when, path in strobes:
         decision = int(level > vth)
         if decision != bits[path]:
@@ -59,9 +67,10 @@ def converter(vin=0.3, vref=0.9, vdd=1.2, frames=(4, 4), gain=0.25, vth=0.6, int
     for when, step in integrator_steps:
         integrator = integrator + step * np.clip((time - when) / transfer, 0, 1)
 
-    table = {"time": time, "v(clk800)": _levels(time, clock, 0, vdd), "v(ck100)": _levels(time, frame_clock, 0, vdd)}
-    for path in range(8):
-        table[f"v(xdut.p{path})"] = _levels(time, phase_changes[path], 0 if path < 4 else 1, vdd)
+    clock_name, frame_name = CLOCKS[paths]
+    table = {"time": time, clock_name: _levels(time, clock, 0, vdd), frame_name: _levels(time, frame_clock, 0, vdd)}
+    for path in range(paths):
+        table[f"v(xdut.p{path})"] = _levels(time, phase_changes[path], 0 if path < half else 1, vdd)
         table[f"v(d{path})"] = _levels(time, bit_changes[path], 0, vdd)
     table["v(xdut.int)"] = integrator
     table["v(xdut.sum)"] = np.full_like(time, 0.6)
@@ -69,7 +78,13 @@ def converter(vin=0.3, vref=0.9, vdd=1.2, frames=(4, 4), gain=0.25, vth=0.6, int
     ones = np.ones_like(time)
     table |= {"v(vin_s)": vin * ones, "v(vref_s)": vref * ones, "v(vdda_s)": vdd * ones, "v(ibias)": 0.4 * ones,
               "i(vvdda)": -1e-3 * ones, "i(vvddd)": -0.5e-3 * ones, "i(vvref)": -50e-6 * ones}
-    return table, 8 * vin / vref
+    return table, paths * vin / vref
+
+
+def converter16(**settings):
+    """The 16-path version at 200 MHz: holds of three periods between clock rises, CKF following P4."""
+    base = dict(paths=16, period=5e-9, frames=(2, 2), hold=12e-9, gap=2, tail=15e-9, frame_lag=4, step=20e-12)
+    return converter(**(base | settings))
 
 
 def write(table, path):
