@@ -5,7 +5,7 @@ VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools layout netlist picture convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings
+.PHONY: all setup tools layout netlist picture convert test pytest signoff pending deadzone stress comparator timing speed mismatch crossings convert16
 
 all: convert
 
@@ -97,3 +97,16 @@ crossings: tools $(NETLIST)
 timing: tools $(NETLIST)
 	signoff sim $(CONFIG) convert --corner ss_cold
 	signoff sim $(CONFIG) convert --corner ff
+
+# the 16-path version at 200 MHz, one dc conversion outside ci
+convert16: tools $(NETLIST)
+	@$(PYTHON) -c "import sys; v = float('$(VIN)'); sys.exit(0 if 0.1 <= v <= 0.8 else 1)" 2>/dev/null \
+	  || { echo "VIN must be a number from 0.1 to 0.8 (volts), not '$(VIN)'"; exit 1; }
+	@rm -rf build/convert16
+	@mkdir -p build
+	@echo "converting $(VIN) V on the 16-path version at $(CORNER), about 5 minutes at tt"
+	@signoff sim $(CONFIG) convert16 --corner $(CORNER) --at vin=$(VIN) --out build/convert16 > build/convert16.log 2>&1 \
+	  || { tail -n 5 build/convert16.log; echo "the run failed: see build/convert16.log"; exit 1; }
+	@test -f build/convert16/spec/convert16/$(CORNER)_vin_*/post.log || { tail -n 5 build/convert16.log; echo "no result: see build/convert16.log"; exit 1; }
+	@grep -v " = " build/convert16/spec/convert16/$(CORNER)_vin_*/post.log
+	@grep -h "Transient analysis time" build/convert16/spec/convert16/$(CORNER)_vin_*/run.log
