@@ -19,7 +19,7 @@ xff7 q7 qn7 clk P5 RST_N VDDD VSS sg13g2_dfrbp_1
 xff8 q8 qn8 clk P6 RST_N VDDD VSS sg13g2_dfrbp_1
 
 * frame clock
-* ckf follows p4, so d0 to d7 settle about 24 ns before its rising edge and d8 to d15 the same before
+* ckf follows p4, so d0 to d7 settle about 25 ns before its rising edge and d8 to d15 the same before
 * its falling edge, and each holds about 20 ns after it
 xckfa ckfb P4 VDDD VSS sg13g2_inv_1
 xckfb CKF ckfb VDDD VSS sg13g2_inv_4

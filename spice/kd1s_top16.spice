@@ -10,7 +10,7 @@ xclk CLK200 RST_N P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 CKF VDDD
 
 * integrator
 * eight plates sit on SUM at once, so the feedback factor falls from about 0.38 to 0.26 and the loop slows.
-* a transfer still settles to about 1 % before the next path strobes INT 5 ns later, which keeps the loop a
+* a transfer still settles to within 2 % before the next path strobes INT 5 ns later, which keeps the loop a
 * plain first-order modulator with INT within one 0.25 step of VTH
 xota VCM SUM INT IBIAS VDDA VSS kd1s_ota
 xcf SUM INT cap_cmim w=16.27u l=16.27u
