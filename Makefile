@@ -55,8 +55,8 @@ convert: tools $(NETLIST)
 	@echo "converting $(VIN) V at $(CORNER), about 4 minutes at tt"
 	@signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --out build/main > build/main.log 2>&1 \
 	  || { tail -n 5 build/main.log; echo "the run failed: see build/main.log"; exit 1; }
-	@test -f build/main/spec/convert/$(CORNER)/post.log || { tail -n 5 build/main.log; echo "no result: see build/main.log"; exit 1; }
-	@grep -v " = " build/main/spec/convert/$(CORNER)/post.log
+	@test -f build/main/spec/convert/$(CORNER)_vin_*/post.log || { tail -n 5 build/main.log; echo "no result: see build/main.log"; exit 1; }
+	@grep -v " = " build/main/spec/convert/$(CORNER)_vin_*/post.log
 
 # the model bench at ss: block runs, then the model in icarus and verilator
 model: tools $(NETLIST)
