@@ -47,16 +47,19 @@ picture: layout
 	  || { tail -n 5 build/gds.log; echo "writing the gds failed: see build/gds.log"; exit 1; }
 	$(PYTHON_EXE) layout/picture.py build/layout/kd1s_path.gds doc/kd1s_path_layout.png $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
 
-# main job: one dc conversion at typical
+# main job: one dc conversion, kept in a folder of its own for each corner and input
+RESULT := build/main/$(CORNER)_vin_$(VIN)
 convert: tools $(NETLIST)
 	@$(PYTHON) -c "import sys; v = float('$(VIN)'); sys.exit(0 if 0.1 <= v <= 0.8 else 1)" 2>/dev/null \
 	  || { echo "VIN must be a number from 0.1 to 0.8 (volts), not '$(VIN)'"; exit 1; }
 	@mkdir -p build
 	@echo "converting $(VIN) V at $(CORNER), about 4 minutes at tt"
-	@signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --out build/main > build/main.log 2>&1 \
-	  || { tail -n 5 build/main.log; echo "the run failed: see build/main.log"; exit 1; }
-	@test -f build/main/spec/convert/$(CORNER)_vin_*/post.log || { tail -n 5 build/main.log; echo "no result: see build/main.log"; exit 1; }
-	@grep -v " = " build/main/spec/convert/$(CORNER)_vin_*/post.log
+	@mkdir -p build/main
+	@signoff sim $(CONFIG) convert --corner $(CORNER) --at vin=$(VIN) --out $(RESULT) > $(RESULT).log 2>&1 \
+	  || { tail -n 5 $(RESULT).log; echo "the run failed: see $(RESULT).log"; exit 1; }
+	@test -f $(RESULT)/spec/convert/$(CORNER)_vin_*/post.log || { tail -n 5 $(RESULT).log; echo "no result: see $(RESULT).log"; exit 1; }
+	@grep -v " = " $(RESULT)/spec/convert/$(CORNER)_vin_*/post.log
+	@echo "result kept in $(RESULT)"
 
 # the model bench at ss: block runs, then the model in icarus and verilator
 model: tools $(NETLIST)
