@@ -5,18 +5,20 @@ VIN ?= 0.45
 CORNER ?= tt
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-.PHONY: all setup tools layout netlist picture convert model model-lengths test pytest signoff pending deadzone stress comparator timing speed mismatch crossings flow convert16
+.PHONY: all setup tools layout netlist picture convert model model-lengths test pytest signoff pending deadzone stress comparator timing speed mismatch crossings flow convert16 datasheet
 
 all: convert
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages numpy pytest matplotlib
 
 tools:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must hold the ihp-sg13g2 kit"; exit 1; }
 	@test -d "$(KIT)/libs.tech/ngspice" || { echo "no ihp-sg13g2 kit under $(PDK_ROOT)"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH: it is the project's sign-off tool and runs its benches"; exit 1; }
+	@for tool in magic iverilog verilator openroad yosys; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must hold OpenROAD-flow-scripts"; exit 1; }
 	@$(PYTHON) -c "import numpy" 2>/dev/null || { echo "numpy is missing: run make setup"; exit 1; }
 
 # the slice layout, written to build/layout
@@ -127,3 +129,9 @@ convert16: tools $(NETLIST)
 	@test -f build/convert16/spec/convert16/$(CORNER)_vin_*/post.log || { tail -n 5 build/convert16.log; echo "no result: see build/convert16.log"; exit 1; }
 	@grep -v " = " build/convert16/spec/convert16/$(CORNER)_vin_*/post.log
 	@grep -h "Transient analysis time" build/convert16/spec/convert16/$(CORNER)_vin_*/run.log
+
+# datasheet figures and plots from the last signoff run of the converter, e.g. RUN="local CI run of 1234abc"
+datasheet:
+	@test -n "$(RUN)" || { echo 'RUN must name the run that made the figures, for example RUN="local CI run of 1234abc"'; exit 1; }
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "matplotlib is missing: run make setup"; exit 1; }
+	$(PYTHON) -m measure.datasheet build/signoff/zappathsense "$(RUN)"
