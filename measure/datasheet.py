@@ -140,7 +140,7 @@ def figures_table(rows, table, run):
 def signed_errors(folder):
     """Signed accuracy error in %FS by corner and input, from the accuracy runs' logs."""
     found = {}
-    for log in sorted(Path(folder).glob("spec/accuracy/*_vin_*/run.log")):
+    for log in sorted(Path(folder).glob("spec/accuracy/*_vin_*/command.log")):
         match = re.fullmatch(r"(\w+?)_vin_([0-9.]+)", log.parent.name)
         value = re.search(r"(?m)^signed_error_pct\s*=\s*(\S+)", log.read_text(errors="replace"))
         if not match or not value:

@@ -56,3 +56,16 @@ def test_section_is_replaced_between_its_markers():
     assert datasheet.replace_section(text, ["new"]) == f"intro\n{datasheet.BEGIN}\nnew\n{datasheet.END}\nafter\n"
     with pytest.raises(MeasureError):
         datasheet.replace_section("no markers", ["new"])
+
+
+def test_signed_errors_by_corner_and_input(tmp_path):
+    for corner in datasheet.CORNERS:
+        for vin, error in ((0.15, -0.25), (0.75, 0.5)):
+            folder = tmp_path / "spec" / "accuracy" / f"{corner}_vin_{vin}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"error_pct = {abs(error)}\nsigned_error_pct = {error}\n")
+    errors = datasheet.signed_errors(tmp_path)
+    assert errors["ss_cold"] == {0.15: -0.25, 0.75: 0.5}
+    (tmp_path / "spec" / "accuracy" / "ff_vin_0.15" / "command.log").write_text("error_pct = 0.25\n")
+    with pytest.raises(MeasureError):
+        datasheet.signed_errors(tmp_path)
