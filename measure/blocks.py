@@ -82,7 +82,7 @@ rsweep sweep inn 50
 xdut inp inn out ibias vdda 0 kd1s_ota
 * load of cf in series with sum plus the eight comparators
 xload out 0 cap_cmim w=15.5u l=15.5u
-.save v(out) @n.xdut.xtail.nsg13_lv_nmos[ids]
+.save v(out) v(inn) @n.xdut.xtail.nsg13_lv_nmos[ids]
 .control
 op
 let tail_ua = @n.xdut.xtail.nsg13_lv_nmos[ids] * 1e6
@@ -95,7 +95,10 @@ let gain_db = db(peak)
 let half = peak / 2
 meas dc vout_max find v(out) when gain=$&half rise=1
 meas dc vout_min find v(out) when gain=$&half fall=1
-print gain_db vout_min vout_max
+* sum against vcm where the output sits at vcm, read from the same sweep
+meas dc inn_at_vcm find v(inn) when v(out)=0.6
+let ota_offset_mv = (inn_at_vcm - 0.6) * 1e3
+print gain_db vout_min vout_max ota_offset_mv
 .endc
 .end
 """
@@ -103,10 +106,11 @@ print gain_db vout_min vout_max
 
 def ota(folder, header, netlist):
     found = printed(run_deck(folder, "block_ota", OTA_DECK.format(header=header, netlist=netlist)))
-    tail, gain, low, high = need(found, ("tail_ua", "gain_db", "vout_min", "vout_max"), "block_ota")
+    tail, gain, low, high, offset = need(found, ("tail_ua", "gain_db", "vout_min", "vout_max", "ota_offset_mv"),
+                                         "block_ota")
     if not low < high:
         raise MeasureError(f"block_ota: output range {low:.3f} to {high:.3f} V is empty")
-    return {"tail_ua": tail, "gain_db": gain, "int_min": low, "int_max": high}
+    return {"tail_ua": tail, "gain_db": gain, "int_min": low, "int_max": high, "ota_offset_mv": offset}
 
 
 def switch(folder, header, netlist):

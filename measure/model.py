@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, codeavg
-from .sndr import powers
+from .sndr import powers, write_spectrum
 from .wave import MeasureError, main_guard, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -171,6 +171,9 @@ def main():
         print(f"sndr{suffix}_simulator_diff_db = {difference:.4f}")
         if difference > SIMULATOR_TOLERANCE_DB or not np.array_equal(codes, records[0]):
             raise MeasureError(f"Icarus and Verilator disagree at {paths} paths ({difference:.4f} dB)")
+        if paths == 8:
+            # the first record's spectrum for the datasheet, full scale being a sine of half the code range
+            write_spectrum(folder / "spectrum.csv", records[0], frame_rate(paths), paths / 2)
 
     # the same procedure at other record lengths, for the repeatability record (make model-lengths)
     for power in (int(word) for word in os.environ.get("MODEL_LENGTHS", "").split(",") if word.strip()):

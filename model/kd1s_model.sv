@@ -36,6 +36,7 @@ module kd1s_model #(parameter int PATHS = 8) (
     real int_min = 0.29;
     real int_max = 0.75;
     real gain_db = 45.0;
+    real ota_offset_mv = 0.0;
 
     // comparator
     real comp_delay_ns = 0.3;
@@ -84,6 +85,7 @@ module kd1s_model #(parameter int PATHS = 8) (
         void'($value$plusargs("int_min=%f", int_min));
         void'($value$plusargs("int_max=%f", int_max));
         void'($value$plusargs("gain_db=%f", gain_db));
+        void'($value$plusargs("ota_offset_mv=%f", ota_offset_mv));
         void'($value$plusargs("comp_delay_ns=%f", comp_delay_ns));
         void'($value$plusargs("comp_offset_mv=%f", comp_offset_mv));
         void'($value$plusargs("noise_uv=%f", noise_uv));
@@ -215,7 +217,9 @@ module kd1s_model #(parameter int PATHS = 8) (
             end
 
             // transfer starts with the decision
-            kick = (cs / cf) * (plate[sample_path] - vdac[sample_path]) - excess * 1e-15 / cf - leak * (target - vcm);
+            // sum sits ota_offset_mv off vcm, and the path leaves sum at that level
+            kick = (cs / cf) * (plate[sample_path] - vdac[sample_path] + ota_offset_mv * 1e-3)
+                   - excess * 1e-15 / cf - leak * (target - vcm);
             if (sample_path == 0)
                 kick = kick + (real'(trim) - 16.0) * trim_unit * vhalf / cf;
             int_v = clip(settle(int_v, target, comp_delay_ns));

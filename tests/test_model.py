@@ -8,7 +8,7 @@ from measure.wave import MeasureError
 PARAMETERS = {"vref": 0.9, "vcm": 0.6, "vth": 0.6, "vhalf": 0.45, "vtest": 0.45, "cs": 100e-15, "cf": 400e-15,
               "trim_unit": 4e-15, "ron": 800.0, "ugf_mhz": 260.0, "tail_ua": 400.0, "cload_ff": 430.0,
               "int_min": 0.28, "int_max": 0.77, "gain_db": 60.0, "comp_delay_ns": 0.27, "comp_offset_mv": 0.0,
-              "noise_uv": 0.0, "qerr0_fc": 0.0, "qerr1_fc": 0.0, "qslope0_fc": 0.0, "qslope1_fc": 0.0}
+              "noise_uv": 0.0, "ota_offset_mv": 0.0, "qerr0_fc": 0.0, "qerr1_fc": 0.0, "qslope0_fc": 0.0, "qslope1_fc": 0.0}
 
 
 def test_tone_counts_are_odd_and_near_the_tone():
@@ -62,6 +62,16 @@ def test_charge_error_reads_as_an_input_offset(icarus):
     # 0.9 fC more into SUM on every transfer is 9 mV less input on 100 fF
     found = model.corrected_code(simulator, folder, "excess", {**PARAMETERS, "qerr0_fc": 0.9, "qerr1_fc": 0.9}, 0.45, 16)
     assert (found - 4.0) * 0.9 / 8 * 1e3 == pytest.approx(-9.0, abs=0.3)
+
+
+@needs_icarus
+@pytest.mark.parametrize("offset_mv", [3.0, -3.0])
+def test_ota_offset_reads_as_an_input_offset_of_its_sign(icarus, offset_mv):
+    folder, simulator = icarus
+    # sum held above vcm leaves every path with that much more charge, as a higher input would
+    found = model.corrected_code(simulator, folder, f"ota_{offset_mv}", {**PARAMETERS, "ota_offset_mv": offset_mv},
+                                 0.45, 16)
+    assert (found - 4.0) * 0.9 / 8 * 1e3 == pytest.approx(offset_mv, abs=0.3)
 
 
 def test_a_run_without_codes_fails(tmp_path):

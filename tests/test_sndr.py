@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.sndr import pooled_sndr_db, sndr_db
+from measure.sndr import pooled_sndr_db, sndr_db, write_spectrum
 from measure.wave import MeasureError
 
 RATE = 100e6
@@ -69,3 +69,42 @@ def test_pooled_records_must_match_in_length():
         pooled_sndr_db([4 + tone(1e6, 2.0), 4 + tone(1e6, 2.0, COUNT // 2)], RATE, 1e6, 3.125e6)
     with pytest.raises(MeasureError):
         pooled_sndr_db([], RATE, 1e6, 3.125e6)
+
+
+def read_spectrum(path):
+    lines = path.read_text().splitlines()
+    table = np.array([[float(word) for word in line.split(",")] for line in lines[1:]])
+    return lines[0], table
+
+
+def test_spectrum_file_reads_a_sine_against_full_scale(tmp_path):
+    # a 2-code sine against the 4-code full scale of eight paths is -6.02 dBFS, its spur 40 dB lower
+    codes = 4 + tone(1e6, 2.0) + tone(2.5e6, 0.02)
+    path = tmp_path / "spectrum.csv"
+    assert write_spectrum(path, codes, RATE, 4.0) == COUNT // 2 + 1
+    header, table = read_spectrum(path)
+    assert header == "frequency_hz,power_dbfs"
+    assert len(table) == COUNT // 2 + 1
+    assert table[0, 0] == 0 and table[-1, 0] == pytest.approx(RATE / 2)
+    peak = int(np.argmax(table[:, 1]))
+    assert table[peak, 0] == pytest.approx(round(1e6 * COUNT / RATE) * RATE / COUNT)
+    assert table[peak, 1] == pytest.approx(-6.02, abs=0.01)
+    spur = int(round(2.5e6 * COUNT / RATE))
+    assert table[spur, 1] == pytest.approx(-46.02, abs=0.05)
+
+
+def test_spectrum_scales_with_full_scale_not_twice(tmp_path):
+    codes = 4 + tone(1e6, 2.0)
+    write_spectrum(tmp_path / "eight.csv", codes, RATE, 4.0)
+    write_spectrum(tmp_path / "sixteen.csv", codes, RATE, 8.0)
+    eight, sixteen = (read_spectrum(tmp_path / name)[1][:, 1].max() for name in ("eight.csv", "sixteen.csv"))
+    assert eight - sixteen == pytest.approx(6.02, abs=0.01)
+
+
+def test_spectrum_of_bad_records_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        write_spectrum(tmp_path / "short.csv", np.ones(16), RATE, 4.0)
+    with pytest.raises(MeasureError):
+        write_spectrum(tmp_path / "nan.csv", np.append(tone(1e6, 2.0), np.nan), RATE, 4.0)
+    with pytest.raises(MeasureError):
+        write_spectrum(tmp_path / "scale.csv", tone(1e6, 2.0), RATE, 0.0)
