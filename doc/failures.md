@@ -496,8 +496,9 @@ The extracted comparator takes 243.0 ps at ss_cold against the 250 ps target (bl
 
 ## Model
 
-**sndr.** Open. The model bench reads 42.64 dB at ss against 45 dB (`make model-lengths` on b055944,
-doc/model.md, "SNDR procedure"). Each attempt below replaced block values in the model on the same 64
+**sndr.** Open. The model bench reads 42.06 dB at ss against 45 dB (model bench at ss on 74589f3), and
+read 42.64 dB before the OTA offset entered the model (`make model-lengths` on b055944, kd1s_model,
+"SNDR procedure"). Each attempt below replaced block values in the model on the same 64
 records, with the block values of that run.
 First attempt, a check of what limits the figure: with every block ideal the model reads 42.43 dB, so
 the blocks at ss cost nothing and the first-order loop with its 8-decision path sum sets the ceiling.
@@ -510,10 +511,19 @@ Third attempt, moving the idle tones: sampling noise of 1 and 3 mV rms lowers th
 The row needs a second loop order or a decimation longer than one frame, which are outside this
 architecture.
 
-**model_agreement.** Open. At 0.45 V and trim code 19 the model reads 4.0497 against 4.0083 for the
-transistors, 0.517 %FS against 0.5 %FS (accuracy at ss on c09d374). The first model had no charge error
+**model_agreement.** Open. The first model had no charge error
 and would have read the full trim shift of +6.7 mV as offset. The slice's charge block run now gives
 each transfer its excess charge for D = 0 and D = 1 as an offset and a slope in the input, which carries
 about 2 mV of the converter's untrimmed offset of about −6 mV. The rest is not measured by any block run
 yet. The likely carrier is the charge each path takes away as it leaves SUM while SUM is off VCM (design
 review R17), which the model's ideal virtual ground does not have.
+First attempt, the slice's charge error: at 0.45 V and trim code 19 the model read 4.0497 against
+4.0083 for the transistors, 0.517 %FS against 0.5 %FS (accuracy at ss on c09d374).
+Second attempt, the OTA's input offset: the OTA sweep now also reads SUM − VCM where the output crosses
+0.6 V (−1.296 mV at ss), and every transfer carries it as an input offset. At trim code 19 the model
+reads 1.4338 against 1.3684 at 0.15 V (0.817 %FS) and 4.0485 against 4.0183 at 0.45 V (0.378 %FS). At
+0.75 V the transistor run was refused because SUM was 13.0 mV off VCM at a hold (accuracy at ss on
+74589f3). The 0.45 V point is now met and the 0.15 V point is not. The model reads 7.4 mV high at 0.15 V
+against 3.4 mV at 0.45 V, so the missing charge depends on the input or the decision. The departure
+charge was not added, because its linear part has zero mean in a balanced loop and the decision-dependent
+part needs a two-slice run on a real integrator, which has not been built.

@@ -43,10 +43,12 @@ high. At the strobe the plate takes a Gaussian sample of sqrt(kT/Cs), and the de
 
 The transfer moves the settled integrator output INT* by
 
-    ΔINT* = (Cs/CF)·(v_plate − VDAC) − (q_D + s_D·v_plate)/CF − (Cs/CF)·(INT* − VCM)/A
+    ΔINT* = (Cs/CF)·(v_plate − VDAC + Vos) − (q_D + s_D·v_plate)/CF − (Cs/CF)·(INT* − VCM)/A
 
 where VDAC is VREF for D = 1 and 0 for D = 0, q_D and s_D are the slice's excess charge per transfer
-(offset and slope in the input) and A is the OTA's DC gain. The trim adds (code − 16)·Cu·VHALF/CF to
+(offset and slope in the input), Vos is the OTA's input offset (SUM − VCM with INT at VCM) and A is the
+OTA's DC gain. The plate of Cs tracks VCM and leaves SUM at VCM + Vos, so Vos reads as an input offset
+of its own sign. The trim adds (code − 16)·Cu·VHALF/CF to
 INT* once per frame. INT* is clipped at the OTA's output range. INT follows INT* as a single pole of
 time constant 1/(2π·f_u), where f_u is the loop's unity-gain frequency, and its slope is limited to
 I_tail/C_L. The comparator therefore sees the four transfers in flight only partly settled.
@@ -54,21 +56,22 @@ I_tail/C_L. The comparator therefore sees the four transfers in flight only part
 ## Parameters
 
 Every value is measured by measure/blocks.py at the corner through the corner's header and netlist.
-The values are those of the ss corner (1.08 V, 125 °C, wcs passives), printed by the model bench run
-listed under Results.
+The values are those of the ss corner (1.08 V, 125 °C, wcs passives), printed by the model bench at ss on
+commit 74589f3.
 
 | Plusarg | Meaning | Block run | Value at ss | Default |
 |---|---|---|---|---|
 | cs, cf, trim_unit | Cs, CF and one trim unit | cap_cmim at their drawn sizes, AC at 1 MHz | 109.86, 439.54 and 4.373 fF | 100, 400 and 4 fF |
 | vcm, vth, vhalf, vtest | divider taps, scaled to the bench's VREF | kd1s_divider operating point with its loads, TEST low and high | 0.600, 0.600, 0.450 and 0.450 V | the same |
 | vref | reference | the bench's VREF | 0.9 V | 0.9 V |
-| ugf_mhz, cload_ff | loop unity-gain frequency and OTA load | integrator deck, speed state (four paths in transfer) | 262.2 MHz, 436.1 fF | 262 MHz, 370 fF |
+| ugf_mhz, cload_ff | loop unity-gain frequency and OTA load | integrator deck, speed state (four paths in transfer) | 262.1 MHz, 436.2 fF | 262 MHz, 370 fF |
 | tail_ua, gain_db | OTA tail current and peak DC gain | kd1s_ota operating point and DC sweep | 402.5 µA, 44.3 dB | 150 µA, 45 dB |
 | int_min, int_max | OTA output range (gain within 6 dB of its peak) | the same sweep | 0.282 and 0.771 V | 0.29 and 0.75 V |
-| comp_delay_ns | strobe to D, slower edge at 10 mV | comparator deck with a capture flop | 0.272 ns | 0.3 ns |
+| ota_offset_mv | SUM − VCM where the OTA's output crosses 0.6 V | the same sweep | −1.296 mV | 0 |
+| comp_delay_ns | strobe to D, slower edge at 10 mV | comparator deck with a capture flop | 0.273 ns | 0.3 ns |
 | comp_offset_mv | comparator input offset | the same deck, INT stepped ±8 to ±0.25 mV about VTH | +1.5 mV | 0 |
-| ron | largest input-switch resistance over 0.1 to 0.8 V | switch deck and measure/switchres.py | 947.6 Ω | 733 Ω |
-| qerr0_fc, qslope0_fc, qerr1_fc, qslope1_fc | slice charge beyond Cs·(VDAC − VS), for D = 0 and 1 | charge deck with SUM held by a source, 0.15 and 0.75 V | −0.880 fC, +1.016 fC/V, +1.267 fC, −1.358 fC/V | 0 |
+| ron | largest input-switch resistance over 0.1 to 0.8 V | switch deck and measure/switchres.py | 938.8 Ω | 733 Ω |
+| qerr0_fc, qslope0_fc, qerr1_fc, qslope1_fc | slice charge beyond Cs·(VDAC − VS), for D = 0 and 1 | charge deck with SUM held by a source, 0.15 and 0.75 V | −1.193 fC, +1.138 fC/V, +1.645 fC, −2.199 fC/V | 0 |
 | noise_uv | sqrt(kT/Cs) at the corner's temperature | from cs | 223.7 µV | 0 |
 | seed, int_start | noise seed and starting INT | set by the bench for each record | | 1, 0.6 V |
 
@@ -93,6 +96,13 @@ between neighbouring tone bins. With 32 records at a single cycle count the figu
 between 2^13 and 2^15 frames (block values of the ss corner, commit c09d374). With the tones spread it
 moves by 0.13 and 0.14 dB from one record length to the next (Results).
 
+The bench writes spectrum.csv into its run folder for the datasheet. It holds the spectrum of the
+first 8-path record of the plan (149 cycles, 0.909 MHz, seed 9490), not the pooled one, because the
+pooled records each put their tone in a different bin. The file has the header line
+`frequency_hz,power_dbfs` and one line for every FFT bin from DC to 50 MHz (8193 lines). The window and
+mean removal are those of the SNDR, and the power is given against a full-scale sine (4 codes of
+amplitude), so the −6 dBFS tone reads −6.0 dB in its bin. A bin with no power is floored at −300 dBFS.
+
 The 16-path version runs the same model with PATHS = 16 at a 200 MHz clock, so a code from 0 to 16
 comes every 80 ns. Its records hold 2^12 frames, with 33 cycle counts within ±10 % of 1 MHz, two records
 each, in the same band.
@@ -101,13 +111,17 @@ each, in the same band.
 
 | Figure | Value | Run |
 |---|---|---|
-| sndr_db (8 paths) | 42.64 dB | `make model-lengths` on commit b055944 |
-| sndr16_db (16 paths at 200 MHz) | 23.55 dB | the same run |
+| sndr_db (8 paths) | 42.06 dB | model bench at ss on commit 74589f3 |
+| sndr16_db (16 paths at 200 MHz) | 23.54 dB | the same run |
 | Icarus against Verilator, 8 and 16 paths | identical codes, 0.000 dB | the same run |
+| sndr_db before the OTA offset entered the model | 42.64 dB | `make model-lengths` on commit b055944 |
+| sndr16_db before the OTA offset | 23.55 dB | the same run |
 | sndr_db at 2^13, 2^14 and 2^15 frames | 42.51, 42.64 and 42.78 dB | the same run |
 | sndr_db with tests/faults/wide_bias_diode.patch | 42.24 dB against 42.37 dB without it (ugf 149.3 against 262.2 MHz, tail 211.3 against 402.5 µA) | model bench at ss on a patched copy of c09d374, with the earlier 32-record procedure |
 
-The sndr row (at least 45 dB) and its 48 dB stretch are not met.
+The sndr row (at least 45 dB) and its 48 dB stretch are not met. The figure is 0.58 dB below that of
+commit b055944, whose block values had no OTA offset and a smaller charge error. Both move the DC level
+and with it the idle tones, and the change lies within the spread that DC shifts give under Ceiling.
 
 ## Ceiling
 
@@ -148,17 +162,23 @@ the difference of the two codes in percent of the 8-code full scale.
 
 | Input | Trim code | Transistors | Model | model_error_pct | Run |
 |---|---|---|---|---|---|
-| 0.45 V | 19 | 4.0083 | 4.0497 | 0.517 %FS | accuracy at ss, commit c09d374 |
+| 0.15 V | 19 | 1.3684 | 1.4338 | 0.817 %FS | accuracy at ss, commit 74589f3 |
+| 0.45 V | 19 | 4.0183 | 4.0485 | 0.378 %FS | the same run |
+| 0.75 V | 19 | not measured | | | the same run |
+| 0.45 V, before the OTA offset | 19 | 4.0083 | 4.0497 | 0.517 %FS | accuracy at ss, commit c09d374 |
 
-The row model_agreement (at most 0.5 %FS at 0.15, 0.45 and 0.75 V) is missed at 0.45 V, and the runs
-at 0.15 and 0.75 V have not been made. The model reads 4.7 mV high. The transistor search found an
-untrimmed offset of −6.41 mV at typical and set code 19, and the model's charge error accounts for only
-about 2 mV of that offset at ss. The rest is charge that no block run measures yet, most likely the charge
-each path takes away as it leaves SUM while SUM is off VCM.
+The row model_agreement (at most 0.5 %FS at 0.15, 0.45 and 0.75 V) is met at 0.45 V and missed at
+0.15 V. At 0.75 V the transistor run was refused because SUM was 13.0 mV off VCM at a hold, so neither
+code exists there. The model reads high at both measured inputs, by 7.4 mV at 0.15 V and 3.4 mV at
+0.45 V, so the missing charge grows as the input falls and the share of D = 1 decisions shrinks. The
+likely carrier is the charge each path takes away as it leaves SUM while the next path's transfer has
+already begun. In a linear model that charge follows the kicks still in flight, whose mean is zero once
+the loop is balanced, so only the nonlinear and decision-dependent part of it can move the code. That
+part needs a run with two slices on a real integrator and is not in the model.
 
 ## Cost
 
-The model bench at ss takes 104 CPU seconds (`make model` on commit b055944, 1 min 40 s wall), of which
-the block runs are about 75 s, the Verilator build 9 s and Icarus 14 s. At ss the agreement adds about
-50 s to each accuracy run, the block runs and one Icarus conversion (accuracy at ss, commit c09d374,
-on a loaded machine). The accuracy bench skips the model at every other corner.
+The model bench at ss takes 95 CPU seconds (model bench at ss on commit 74589f3, 1 min 30 s wall). The
+OTA offset is read from the OTA sweep that was already run and adds no block run. At ss the agreement
+adds about 59 s to each accuracy run, the block runs and one Icarus conversion (accuracy at ss, commit
+74589f3, 0.45 V). The accuracy bench skips the model at every other corner.
