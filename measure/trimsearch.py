@@ -21,6 +21,9 @@ SEARCH_FRAMES = (2, 2)
 TEST_FRAMES = (2, 2)
 RESIDUAL_FRAMES = (16, 16)
 ACCURACY_FRAMES = (32, 32)
+# the latches start at D = 0, so at 0.75 V the first four transfers lift INT near the rail at ss, and the
+# loop needs more than one frame to bring it back inside the amplifier's range before the first hold
+ACCURACY_RUN_IN = 2
 ROOT = Path(__file__).resolve().parent.parent
 AGREEMENT_CORNER = "ss"
 
@@ -76,14 +79,14 @@ def corrected_code(code, offset_mv):
     return clamp(code - steps(offset_mv))
 
 
-def deck(name, header, netlist, vin, test, code, frames):
+def deck(name, header, netlist, vin, test, code, frames, run_in=1):
     return "\n".join([
         f"* {name}",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/kd1s_top.spice",
         f".include {ROOT}/benches/converter.inc",
-        f".param vin={vin} test={test} code={code} fr1={frames[0]} fr2={frames[1]}",
+        f".param vin={vin} test={test} code={code} pre={run_in} fr1={frames[0]} fr2={frames[1]}",
         ".tran 0.1n {tend} 0 0.2n",
         ".control",
         "run",
@@ -127,9 +130,9 @@ def simulate(folder, name, text):
     return analyse(folder / f"{name}.txt"), float(probe[1]) if probe else float("nan")
 
 
-def reading(folder, name, header, netlist, vref, code, test=1, vin=None, frames=SEARCH_FRAMES):
+def reading(folder, name, header, netlist, vref, code, test=1, vin=None, frames=SEARCH_FRAMES, run_in=1):
     vin = vref / 2 if vin is None else vin
-    result, probe = simulate(folder, name, deck(name, header, netlist, vin, test, code, frames))
+    result, probe = simulate(folder, name, deck(name, header, netlist, vin, test, code, frames, run_in))
     if test and abs(result.vin - vref / 2) > 1e-9:
         raise MeasureError(f"{name}: the bench input is not VREF/2")
     return result, probe
@@ -189,7 +192,8 @@ def main():
         vin = float(os.environ.get("SIGNOFF_VIN", "nan"))
         if not 0 < vin < vref:
             raise MeasureError("SIGNOFF_VIN is not set to an input inside the range")
-        normal, probe_corner = reading(folder, "accuracy", header, netlist, vref, final, test=0, vin=vin, frames=ACCURACY_FRAMES)
+        normal, probe_corner = reading(folder, "accuracy", header, netlist, vref, final, test=0, vin=vin,
+                                       frames=ACCURACY_FRAMES, run_in=ACCURACY_RUN_IN)
         print(f"error_pct = {abs(normal.error_pct):.4f}")
         print(f"signed_error_pct = {normal.error_pct:.4f}")
         print(f"window_spread_mv = {normal.window_mv():.4f}")

@@ -48,7 +48,8 @@ def test_steps_round_half_away_from_zero(offset, count):
 
 def test_deck_sets_mode_code_and_windows():
     text = trimsearch.deck("search1", "/h.spice", "/n.spice", 0.45, 1, 17, (4, 4))
-    assert ".param vin=0.45 test=1 code=17 fr1=4 fr2=4" in text
+    assert ".param vin=0.45 test=1 code=17 pre=1 fr1=4 fr2=4" in text
+    assert "pre=2 fr1=32" in trimsearch.deck("accuracy", "/h.spice", "/n.spice", 0.75, 0, 19, (32, 32), 2)
     assert "wrdata search1.txt" in text
     assert text.index(".include /h.spice") < text.index(".include /n.spice")
 
