@@ -282,6 +282,12 @@ with four paths in transfer and metastable comparators. When they resolved, INT 
 2.67 (smoke run at tt, 0.30 V, outside CI). The bench now runs the clock for two frames before the first
 hold, and the code averaging refuses a window whose holds find INT outside 0.35 to 0.85 V.
 
+**First accuracy hold refused at 0.75 V at ss.** The latches start at D = 0, so at 0.75 V the first
+four transfers lifted INT to 1.03 V, and one frame later, at the first hold, INT was still 0.93 V and SUM
+13.0 mV off VCM, so the averaging refused the run (accuracy at ss, 0.75 V, on 74589f3). The steady loop
+at that input peaks near 0.87 V. The accuracy runs now clock two frames before the first hold, which
+costs 10 ns of each 64-frame run.
+
 **Holds refused by the amplifier's nominal range.** The code averaging refused every hold with INT
 outside 0.35 to 0.85 V, the amplifier's target range. At ss and 0.15 V INT was 0.276 V at the first hold,
 and at ss_cold and 0.75 V it was 0.893 V, so accuracy had no value there, although SUM was within 1.3 and
@@ -472,7 +478,18 @@ only 0.6 and 1.3 mV from tt to ss (pre-release signoff run of 2bd8938). Second a
 ceiling of the converter decks, above), which changed the TEST readings that pick each seed's code:
 seed 1 reads +1.31 mV at ss but +4.44 mV at ss_cold, and seed 2 +3.89 and +3.35 mV there (pre-release
 signoff run of 86965e9). The untrimmed offsets of the three seeds differ by less than 2 mV at tt, so
-the seed-dependent drift to the slow corners is the open question for the next attempt.
+the seed-dependent drift to the slow corners is the open question for the next attempt. Third attempt, the
+slice's release order (design review R25): done_bar's 2 µm pull-up lost its ratio fight with a deciding
+comparator output, so the top plate's NMOS half stayed on while the comparator cleared and released the
+bottom plate. With a 6 µm pull-up and a 2 µm NMOS in the done inverter the untrimmed offset at 0.45 V
+with no mismatch moved from −6.48 to −4.97 mV at tt and from −2.36 to −2.92 mV at ss_cold, so the drift
+between them fell from 4.1 to 2.1 mV (convert at tt and ss_cold on f830c06). The drawn slice still ends
+SIGNOFF PASS, at 4382.3 µm². The ten-seed sweep on f830c06 (`signoff run sweeps/mismatch.toml -j 5`)
+holds ±4 mV in 39 of 40 runs, but seed 3 reads +4.55 mV at ss_cold after +2.21 mV at tt. The three CI
+seeds now drift by +1.3 to +2.3 mV from tt to ss_cold, and the trim at tt itself leaves −2.55 to
++2.21 mV, because the two-frame TEST readings that pick the code differ from the normal-mode offset by up
+to 3 mV (seed 10 reads +3.15 mV in TEST mode and +0.18 mV in normal mode at the same code). The next
+attempts are the remaining charge terms and readings that repeat (design review R26 to R29).
 
 **trim_range.** Met. First converter (CI run of c47a01f): 28.9 mV at ss, with two-frame TEST readings
 that scatter by about 3 mV. Second attempt, the ones' complement decode, the NMOS halves and the
