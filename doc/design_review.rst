@@ -271,3 +271,65 @@ the taps stay ratiometric through the TEST-mode drop of VREF.
      - minor
      - It measures the group of 8 at code 0.
      - blk_trim prints bottom_delay_ns again (0.35 ns at tt). Done.
+
+Review of the drawn converter
+-----------------------------
+
+A review of the converter with eight extracted slices split the untrimmed offset at 0.45 V with no
+mismatch (−6.48 mV at tt, −2.36 mV at ss_cold, commit 553a2ee) into one slice alone with SUM held by
+100 pF (−2.31 and −0.01 mV), the OTA's input offset (−1.04 and −0.73 mV) and a remainder that follows
+SUM's error at the instant each path really leaves it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R25
+     - done_bar's 2 µm pull-up lost its ratio fight with a deciding comparator output, so xsumn held the
+       top plate on SUM until 0.27 ns (tt) to 0.45 ns (ss_cold) after PH while the comparator cleared
+       and released the bottom plate.
+     - serious
+     - The top plate leaves first at every corner, by order rather than by device speed.
+     - Partly mended. A 6 µm pull-up and a 2 µm NMOS in the done inverter moved the untrimmed offset
+       to −4.97 mV at tt and −2.92 mV at ss_cold, a drift of 2.1 mV against 4.1 mV (convert at 0.45 V
+       on f830c06). The clear does not yet wait for done.
+   * - R26
+     - A path leaves SUM on the edge where the next path strobes and joins, so SUM is −2.39 mV (tt) and
+       −2.84 mV (ss_cold) off VCM on average at the true departures.
+     - serious
+     - Leave, then strobe and join, or remove the kick.
+     - Open.
+   * - R27
+     - The departure figure is read at the phase edge, 0.27 to 0.45 ns before the NMOS half opens.
+     - serious
+     - Read at each path's real turn-off.
+     - Open.
+   * - R28
+     - At ff the VSS DAC switch pulls the bottom plate 60 mV below VS while the input switch is still on.
+     - serious
+     - Enable the DAC only after the input switch is off.
+     - Open.
+   * - R29
+     - Two-frame TEST readings spread by up to 4 mV and differ from the normal-mode reading by up to
+       2.4 mV at tt, against a 2.25 mV step.
+     - serious
+     - R25 to R27 first, then readings long enough to repeat.
+     - Open. After R25's partial fix the TEST and normal-mode residuals at tt still differ by up to
+       3.0 mV (seed 10, ten-seed sweep on f830c06).
+   * - R30
+     - xvcmn has 0.48 V of gate drive at VCM at ss_cold, so the sample and the release inject unlike
+       charges over the corners.
+     - minor
+     - Drives or sizes whose charge terms cancel at every corner.
+     - Open.
+   * - R31
+     - The merged-finger netlist reads switch_ron 2 % below signoff's own extraction (732.6 against
+       748.0 Ω at ss_cold).
+     - minor
+     - Find the cause in the merge (ng, junction areas).
+     - Open.
