@@ -15,6 +15,7 @@ Design, section 9.1).
  TRIM[4:0] ──[trim]────────────────┘
  VREF ──[divider]── VCM 0.6 V, VTH 0.6 V, VHALF 0.45 V (trim), VTEST 0.45 V (TEST only)
  IBIAS ──> OTA bias      CLK800 ──[clkgen]── P[7:0] ──> paths, trim      CK100 ──> logic
+ D[7:0] ──[kd1s_logic]── CODE[3:0], SDO, SDO_VALID
 ```
 
 Each path has a bootstrapped NMOS input switch onto a 100 fF MIM sampling capacitor and a clocked
@@ -27,7 +28,9 @@ feedback capacitor, for a gain of 0.25. An rsil divider on VREF sets the virtual
 threshold and the trim reference, and its decaps are split between VREF and ground in the string's
 ratio so that the taps follow the supply at power-up. A Johnson counter of four sg13g2_dfrbp_1 makes
 the eight phases from the 800 MHz clock. A 5-bit offset-binary MIM array with a 4 fF unit trims the
-offset in 2.25 mV steps, and only the abs(code − 16) active units switch.
+offset in 2.25 mV steps, and only the abs(code − 16) active units switch. The logic (kd1s_logic) forms
+the path-sum code and, in TEST mode, the 14-bit trim total. A real-number model (kd1s_model) runs the
+long records that the SNDR needs and stands in for the converter in the logic bench.
 
 ## Status
 
@@ -35,8 +38,10 @@ Only SIGNOFF PASS is signed off, and this design is not. CI ends SIGNOFF OPEN fo
 row that fails is listed with its reason and best figure in signoff/pending, which CI prints. The drawn
 slice (signoff/kd1s_path.toml) ends SIGNOFF PASS. Every whole-converter bench simulates eight copies of
 the extracted slice, and on them every transistor row of the specification is met at its corners except
-the residual offset, which one of the three mismatch seeds misses at ss_cold. Open are also the
-real-number model, the logic and its flow.
+the residual offset, which one of the three mismatch seeds misses at ss_cold. The logic meets its bench,
+its reset test and the OpenROAD flow's rows. Two model rows are open: the SNDR, which the first-order
+loop with its eight-decision path sum holds near 42 dB against 45 dB, and the model's agreement with the
+transistors at the slow corner. doc/datasheet.md gives every figure with its source and run.
 
 ## Results
 
@@ -80,8 +85,10 @@ same runs the two windows of convert agree within 0.37 mV at every corner, and S
 | kd1s_top | spice/kd1s_top.spice | the converter: the cells above, each slice's well junction, CF, supply decaps and wire loads |
 | kd1s_path layout | layout/kd1s_path.tcl | Magic script that draws the slice from the kit's generators (doc/kd1s_path_layout.png) |
 
-The register-transfer logic (kd1s_logic) and the real-number model are not built yet. doc/logic.md
-fixes the logic's behaviour, and signoff/pending lists every part still open.
+| kd1s_logic | rtl/kd1s_logic.sv | split-edge capture of D, path-sum code, TEST-mode total of 1024 codes shifted out on SDO (doc/logic.md) |
+| kd1s_model | model/kd1s_model.sv | real-number model of kd1s_top for Icarus and Verilator, 8 or 16 paths (doc/model.md) |
+| flow | flow/run_flow.sh | kd1s_logic through the stock OpenROAD flow for ihp-sg13g2, timed at both Liberty corners (doc/flow.md) |
+| kd1s_top16, kd1s_clkgen16 | spice/kd1s_top16.spice, spice/kd1s_clkgen16.spice | the 16-path version at a 200 MHz clock from the same slice (doc/sixteen.md) |
 
 ## Ports of kd1s_top
 
@@ -110,10 +117,11 @@ review at ss, finding F4).
 ## Use
 
 The project needs tools that it cannot install itself: the ihp-sg13g2 kit under PDK_ROOT, ngspice,
-Magic and KLayout, and `signoff`, the sign-off tool that runs every bench at its corners and judges the
+Magic and KLayout, Icarus Verilog and Verilator, Yosys and OpenROAD with OpenROAD-flow-scripts under
+FLOW_HOME, and `signoff`, the sign-off tool that runs every bench at its corners and judges the
 figures against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-`make setup` installs the Python packages (NumPy and pytest), and `make tools` says which of the others
-is missing.
+`make setup` installs the Python packages (NumPy, pytest, and Matplotlib for the datasheet's plots),
+and `make tools` says which of the others is missing.
 
     make setup convert VIN=0.45     # one DC conversion at tt, about 5 minutes
     make test                       # the whole check, about 35 minutes on 8 cores
@@ -150,6 +158,10 @@ first hold.
 | measure/switchres.py | input-switch resistance after D = 0 and D = 1, input current, gate stress, plate errors |
 | measure/sndr.py | SNDR of a code stream from its spectrum |
 | measure/speed.py | seconds per simulated ns of the convert deck (`make speed`) |
+| measure/blocks.py | short block runs at the corner that set the model's parameters |
+| measure/model.py | the model bench: block runs, the model in Icarus and Verilator, pooled SNDR |
+| measure/logic.py, flowreport.py | the logic bench's counts and the flow's violations and slack |
+| measure/datasheet.py | the datasheet's figures table and plots from a signoff run (`make datasheet`) |
 | measure/startup.py, trimrange.py, convert.py | post scripts of their benches |
 
 ## Benches
@@ -158,12 +170,15 @@ first hold.
 |---|---|---|
 | convert | deck and post script, whole converter at 0.30 V, trim 16, two windows of 16 frames | convert_tt, convert, power |
 | startup | deck, supplies and VREF ramped from 0 V, reset released at 30 ns, VIN 0.15 and 0.75 V | startup |
-| accuracy | command, trim search at tt, 1.2 V, 27 °C, then 64 frames at the corner | accuracy |
+| accuracy | command, trim search at tt, 1.2 V, 27 °C, then 64 frames at the corner after a two-frame run-in; at ss also the model at the same input and code | accuracy, model_agreement |
 | trim | command, the same search with the mismatch sample, then 32 frames at the corner | offset_untrimmed, residual_offset |
 | trim_range | deck, TEST mode at trim codes 0, 15, 16, 17 and 31 | trim_range |
 | switch | deck and post script, one slice, switch current read from a sensing copy | switch_ron |
 | integrator | deck, AC loop gain in two frozen states | integrator_ugf, integrator_pm |
 | noise | deck, .noise (on the sparse solver, since KLU has no noise analysis) | sampling_noise |
+| model | command at ss, block runs then the model, 64 pooled records of 2^14 frames | sndr, sndr_stretch |
+| logic | command, no corner, kd1s_logic around the model in Icarus and Verilator, reset test in Icarus | logic_failures, logic_reset_unknowns |
+| flow | command, no corner, stock OpenROAD flow and one OpenSTA run per Liberty corner | flow_violations, flow_setup_slack, flow_hold_slack |
 
 The trim search reads the offset in TEST mode at code 16 at typical with the corner's mismatch seed,
 sets the code from the 2.25 mV step, reads again and corrects once where the second reading is more
@@ -171,8 +186,11 @@ than half a step off. Each reading is two windows of two frames. Block benches u
 are design aids run with `signoff sim` and gate nothing. signoff/kd1s_path.toml checks the drawn slice
 alone (DRC, LVS, extraction and switch_ron on the extracted slice at tt, ss_cold and ff).
 
-Two faults are planted, each a patch applied to a copy: tests/faults/half_tail.patch draws the OTA's
-tail with half its fingers and must fail integrator_ugf, and tests/faults/thin_via_pads.patch draws
+Four faults are planted, each a patch applied to a copy: tests/faults/half_tail.patch draws the OTA's
+tail with half its fingers and must fail integrator_ugf, tests/faults/wide_bias_diode.patch draws the
+OTA's reference diode with two fingers, which halves every bias current, and must fail integrator_ugf
+while the model's SNDR moves with the measured gm, tests/faults/late_capture_edge.patch captures D[7:4]
+on the rising edge of CK100 and must fail logic_failures, and tests/faults/thin_via_pads.patch draws
 the slice's via pads too small and must fail DRC.
 
 ## Simulation
@@ -209,16 +227,17 @@ These runs are make targets and gate nothing.
 |---|---|---|
 | `make speed` | convert deck at tt, idle machine, commit 6be2042 | 0.702 and 0.670 CPU s per simulated ns in two runs (349.75 ns in 245.5 and 234.3 s); 0.629 s/ns on f76f042 with the 0.5 ns step ceiling |
 | `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives; the slice's and the OTA's benches on commit 2bd8938 with the extracted slice, the others on f76f042, whose divider, trim array, mux and clock generator are those of 2bd8938 | no miss. The switch stays at or below 1019.5 Ω (sf, 125 °C), the comparator decides within 241.6 ps, the integrator keeps at least 238.3 MHz and 60.9°, the OTA's output covers 0.287 to 0.745 V at its narrowest with 44.1 to 45.9 dB of gain, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 74 ps, the divider draws at most 134 µA and the mux at most 35.4 Ω |
-| `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit 6e3cde8, schematic slices; not yet run on the extracted slices | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.03 to +3.79 mV), but seed 8 reads +5.76 mV at ss_cold after +2.85 mV at tt; untrimmed offset −5.60 to +0.11 mV over the ten seeds; the ±2 mV stretch is missed in 9 of 40 runs. 44.4 minutes on 8 cores; eight converter runs of seeds 6 and 7 stopped with a time step too small and were run again at reltol 1e-3, as the trim search does |
+| `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit f830c06, extracted slices, its command run with five cores (`signoff run sweeps/mismatch.toml -j 5`) | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.55 to +4.55 mV), but seed 3 reads +4.55 mV at ss_cold after +2.21 mV at tt; untrimmed offset −6.19 to +1.14 mV over the ten seeds; the ±2 mV stretch is missed in 18 of 40 runs. 4315 s on five cores. On the schematic slices (commit 6e3cde8) 39 of 40 runs held and seed 8 read +5.76 mV at ss_cold |
 | `make comparator` | blk_comparator at ss_cold, 10 mV input, extracted slice, commit 2bd8938 | 243.0 ps, against at most 250 ps (179.3 ps at tt, 128.6 ps at ff) |
 | `make stress` | switch at ff, schematic slice, commit 6e3cde8 | largest gate-to-terminal voltage 1.227 V, against 1.65 V; on resistance at most 366 Ω |
 | `make timing` | convert at ss_cold and ff | the convert bench of the pre-release signoff run of 86965e9 printed the same figures at every corner: least setup 2.31 ns (D7, ss_cold), least hold 3.78 ns (D0, ff) |
+| `make convert16` | the 16-path version at 200 MHz, 0.45 V at tt, commit ef5e485 | code 7.9562 against 8 (−0.274 %FS, −2.46 mV), 1.257 mW, INT 0.539 to 0.705 V, 298 CPU s; its trim step is 1.125 mV, so its reach is about half the eight-path converter's (doc/sixteen.md) |
+| `make model-lengths` | model bench at ss with 2^13, 2^14 and 2^15 frames a record, commit b055944 | 42.51, 42.64 and 42.78 dB (doc/model.md) |
 | `make deadzone` | convert at 0.449, 0.450 and 0.451 V at tt | last run on commit c47a01f, before this revision: steps of 0.60 and 1.61 mV with windows that spread by up to 2.0 mV; not run again |
 
 ## Open items
 
 signoff/pending lists every row of the specification that is not met yet, with its reason and best
-figure, and every part not built yet: the real-number model and its agreement bench, kd1s_logic with
-its bench and flow, the planted faults that need the model and
-the logic, the 16-path version and the datasheet. doc/design_review.rst keeps the review findings and
+figure, and every part not finished: residual_offset at ss_cold, the model's SNDR and its agreement with
+the transistors, the 16-path version's corners and trim reach, the ten-seed sweep and the speed bar. doc/design_review.rst keeps the review findings and
 their status, and doc/failures.md every design failure with its cause and fix.
