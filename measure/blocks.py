@@ -256,23 +256,59 @@ def capacitors(folder, header, netlist):
     return {name: value * 1e-15 for name, value in zip(sizes, values)}
 
 
-# charge groups of the slice: input level and decision, each a settling frame and CHARGE_FRAMES transfers
-CHARGE_GROUPS = ((0.15, 1), (0.15, 0), (0.75, 1), (0.75, 0))
-CHARGE_FRAMES = 4
+# the slice's transfer charge remembers its earlier decisions for about five frames, so each input level
+# runs the decision pattern that the loop makes there, after SETTLE frames, and every transfer is read alone
+CHARGE_LEVELS = (0.15, 0.75)
+CHARGE_SETTLE = 12
+CHARGE_FRAMES = 18
+# Cs over CF as drawn
+GAIN = 0.25
 
 
-def charge_deck(header, netlist):
-    """The slice's charge bench with SUM held at VCM by a source whose current is integrated."""
+def decision_pattern(level, vref, count):
+    """The first-order loop's decisions at a DC input: a one wherever the running sum passes a whole count."""
+    if not 0 < level < vref:
+        raise MeasureError(f"no decision pattern for {level} V against {vref} V")
+    density = level / vref
+
+    # the small margin keeps exact halves from rounding down
+    def ones(number):
+        return math.floor(number * density + 0.5 + 1e-9)
+
+    return [ones(number + 1) - ones(number) for number in range(count)]
+
+
+def strobe_drive(level, decision, vref):
+    """INT against VTH at a strobe, the middle of where the ideal loop puts it for that decision.
+
+    A one is decided within one D = 0 step above VTH and a zero within one D = 1 step below it, and the
+    comparator's speed, which sets when the DAC moves, follows that distance.
+    """
+    return GAIN * level / 2 if decision else -GAIN * (vref - level) / 2
+
+
+def charge_plan(vref):
+    """(first frame, input level, decisions) of each level's run, frames of 10 ns from the first strobe."""
+    plan, frame = [], 0
+    for level in CHARGE_LEVELS:
+        plan.append((frame, level, decision_pattern(level, vref, CHARGE_SETTLE + CHARGE_FRAMES)))
+        frame += CHARGE_SETTLE + CHARGE_FRAMES
+    return plan
+
+
+def charge_deck(header, netlist, vref):
+    """The slice's charge bench with SUM held at VCM by a source, and the charge of each measured transfer."""
     text = (ROOT / "benches/blocks/charge.sp").read_text()
-    vs_points, int_points = ["0 0.45"], ["0 0.59"]
-    for number, (level, decision) in enumerate(CHARGE_GROUPS):
-        # levels move mid-transfer, before the group's first track and strobe
-        change = 10 * (1 + (CHARGE_FRAMES + 1) * number) - 2.5
-        previous_vs = vs_points[-1].split()[-1]
-        previous_int = int_points[-1].split()[-1]
-        vs_points.append(f"{change}n {previous_vs} {change + 0.05:.2f}n {level}")
-        int_points.append(f"{change}n {previous_int} {change + 0.05:.2f}n {0.61 if decision else 0.59}")
-    replacements = {r"^vint .*$": "vint int_src 0 pwl(" + " ".join(int_points) + ")",
+    plan = charge_plan(vref)
+    int_points, vs_points = [], []
+    for first, level, decisions in plan:
+        for number, decision in enumerate(decisions):
+            # int moves mid-track, vs mid-transfer before the level's first track
+            begin = 10 * (first + number)
+            drive = 0.6 + strobe_drive(level, decision, vref)
+            int_points.append(f"{begin + 1}n {drive:.3f} {begin + 9.9:.2f}n {drive:.3f}")
+        vs_points.append(f"{10 * first - 2.5 if first else 0}n {level} {10 * (first + len(decisions)) - 2.55:.2f}n {level}")
+    replacements = {r"^vint .*$": "vint int_src 0 pwl(0 0.59 " + " ".join(int_points) + ")",
                     r"^vvs .*$": "vvs vs_src 0 pwl(" + " ".join(vs_points) + ")",
                     r"^vsum .*$": "vsum sum 0 0.6",
                     r"^rsum .*$": "", r"^csum .*$": ""}
@@ -281,14 +317,15 @@ def charge_deck(header, netlist):
         if replaced != 1:
             raise MeasureError(f"the charge bench has no single line matching {pattern}")
     text = text.replace("v(sum)=0.6", "")
-    end = 10 * (1 + (CHARGE_FRAMES + 1) * len(CHARGE_GROUPS)) + 2
+    end = 10 * sum(len(decisions) for _, _, decisions in plan) + 10
     control = [f".tran 0.1n {end}n", ".control", "run"]
-    for number, _ in enumerate(CHARGE_GROUPS):
-        # from the end of the group's settling frame to the end of its last transfer, just before the path leaves SUM
-        start = 10 * (2 + (CHARGE_FRAMES + 1) * number) - 0.1
-        stop = start + 10 * CHARGE_FRAMES
-        control += [f"meas tran q_{number} integ i(vsum) from={start}n to={stop}n",
-                    f"let charge_fc_{number} = q_{number} * 1e15 / {CHARGE_FRAMES}", f"print charge_fc_{number}"]
+    for first, _, _ in plan:
+        for number in range(CHARGE_SETTLE, CHARGE_SETTLE + CHARGE_FRAMES):
+            # from just before the path joins SUM to after it has left and tracks again
+            start = 10 * (first + number) + 4.9
+            name = f"q_{first + number}"
+            control += [f"meas tran {name} integ i(vsum) from={start:.1f}n to={start + 10:.1f}n",
+                        f"let charge_fc_{first + number} = {name} * 1e15", f"print charge_fc_{first + number}"]
     control += [".endc", ".end", ""]
     text = re.sub(r"(?ms)^\.save .*", "\n".join([".save i(vsum)"] + control), text)
     return with_corner(text, header, netlist)
@@ -297,15 +334,19 @@ def charge_deck(header, netlist):
 def charge_errors(levels, decisions, charges_fc, cs, vref):
     """Charge error of a transfer against Cs*(VDAC - VS), as offset and slope in VS for D = 0 and D = 1.
 
-    The charge is what the slice pushes into SUM in one transfer, in fC; the result is in fC and fC/V.
+    Each transfer gives its level, decision and the charge it pushed into SUM, in fC. The errors of each
+    decision are averaged at each level, and the line through the two levels is returned in fC and fC/V.
     """
     found = {}
     for decision in (0, 1):
-        points = [(level, charge - 1e15 * cs * ((vref if decision else 0.0) - level))
-                  for level, bit, charge in zip(levels, decisions, charges_fc) if bit == decision]
-        if len(points) != 2 or points[0][0] == points[1][0]:
+        groups = {}
+        for level, bit, charge in zip(levels, decisions, charges_fc):
+            if bit == decision:
+                groups.setdefault(level, []).append(charge - 1e15 * cs * ((vref if decision else 0.0) - level))
+        if len(groups) != 2:
             raise MeasureError(f"need the charge at two input levels for D = {decision}")
-        (low, low_error), (high, high_error) = sorted(points)
+        (low, low_errors), (high, high_errors) = sorted(groups.items())
+        low_error, high_error = sum(low_errors) / len(low_errors), sum(high_errors) / len(high_errors)
         slope = (high_error - low_error) / (high - low)
         found[f"qerr{decision}_fc"] = low_error - slope * low
         found[f"qslope{decision}_fc"] = slope
@@ -313,10 +354,14 @@ def charge_errors(levels, decisions, charges_fc, cs, vref):
 
 
 def charge(folder, header, netlist, cs, vref):
-    found = printed(run_deck(folder, "block_charge", charge_deck(header, netlist)))
-    charges = need(found, [f"charge_fc_{number}" for number in range(len(CHARGE_GROUPS))], "block_charge")
-    levels, decisions = zip(*CHARGE_GROUPS)
-    return charge_errors(levels, decisions, charges, cs, vref)
+    found = printed(run_deck(folder, "block_charge", charge_deck(header, netlist, vref)))
+    levels, decisions, names = [], [], []
+    for first, level, pattern in charge_plan(vref):
+        for number in range(CHARGE_SETTLE, CHARGE_SETTLE + CHARGE_FRAMES):
+            levels.append(level)
+            decisions.append(pattern[number])
+            names.append(f"charge_fc_{first + number}")
+    return charge_errors(levels, decisions, need(found, names, "block_charge"), cs, vref)
 
 
 def measure(folder, vref, temp):

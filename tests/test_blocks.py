@@ -57,18 +57,64 @@ CS = 100e-15
 VREF = 0.9
 
 
+def transfers():
+    """Level and decision of every measured transfer, in the order of the charge bench."""
+    levels, decisions = [], []
+    for _, level, pattern in blocks.charge_plan(VREF):
+        measured = pattern[blocks.CHARGE_SETTLE:blocks.CHARGE_SETTLE + blocks.CHARGE_FRAMES]
+        levels += [level] * len(measured)
+        decisions += measured
+    return levels, decisions
+
+
 def ideal_charges(levels, decisions, cs=CS):
     return [1e15 * cs * ((VREF if bit else 0.0) - level) for level, bit in zip(levels, decisions)]
 
 
+@pytest.mark.parametrize("level, ones", [(0.15, "001000"), (0.45, "10"), (0.75, "111011")])
+def test_decision_pattern_repeats_the_loop(level, ones):
+    pattern = blocks.decision_pattern(level, VREF, 36)
+    assert "".join(map(str, pattern)) == ones * (36 // len(ones))
+
+
+def test_decision_pattern_outside_the_range_fails():
+    with pytest.raises(MeasureError):
+        blocks.decision_pattern(0.95, VREF, 6)
+    with pytest.raises(MeasureError):
+        blocks.decision_pattern(0.0, VREF, 6)
+
+
+def test_strobe_drive_is_half_the_opposite_step():
+    assert blocks.strobe_drive(0.15, 1, VREF) == pytest.approx(0.01875)
+    assert blocks.strobe_drive(0.15, 0, VREF) == pytest.approx(-0.09375)
+    assert blocks.strobe_drive(0.75, 0, VREF) == pytest.approx(-0.01875)
+
+
+def test_every_measured_transfer_has_both_decisions_at_each_level():
+    levels, decisions = transfers()
+    for level in blocks.CHARGE_LEVELS:
+        bits = {bit for place, bit in zip(levels, decisions) if place == level}
+        assert bits == {0, 1}
+
+
+def test_charge_deck_reads_each_measured_transfer(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = blocks.charge_deck(header, netlist, VREF)
+    count = len(blocks.CHARGE_LEVELS) * blocks.CHARGE_FRAMES
+    assert text.count("integ i(vsum)") == count
+    assert "vsum sum 0 0.6" in text and "v(sum)=0.6" not in text
+    # the first strobe at 5 ns of a 0.15 V run decides 0, so int starts below vth
+    assert "vint int_src 0 pwl(0 0.59 1n 0.506 9.90n 0.506" in text
+
+
 def test_charge_error_of_an_ideal_slice_is_zero():
-    levels, decisions = zip(*blocks.CHARGE_GROUPS)
+    levels, decisions = transfers()
     found = blocks.charge_errors(levels, decisions, ideal_charges(levels, decisions), CS, VREF)
     assert all(value == pytest.approx(0.0, abs=1e-9) for value in found.values())
 
 
 def test_charge_error_offset_and_slope():
-    levels, decisions = zip(*blocks.CHARGE_GROUPS)
+    levels, decisions = transfers()
     # D = 1 transfers carry 0.5 fC more, D = 0 transfers 2 fC/V of input less
     charges = [charge + (0.5 if bit else -2.0 * level)
                for charge, level, bit in zip(ideal_charges(levels, decisions), levels, decisions)]
@@ -79,8 +125,21 @@ def test_charge_error_offset_and_slope():
     assert found["qslope0_fc"] == pytest.approx(-2.0)
 
 
+def test_charge_error_is_the_mean_of_the_transfers():
+    levels = [0.15, 0.15, 0.15, 0.75, 0.75, 0.75]
+    decisions = [0, 0, 1, 1, 1, 0]
+    errors = [-1.0, -3.0, 1.0, 2.0, 4.0, 0.0]
+    charges = [ideal + error for ideal, error in zip(ideal_charges(levels, decisions), errors)]
+    found = blocks.charge_errors(levels, decisions, charges, CS, VREF)
+    # d = 0: -2 fC at 0.15 V and 0 at 0.75 V; d = 1: 1 fC at 0.15 V and 3 fC at 0.75 V
+    assert found["qslope0_fc"] == pytest.approx(2.0 / 0.6)
+    assert found["qerr0_fc"] == pytest.approx(-2.0 - 0.15 * 2.0 / 0.6)
+    assert found["qslope1_fc"] == pytest.approx(2.0 / 0.6)
+    assert found["qerr1_fc"] == pytest.approx(1.0 - 0.15 * 2.0 / 0.6)
+
+
 def test_charge_error_of_a_larger_capacitor_is_a_slope():
-    levels, decisions = zip(*blocks.CHARGE_GROUPS)
+    levels, decisions = transfers()
     charges = ideal_charges(levels, decisions, cs=2 * CS)
     found = blocks.charge_errors(levels, decisions, charges, CS, VREF)
     assert found["qerr1_fc"] == pytest.approx(90.0)
@@ -91,6 +150,8 @@ def test_charge_error_of_a_larger_capacitor_is_a_slope():
 def test_charge_error_needs_two_levels():
     with pytest.raises(MeasureError):
         blocks.charge_errors((0.15, 0.15), (1, 0), (82.4, -16.5), CS, VREF)
+    with pytest.raises(MeasureError):
+        blocks.charge_errors((0.15, 0.75, 0.75), (0, 0, 1), (-16.5, -82.4, 16.5), CS, VREF)
 
 
 def test_capacitor_sizes_are_read_from_the_cells():
