@@ -6,9 +6,11 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from .switchres import figures as switch_figures
 from .switchres import read_table as switch_table
-from .wave import MeasureError
+from .wave import MeasureError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|cannot open")
@@ -62,8 +64,8 @@ def integrator(folder, header, netlist):
     """Loop UGF and effective load of the integrator in its speed state (four paths in transfer)."""
     text = with_corner((ROOT / "benches/integrator.sp").read_text(), header, netlist)
     found = printed(run_deck(folder, "block_integrator", text))
-    ugf, cload = need(found, ("ugf_speed_mhz", "cload_speed_ff"), "block_integrator")
-    return {"ugf_mhz": ugf, "cload_ff": cload}
+    ugf, cload, beta = need(found, ("ugf_speed_mhz", "cload_speed_ff", "beta_speed"), "block_integrator")
+    return {"ugf_mhz": ugf, "cload_ff": cload, "beta": beta}
 
 
 OTA_DECK = """kd1s_ota tail, output range and gain
@@ -326,30 +328,72 @@ def charge_deck(header, netlist, vref):
             name = f"q_{first + number}"
             control += [f"meas tran {name} integ i(vsum) from={start:.1f}n to={start + 10:.1f}n",
                         f"let charge_fc_{first + number} = {name} * 1e15", f"print charge_fc_{first + number}"]
-    control += [".endc", ".end", ""]
+    control += ["set wr_singlescale", "set wr_vecnames", "wrdata charge_current.txt i(vsum)", ".endc", ".end", ""]
     text = re.sub(r"(?ms)^\.save .*", "\n".join([".save i(vsum)"] + control), text)
     return with_corner(text, header, netlist)
+
+
+def half_time(time, current, strobe, span=4.9e-9):
+    """Time from a strobe until half the charge that enters SUM within span has arrived, in ns."""
+    inside = (time >= strobe) & (time <= strobe + span)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"no current samples after the strobe at {strobe * 1e9:.1f} ns")
+    when, flow = time[inside], current[inside]
+    total = np.concatenate(([0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(when))))
+    if total[-1] == 0:
+        raise MeasureError(f"no charge enters SUM after the strobe at {strobe * 1e9:.1f} ns")
+    share = total / total[-1]
+    index = int(np.argmax(share >= 0.5))
+    fraction = (0.5 - share[index - 1]) / (share[index] - share[index - 1])
+    return 1e9 * (when[index - 1] + fraction * (when[index] - when[index - 1]) - strobe)
+
+
+def decision_lines(levels, decisions, values):
+    """Per decision, the line in the input level through the mean values at the two levels: (offset, slope)."""
+    found = {}
+    for decision in (0, 1):
+        groups = {}
+        for level, bit, value in zip(levels, decisions, values):
+            if bit == decision:
+                groups.setdefault(level, []).append(value)
+        if len(groups) != 2:
+            raise MeasureError(f"need transfers at two input levels for D = {decision}")
+        (low, low_values), (high, high_values) = sorted(groups.items())
+        low_mean, high_mean = sum(low_values) / len(low_values), sum(high_values) / len(high_values)
+        slope = (high_mean - low_mean) / (high - low)
+        found[decision] = (low_mean - slope * low, slope)
+    return found
 
 
 def charge_errors(levels, decisions, charges_fc, cs, vref):
     """Charge error of a transfer against Cs*(VDAC - VS), as offset and slope in VS for D = 0 and D = 1.
 
-    Each transfer gives its level, decision and the charge it pushed into SUM, in fC. The errors of each
-    decision are averaged at each level, and the line through the two levels is returned in fC and fC/V.
+    Each transfer gives its level, decision and the charge it pushed into SUM, in fC; the result is in
+    fC and fC/V.
     """
+    errors = [charge - 1e15 * cs * ((vref if bit else 0.0) - level)
+              for level, bit, charge in zip(levels, decisions, charges_fc)]
     found = {}
-    for decision in (0, 1):
-        groups = {}
-        for level, bit, charge in zip(levels, decisions, charges_fc):
-            if bit == decision:
-                groups.setdefault(level, []).append(charge - 1e15 * cs * ((vref if decision else 0.0) - level))
-        if len(groups) != 2:
-            raise MeasureError(f"need the charge at two input levels for D = {decision}")
-        (low, low_errors), (high, high_errors) = sorted(groups.items())
-        low_error, high_error = sum(low_errors) / len(low_errors), sum(high_errors) / len(high_errors)
-        slope = (high_error - low_error) / (high - low)
-        found[f"qerr{decision}_fc"] = low_error - slope * low
+    for decision, (offset, slope) in decision_lines(levels, decisions, errors).items():
+        found[f"qerr{decision}_fc"] = offset
         found[f"qslope{decision}_fc"] = slope
+    return found
+
+
+def transfer_delays(folder, vref):
+    """Half-charge time of the D = 0 and D = 1 transfers as offset and slope in VS, in ns and ns/V."""
+    table = read_wrdata(Path(folder) / "charge_current.txt")
+    time, current = column(table, "time"), column(table, "i(vsum)")
+    levels, decisions, delays = [], [], []
+    for first, level, pattern in charge_plan(vref):
+        for number in range(CHARGE_SETTLE, CHARGE_SETTLE + CHARGE_FRAMES):
+            levels.append(level)
+            decisions.append(pattern[number])
+            delays.append(half_time(time, current, 1e-9 * (10 * (first + number) + 5)))
+    found = {}
+    for decision, (offset, slope) in decision_lines(levels, decisions, delays).items():
+        found[f"transfer{decision}_ns"] = float(offset)
+        found[f"transfer_slope{decision}_ns"] = float(slope)
     return found
 
 
@@ -361,7 +405,8 @@ def charge(folder, header, netlist, cs, vref):
             levels.append(level)
             decisions.append(pattern[number])
             names.append(f"charge_fc_{first + number}")
-    return charge_errors(levels, decisions, need(found, names, "block_charge"), cs, vref)
+    return {**charge_errors(levels, decisions, need(found, names, "block_charge"), cs, vref),
+            **transfer_delays(folder, vref)}
 
 
 def measure(folder, vref, temp):

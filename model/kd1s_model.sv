@@ -37,10 +37,15 @@ module kd1s_model #(parameter int PATHS = 8) (
     real int_max = 0.75;
     real gain_db = 45.0;
     real ota_offset_mv = 0.0;
+    real beta = 0.0;
 
-    // comparator
+    // comparator, and strobe to half of the transfer's charge on sum
     real comp_delay_ns = 0.3;
     real comp_offset_mv = 0.0;
+    real transfer0_ns = 0.3;
+    real transfer1_ns = 0.3;
+    real transfer_slope0_ns = 0.0;
+    real transfer_slope1_ns = 0.0;
 
     // sampling noise
     real noise_uv = 0.0;
@@ -86,8 +91,13 @@ module kd1s_model #(parameter int PATHS = 8) (
         void'($value$plusargs("int_max=%f", int_max));
         void'($value$plusargs("gain_db=%f", gain_db));
         void'($value$plusargs("ota_offset_mv=%f", ota_offset_mv));
+        void'($value$plusargs("beta=%f", beta));
         void'($value$plusargs("comp_delay_ns=%f", comp_delay_ns));
         void'($value$plusargs("comp_offset_mv=%f", comp_offset_mv));
+        void'($value$plusargs("transfer0_ns=%f", transfer0_ns));
+        void'($value$plusargs("transfer1_ns=%f", transfer1_ns));
+        void'($value$plusargs("transfer_slope0_ns=%f", transfer_slope0_ns));
+        void'($value$plusargs("transfer_slope1_ns=%f", transfer_slope1_ns));
         void'($value$plusargs("noise_uv=%f", noise_uv));
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("int_start=%f", int_start));
@@ -181,7 +191,7 @@ module kd1s_model #(parameter int PATHS = 8) (
 
     // johnson counter, sampling, strobe and transfer
     always @(posedge clk or negedge rst_n) begin
-        real now, kick, noise, vs, excess;
+        real now, kick, noise, vs, excess, delay;
         int sample_path;
         now = $realtime;
         if (!rst_n) begin
@@ -197,6 +207,10 @@ module kd1s_model #(parameter int PATHS = 8) (
             phase = (phase + 1) % PATHS;
             sample_path = (phase + HALF) % PATHS;
 
+            // path phase leaves sum before the loop has settled, with sum beta*(INT - INT*) off its
+            // static level, and keeps that charge on its plate
+            target = target + (cs / cf) * beta * (int_v - target);
+
             // every tracking path follows vs through its switch
             for (int k = 0; k < PATHS; k++)
                 if (((phase - k + PATHS) % PATHS) < HALF && k != phase)
@@ -210,20 +224,23 @@ module kd1s_model #(parameter int PATHS = 8) (
                 d[sample_path] <= #(comp_delay_ns) 1'b1;
                 vdac[sample_path] = vref;
                 excess = qerr1_fc + qslope1_fc * plate[sample_path];
+                delay = transfer1_ns + transfer_slope1_ns * plate[sample_path];
             end else begin
                 d[sample_path] <= #(comp_delay_ns) 1'b0;
                 vdac[sample_path] = 0.0;
                 excess = qerr0_fc + qslope0_fc * plate[sample_path];
+                delay = transfer0_ns + transfer_slope0_ns * plate[sample_path];
             end
 
-            // transfer starts with the decision
+            // the whole charge arrives as a step once half of it is on sum
             // sum sits ota_offset_mv off vcm, and the path leaves sum at that level
             kick = (cs / cf) * (plate[sample_path] - vdac[sample_path] + ota_offset_mv * 1e-3)
                    - excess * 1e-15 / cf - leak * (target - vcm);
             if (sample_path == 0)
                 kick = kick + (real'(trim) - 16.0) * trim_unit * vhalf / cf;
-            int_v = clip(settle(int_v, target, comp_delay_ns));
-            target = clip(target + kick);
+            int_v = clip(settle(int_v, target, delay));
+            // only INT is clipped: charge beyond the OTA's range waits on sum and leaves with the paths
+            target = target + kick;
             if (sample_path == PATHS - 1)
                 frame_int = target;
 
@@ -231,7 +248,7 @@ module kd1s_model #(parameter int PATHS = 8) (
                 ck100 <= 1;
             if (phase == (1 + HALF) % PATHS)
                 ck100 <= 0;
-            last_edge = now + comp_delay_ns;
+            last_edge = now + delay;
         end
         if (!rst_n) begin
             last_edge = now;

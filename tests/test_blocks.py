@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from measure import blocks
@@ -152,6 +153,61 @@ def test_charge_error_needs_two_levels():
         blocks.charge_errors((0.15, 0.15), (1, 0), (82.4, -16.5), CS, VREF)
     with pytest.raises(MeasureError):
         blocks.charge_errors((0.15, 0.75, 0.75), (0, 0, 1), (-16.5, -82.4, 16.5), CS, VREF)
+
+
+def pulse_current(time, strobe, delay, charge, tau=0.2e-9):
+    """A transfer whose charge arrives as a decaying exponential starting delay after the strobe."""
+    age = time - strobe - delay
+    return np.where(age >= 0, charge / tau * np.exp(-np.clip(age, 0, None) / tau), 0.0)
+
+
+def test_half_time_of_an_exponential_transfer():
+    time = np.arange(0, 10e-9, 1e-12)
+    current = pulse_current(time, 5e-9, 0.3e-9, 50e-15)
+    assert blocks.half_time(time, current, 5e-9) == pytest.approx(0.3 + 0.2 * np.log(2), abs=0.005)
+    # a negative charge has the same half time
+    assert blocks.half_time(time, -current, 5e-9) == pytest.approx(0.3 + 0.2 * np.log(2), abs=0.005)
+
+
+def test_half_time_without_charge_or_samples_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        blocks.half_time(time, np.zeros_like(time), 5e-9)
+    with pytest.raises(MeasureError):
+        blocks.half_time(time, np.ones_like(time), 20e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decision_lines_in_both_orders(order):
+    levels = [0.15, 0.75, 0.15, 0.75][::order]
+    decisions = [0, 0, 1, 1][::order]
+    values = [1.0, 2.2, 3.0, 1.8][::order]
+    found = blocks.decision_lines(levels, decisions, values)
+    assert found[0] == pytest.approx((0.7, 2.0))
+    assert found[1] == pytest.approx((3.3, -2.0))
+
+
+def test_transfer_delays_from_the_bench_current(tmp_path):
+    time = np.arange(0, 10e-9 * (len(blocks.CHARGE_LEVELS) * (blocks.CHARGE_SETTLE + blocks.CHARGE_FRAMES) + 1), 5e-12)
+    current = np.zeros_like(time)
+    for first, level, pattern in blocks.charge_plan(VREF):
+        for number, decision in enumerate(pattern):
+            # d = 1 starts 0.5 ns after its strobe, d = 0 later as the input rises
+            delay = 0.5e-9 if decision else (0.4 + 0.5 * level) * 1e-9
+            current += pulse_current(time, 1e-9 * (10 * (first + number) + 5), delay, 40e-15 if decision else -40e-15)
+    lines = ["time i(vsum)"] + [f"{when:.6e} {flow:.6e}" for when, flow in zip(time, current)]
+    (tmp_path / "charge_current.txt").write_text("\n".join(lines) + "\n")
+    found = blocks.transfer_delays(tmp_path, VREF)
+    settle = 0.2 * np.log(2)
+    assert found["transfer1_ns"] == pytest.approx(0.5 + settle, abs=0.01)
+    assert found["transfer_slope1_ns"] == pytest.approx(0.0, abs=0.02)
+    assert found["transfer0_ns"] == pytest.approx(0.4 + settle, abs=0.01)
+    assert found["transfer_slope0_ns"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_transfer_delays_without_the_current_file_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        blocks.transfer_delays(tmp_path, VREF)
 
 
 def test_capacitor_sizes_are_read_from_the_cells():

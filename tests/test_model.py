@@ -88,3 +88,30 @@ def test_garbled_codes_fail(tmp_path):
     writer = ["python3", "-c", "open('garbled.txt', 'w').write('4 0.6\\n4 x\\n')"]
     with pytest.raises(MeasureError):
         model.simulate(writer, tmp_path, "garbled", [], 2)
+
+
+@needs_icarus
+@pytest.mark.parametrize("zero_ns, one_ns, shift_mv", [(1.08, 0.88, -4.5), (0.88, 1.08, 4.6), (0.88, 0.88, 0.0)])
+def test_the_later_transfer_sets_the_departure_charge(icarus, zero_ns, one_ns, shift_mv):
+    folder, simulator = icarus
+    # a later D = 0 transfer leaves sum below vcm more often as the paths depart, so the code falls
+    parameters = {**PARAMETERS, "beta": 0.32, "transfer0_ns": zero_ns, "transfer1_ns": one_ns}
+    found = model.corrected_code(simulator, folder, f"depart_{zero_ns}_{one_ns}", parameters, 0.45, 16)
+    assert (found - 4.0) * 0.9 / 8 * 1e3 == pytest.approx(shift_mv, abs=0.5)
+
+
+@needs_icarus
+def test_transfer_delay_follows_its_slope_in_the_input(icarus):
+    folder, simulator = icarus
+    # 0.44 ns/V at 0.45 V makes the D = 0 transfer 0.2 ns later, as in the first case above
+    parameters = {**PARAMETERS, "beta": 0.32, "transfer0_ns": 0.88, "transfer1_ns": 0.88, "transfer_slope0_ns": 0.44}
+    found = model.corrected_code(simulator, folder, "depart_slope", parameters, 0.45, 16)
+    assert (found - 4.0) * 0.9 / 8 * 1e3 == pytest.approx(-4.5, abs=0.5)
+
+
+@needs_icarus
+def test_departure_charge_needs_the_feedback_factor(icarus):
+    folder, simulator = icarus
+    parameters = {**PARAMETERS, "transfer0_ns": 1.08, "transfer1_ns": 0.88}
+    found = model.corrected_code(simulator, folder, "depart_no_beta", parameters, 0.45, 16)
+    assert found == pytest.approx(4.0, abs=0.002)
