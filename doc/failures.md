@@ -496,8 +496,9 @@ The extracted comparator takes 243.0 ps at ss_cold against the 250 ps target (bl
 
 ## Model
 
-**sndr.** Open. The model bench reads 42.06 dB at ss against 45 dB (model bench at ss on 74589f3), and
-read 42.64 dB before the OTA offset entered the model (`make model-lengths` on b055944, kd1s_model,
+**sndr.** Open. The model bench reads 40.46 dB at ss against 45 dB (model bench at ss on 1dfc043),
+42.06 dB before the transfer timing and the departure charge entered the model (74589f3), and
+42.64 dB before the OTA offset entered the model (`make model-lengths` on b055944, kd1s_model,
 "SNDR procedure"). Each attempt below replaced block values in the model on the same 64
 records, with the block values of that run.
 First attempt, a check of what limits the figure: with every block ideal the model reads 42.43 dB, so
@@ -511,19 +512,28 @@ Third attempt, moving the idle tones: sampling noise of 1 and 3 mV rms lowers th
 The row needs a second loop order or a decimation longer than one frame, which are outside this
 architecture.
 
-**model_agreement.** Open. The first model had no charge error
-and would have read the full trim shift of +6.7 mV as offset. The slice's charge block run now gives
-each transfer its excess charge for D = 0 and D = 1 as an offset and a slope in the input, which carries
-about 2 mV of the converter's untrimmed offset of about −6 mV. The rest is not measured by any block run
-yet. The likely carrier is the charge each path takes away as it leaves SUM while SUM is off VCM (design
-review R17), which the model's ideal virtual ground does not have.
+**model_agreement.** Met at ss on the schematic cells with the extracted slice: 0.264, 0.180 and
+0.010 %FS at 0.15, 0.45 and 0.75 V (accuracy at ss on 1dfc043, kd1s_model "Agreement with the
+transistors"). The first model had no charge error and would have read the full trim shift of +6.7 mV
+as offset.
 First attempt, the slice's charge error: at 0.45 V and trim code 19 the model read 4.0497 against
 4.0083 for the transistors, 0.517 %FS against 0.5 %FS (accuracy at ss on c09d374).
 Second attempt, the OTA's input offset: the OTA sweep now also reads SUM − VCM where the output crosses
 0.6 V (−1.296 mV at ss), and every transfer carries it as an input offset. At trim code 19 the model
-reads 1.4338 against 1.3684 at 0.15 V (0.817 %FS) and 4.0485 against 4.0183 at 0.45 V (0.378 %FS). At
+read 1.4338 against 1.3684 at 0.15 V (0.817 %FS) and 4.0485 against 4.0183 at 0.45 V (0.378 %FS). At
 0.75 V the transistor run was refused because SUM was 13.0 mV off VCM at a hold (accuracy at ss on
-74589f3). The 0.45 V point is now met and the 0.15 V point is not. The model reads 7.4 mV high at 0.15 V
-against 3.4 mV at 0.45 V, so the missing charge depends on the input or the decision. The departure
-charge was not added, because its linear part has zero mean in a balanced loop and the decision-dependent
-part needs a two-slice run on a real integrator, which has not been built.
+74589f3). The model read 7.4 mV high at 0.15 V against 3.4 mV at 0.45 V.
+Third attempt, the charge measured as the loop makes it. Two causes were found. The charge run had
+given each level and decision a group of five equal transfers, and the slice's charge remembers its
+decisions for about five frames, so the D = 0 group at 0.15 V read −1.02 or −0.23 fC depending on the
+group before it. The run now plays the loop's decision pattern at each level and reads every transfer
+alone, which took the 0.15 V gap to 2.2 mV and left 3.7 and 5.2 mV at 0.45 and 0.75 V (accuracy at ss on
+fc68b59, 0.241, 0.406 and 0.576 %FS). The transistor waveforms of that run show SUM below its static
+level by 0.95, 3.18 and 1.93 mV on average as the paths leave, so the departure charge has a mean. Its
+source is the D = 0 transfer, which reaches half its charge up to 0.2 ns later than the D = 1 transfer
+at high inputs. The model now times each transfer at its measured half-charge time, lets every
+departing path keep β·(INT − INT*) of SUM's charge, and clips INT rather than INT*. The OTA's
+measured current limits (208 µA sourced, 149 µA sunk) were tried first and moved the codes by less
+than 0.3 mV. The departure term overshoots at 0.75 V (−6.1 mV against the measured −1.93 mV), so the
+agreement there is partly a cancellation, most likely because the model lands each transfer as a
+single step. The sndr figure fell by 1.6 dB with these terms.

@@ -25,10 +25,12 @@ write identical codes.
 
 A Johnson counter of PATHS/2 stages advances on every rising clock edge, and phase Pk is high for PATHS/2
 periods from edge k. Path k tracks while Pk is high and samples on its falling edge, where the comparator
-strobes INT. D[k] changes comp_delay_ns after the strobe, and the transfer into the integrator starts at
-the same moment. The trim array injects its charge once per frame, on the edge where P0 falls. ck100
-rises on edge 1 and falls on edge 1 + PATHS/2, so the first half of the decisions is captured on its
-rising edge and the second half on its falling edge, as in the transistor converter.
+strobes INT. D[k] changes comp_delay_ns after the strobe. The transfer's charge reaches the integrator
+as one step at its half-charge time, which depends on the decision and the input. The path leaves SUM
+on the edge where Pk rises, the same edge on which path k + PATHS/2 strobes. The trim array injects its
+charge once per frame, on the edge where P0 falls. ck100 rises on edge 1 and falls on edge
+1 + PATHS/2, so the first half of the decisions is captured on its rising edge and the second half on
+its falling edge, as in the transistor converter.
 
 ## Equations
 
@@ -48,16 +50,34 @@ The transfer moves the settled integrator output INT* by
 where VDAC is VREF for D = 1 and 0 for D = 0, q_D and s_D are the slice's excess charge per transfer
 (offset and slope in the input), Vos is the OTA's input offset (SUM − VCM with INT at VCM) and A is the
 OTA's DC gain. The plate of Cs tracks VCM and leaves SUM at VCM + Vos, so Vos reads as an input offset
-of its own sign. The trim adds (code − 16)·Cu·VHALF/CF to
-INT* once per frame. INT* is clipped at the OTA's output range. INT follows INT* as a single pole of
-time constant 1/(2π·f_u), where f_u is the loop's unity-gain frequency, and its slope is limited to
-I_tail/C_L. The comparator therefore sees the four transfers in flight only partly settled.
+of its own sign. The trim adds (code − 16)·Cu·VHALF/CF to INT* once per frame.
+
+The step is taken at
+
+    t_D = t0_D + t1_D·v_plate
+
+after the strobe, where t0_D and t1_D are the transfer's half-charge time and its slope in the input.
+INT follows INT* as a single pole of time constant 1/(2π·f_u), where f_u is the loop's unity-gain
+frequency, and its slope is limited to I_tail/C_L. The comparator therefore sees the four transfers in
+flight only partly settled. INT is clipped at the OTA's output range and INT* is not, because charge
+beyond the range stays on SUM.
+
+While INT lags INT*, SUM sits β·(INT − INT*) off its static level, where β = CF/(CF + C_SUM) is the
+loop's feedback factor. A path that leaves SUM keeps that charge on its plate, so every departure moves
+INT* by
+
+    ΔINT* = (Cs/CF)·β·(INT − INT*).
+
+This term has no mean in a linear loop whose kicks all arrive at the same time. The D = 0 transfer
+at a high input arrives later than the others (t1_0 > 0), so the kick of the path that strobed one
+edge before a departure is settled less after a zero, and SUM is below VCM on average as the paths
+leave.
 
 ## Parameters
 
 Every value is measured by measure/blocks.py at the corner through the corner's header and netlist.
 The values are those of the ss corner (1.08 V, 125 °C, wcs passives), printed by the model bench at ss on
-commit 74589f3.
+commit 1dfc043.
 
 | Plusarg | Meaning | Block run | Value at ss | Default |
 |---|---|---|---|---|
@@ -65,17 +85,37 @@ commit 74589f3.
 | vcm, vth, vhalf, vtest | divider taps, scaled to the bench's VREF | kd1s_divider operating point with its loads, TEST low and high | 0.600, 0.600, 0.450 and 0.450 V | the same |
 | vref | reference | the bench's VREF | 0.9 V | 0.9 V |
 | ugf_mhz, cload_ff | loop unity-gain frequency and OTA load | integrator deck, speed state (four paths in transfer) | 262.1 MHz, 436.2 fF | 262 MHz, 370 fF |
+| beta | feedback factor, SUM over INT at 20 MHz | the same deck | 0.3214 | 0 |
 | tail_ua, gain_db | OTA tail current and peak DC gain | kd1s_ota operating point and DC sweep | 402.5 µA, 44.3 dB | 150 µA, 45 dB |
 | int_min, int_max | OTA output range (gain within 6 dB of its peak) | the same sweep | 0.282 and 0.771 V | 0.29 and 0.75 V |
 | ota_offset_mv | SUM − VCM where the OTA's output crosses 0.6 V | the same sweep | −1.296 mV | 0 |
 | comp_delay_ns | strobe to D, slower edge at 10 mV | comparator deck with a capture flop | 0.273 ns | 0.3 ns |
 | comp_offset_mv | comparator input offset | the same deck, INT stepped ±8 to ±0.25 mV about VTH | +1.5 mV | 0 |
 | ron | largest input-switch resistance over 0.1 to 0.8 V | switch deck and measure/switchres.py | 938.8 Ω | 733 Ω |
-| qerr0_fc, qslope0_fc, qerr1_fc, qslope1_fc | slice charge beyond Cs·(VDAC − VS), for D = 0 and 1 | charge deck with SUM held by a source, 0.15 and 0.75 V | −1.193 fC, +1.138 fC/V, +1.645 fC, −2.199 fC/V | 0 |
+| qerr0_fc, qslope0_fc, qerr1_fc, qslope1_fc | slice charge beyond Cs·(VDAC − VS), for D = 0 and 1 | charge deck with SUM held by a source (Charge run) | −0.115 fC, −1.764 fC/V, +1.853 fC, −2.335 fC/V | 0 |
+| transfer0_ns, transfer_slope0_ns, transfer1_ns, transfer_slope1_ns | strobe to half of the transfer's charge on SUM, for D = 0 and 1 | the same run | 0.827 ns, +0.340 ns/V, 0.910 ns, −0.045 ns/V | 0.3 ns, 0, 0.3 ns, 0 |
 | noise_uv | sqrt(kT/Cs) at the corner's temperature | from cs | 223.7 µV | 0 |
 | seed, int_start | noise seed and starting INT | set by the bench for each record | | 1, 0.6 V |
 
 The default values in the model serve the logic bench only. The model bench passes every plusarg.
+
+### Charge run
+
+The slice's transfer charge depends on its own decisions over the previous few frames. At 0.15 V with
+SUM held at VCM, a D = 0 transfer that follows a one carries about 0.65 fC less than one that follows a
+long run of zeros, and the difference decays over about five frames (charge deck by hand at ss with
+0.02 ns steps). The earlier charge run, which gave
+each level and decision a group of five equal transfers, read −1.02 fC for the D = 0 group at 0.15 V
+after a group of ones and −0.23 fC after a group of zeros (charge deck of commit e4c72cb by hand at
+ss), so its figures were set by the order of the groups. The charge run therefore gives each input
+level the decision pattern that the loop makes there, a one wherever the running sum of VS/VREF passes
+a whole count (001000 at 0.15 V, 111011 at 0.75 V). Each level runs 12 frames to
+settle and then 18 frames in which every transfer is read alone, from 0.1 ns before the path joins
+SUM to 4.9 ns after it has left. INT is set against VTH at each strobe to the middle of where the
+ideal loop puts it, half a D = 0 step above VTH for a one and half a D = 1 step below it for a zero,
+because the comparator's speed sets when the DAC moves. The half-charge time is read from the current
+into SUM over the 4.9 ns after the strobe. The errors and the half-charge times of each decision are
+averaged at each level, and the line through 0.15 and 0.75 V gives the offset and slope.
 
 ## SNDR procedure
 
@@ -111,17 +151,21 @@ each, in the same band.
 
 | Figure | Value | Run |
 |---|---|---|
-| sndr_db (8 paths) | 42.06 dB | model bench at ss on commit 74589f3 |
-| sndr16_db (16 paths at 200 MHz) | 23.54 dB | the same run |
+| sndr_db (8 paths) | 40.46 dB | model bench at ss on commit 1dfc043 |
+| sndr16_db (16 paths at 200 MHz) | 23.73 dB | the same run |
 | Icarus against Verilator, 8 and 16 paths | identical codes, 0.000 dB | the same run |
+| sndr_db and sndr16_db before the transfer timing and departure charge | 42.06 and 23.54 dB | model bench at ss on commit 74589f3 |
 | sndr_db before the OTA offset entered the model | 42.64 dB | `make model-lengths` on commit b055944 |
 | sndr16_db before the OTA offset | 23.55 dB | the same run |
 | sndr_db at 2^13, 2^14 and 2^15 frames | 42.51, 42.64 and 42.78 dB | the same run |
 | sndr_db with tests/faults/wide_bias_diode.patch | 42.24 dB against 42.37 dB without it (ugf 149.3 against 262.2 MHz, tail 211.3 against 402.5 µA) | model bench at ss on a patched copy of c09d374, with the earlier 32-record procedure |
 
-The sndr row (at least 45 dB) and its 48 dB stretch are not met. The figure is 0.58 dB below that of
-commit b055944, whose block values had no OTA offset and a smaller charge error. Both move the DC level
-and with it the idle tones, and the change lies within the spread that DC shifts give under Ceiling.
+The sndr row (at least 45 dB) and its 48 dB stretch are not met. The figure fell by 1.6 dB when the
+transfers were timed and the departure charge entered the model. Each transfer now lands about 0.9 ns
+after its strobe instead of 0.27 ns, so the comparator sees less of the last kick, and removing the
+comparator delay alone was worth 0.26 dB under Ceiling. The drop is larger than the spread that DC
+shifts give there, and its split between the two terms has not been measured. The Ceiling table below
+was made with the earlier model.
 
 ## Ceiling
 
@@ -162,23 +206,46 @@ the difference of the two codes in percent of the 8-code full scale.
 
 | Input | Trim code | Transistors | Model | model_error_pct | Run |
 |---|---|---|---|---|---|
-| 0.15 V | 19 | 1.3684 | 1.4338 | 0.817 %FS | accuracy at ss, commit 74589f3 |
-| 0.45 V | 19 | 4.0183 | 4.0485 | 0.378 %FS | the same run |
-| 0.75 V | 19 | not measured | | | the same run |
-| 0.45 V, before the OTA offset | 19 | 4.0083 | 4.0497 | 0.517 %FS | accuracy at ss, commit c09d374 |
+| 0.15 V | 19 | 1.3699 | 1.3910 | 0.264 %FS | accuracy at ss, commit 1dfc043 |
+| 0.45 V | 19 | 4.0188 | 4.0332 | 0.180 %FS | the same run |
+| 0.75 V | 19 | 6.6677 | 6.6668 | 0.010 %FS | the same run |
+| 0.15, 0.45 and 0.75 V, charge run only | 19 | the same | 1.3891, 4.0513 and 6.7137 | 0.241, 0.406 and 0.576 %FS | accuracy at ss, commit fc68b59 |
+| 0.15 and 0.45 V, grouped charge run | 19 | 1.3684 and 4.0183 | 1.4338 and 4.0485 | 0.817 and 0.378 %FS | accuracy at ss, commit 74589f3 |
 
-The row model_agreement (at most 0.5 %FS at 0.15, 0.45 and 0.75 V) is met at 0.45 V and missed at
-0.15 V. At 0.75 V the transistor run was refused because SUM was 13.0 mV off VCM at a hold, so neither
-code exists there. The model reads high at both measured inputs, by 7.4 mV at 0.15 V and 3.4 mV at
-0.45 V, so the missing charge grows as the input falls and the share of D = 1 decisions shrinks. The
-likely carrier is the charge each path takes away as it leaves SUM while the next path's transfer has
-already begun. In a linear model that charge follows the kicks still in flight, whose mean is zero once
-the loop is balanced, so only the nonlinear and decision-dependent part of it can move the code. That
-part needs a run with two slices on a real integrator and is not in the model.
+The row model_agreement (at most 0.5 %FS at 0.15, 0.45 and 0.75 V) is met at all three inputs. The
+transistor codes of fc68b59 and 1dfc043 are the same, because neither commit changed the converter.
+
+Two terms carry the agreement. The charge run with the loop's own decision pattern moved the model at
+0.15 V from 7.4 to 2.2 mV above the transistors. The rest was the charge that the paths take away as
+they leave SUM. The transistor waveforms of the fc68b59 run give SUM − VCM at every departure, and the
+static part of it follows from the OTA sweep at the INT of each departure:
+
+| Input | SUM − VCM at departures | static part | dynamic part |
+|---|---|---|---|
+| 0.15 V | −1.50 mV | −0.55 mV | −0.95 mV |
+| 0.45 V | −4.47 mV | −1.29 mV | −3.18 mV |
+| 0.75 V | −4.24 mV | −2.30 mV | −1.93 mV |
+
+The model already held the static part (Vos and the finite gain). The dynamic part has a mean
+because the D = 0 transfer at 0.45 and 0.75 V reaches half its charge 0.1 to 0.2 ns later than the
+D = 1 transfer, so a departure that follows a zero finds more of that kick unsettled. The departure
+equation with the measured half-charge times and β gives this term without a fitted value. It moves the
+model's code by +0.3, −2.0 and −6.1 mV at 0.15, 0.45 and 0.75 V (model by hand with the block values
+of the 1dfc043 run, with and without β). At 0.45 V it carries most of the measured −3.18 mV, and at
+0.75 V it is three times the measured −1.93 mV, so the agreement at 0.75 V rests in part on errors of
+opposite sign, and the single-step transfer is the likely cause.
+
+A model whose OTA slews with its measured current limits (208 µA sourced and 149 µA sunk at INT =
+0.6 V) with the same departure equation, but with every transfer at the comparator delay, moved the
+codes by less than 0.3 mV. The OTA's large-signal asymmetry is therefore not the carrier. Clipping INT*
+at the OTA's range lost charge at 0.75 V once the transfers were timed, and the model then read 15 mV
+low there, so only INT is clipped.
 
 ## Cost
 
-The model bench at ss takes 95 CPU seconds (model bench at ss on commit 74589f3, 1 min 30 s wall). The
-OTA offset is read from the OTA sweep that was already run and adds no block run. At ss the agreement
-adds about 59 s to each accuracy run, the block runs and one Icarus conversion (accuracy at ss, commit
-74589f3, 0.45 V). The accuracy bench skips the model at every other corner.
+The model bench at ss takes 105 CPU seconds (model bench at ss on commit 1dfc043, 1 min 41 s wall),
+10 s more than on 74589f3 because the charge run now simulates 60 frames instead of 21. The feedback
+factor comes from the integrator deck and the half-charge times from the charge run's current, so
+neither adds a block run. At ss the agreement adds about 70 s to each accuracy run, the block runs and
+one Icarus conversion (block runs by hand with the ss header of the 1dfc043 accuracy run). The accuracy
+bench skips the model at every other corner.
