@@ -6,9 +6,11 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from .switchres import figures as switch_figures
 from .switchres import read_table as switch_table
-from .wave import MeasureError
+from .wave import MeasureError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|cannot open")
@@ -62,8 +64,8 @@ def integrator(folder, header, netlist):
     """Loop UGF and effective load of the integrator in its speed state (four paths in transfer)."""
     text = with_corner((ROOT / "benches/integrator.sp").read_text(), header, netlist)
     found = printed(run_deck(folder, "block_integrator", text))
-    ugf, cload = need(found, ("ugf_speed_mhz", "cload_speed_ff"), "block_integrator")
-    return {"ugf_mhz": ugf, "cload_ff": cload}
+    ugf, cload, beta = need(found, ("ugf_speed_mhz", "cload_speed_ff", "beta_speed"), "block_integrator")
+    return {"ugf_mhz": ugf, "cload_ff": cload, "beta": beta}
 
 
 OTA_DECK = """kd1s_ota tail, output range and gain
@@ -256,23 +258,59 @@ def capacitors(folder, header, netlist):
     return {name: value * 1e-15 for name, value in zip(sizes, values)}
 
 
-# charge groups of the slice: input level and decision, each a settling frame and CHARGE_FRAMES transfers
-CHARGE_GROUPS = ((0.15, 1), (0.15, 0), (0.75, 1), (0.75, 0))
-CHARGE_FRAMES = 4
+# the slice's transfer charge remembers its earlier decisions for about five frames, so each input level
+# runs the decision pattern that the loop makes there, after SETTLE frames, and every transfer is read alone
+CHARGE_LEVELS = (0.15, 0.75)
+CHARGE_SETTLE = 12
+CHARGE_FRAMES = 18
+# Cs over CF as drawn
+GAIN = 0.25
 
 
-def charge_deck(header, netlist):
-    """The slice's charge bench with SUM held at VCM by a source whose current is integrated."""
+def decision_pattern(level, vref, count):
+    """The first-order loop's decisions at a DC input: a one wherever the running sum passes a whole count."""
+    if not 0 < level < vref:
+        raise MeasureError(f"no decision pattern for {level} V against {vref} V")
+    density = level / vref
+
+    # the small margin keeps exact halves from rounding down
+    def ones(number):
+        return math.floor(number * density + 0.5 + 1e-9)
+
+    return [ones(number + 1) - ones(number) for number in range(count)]
+
+
+def strobe_drive(level, decision, vref):
+    """INT against VTH at a strobe, the middle of where the ideal loop puts it for that decision.
+
+    A one is decided within one D = 0 step above VTH and a zero within one D = 1 step below it, and the
+    comparator's speed, which sets when the DAC moves, follows that distance.
+    """
+    return GAIN * level / 2 if decision else -GAIN * (vref - level) / 2
+
+
+def charge_plan(vref):
+    """(first frame, input level, decisions) of each level's run, frames of 10 ns from the first strobe."""
+    plan, frame = [], 0
+    for level in CHARGE_LEVELS:
+        plan.append((frame, level, decision_pattern(level, vref, CHARGE_SETTLE + CHARGE_FRAMES)))
+        frame += CHARGE_SETTLE + CHARGE_FRAMES
+    return plan
+
+
+def charge_deck(header, netlist, vref):
+    """The slice's charge bench with SUM held at VCM by a source, and the charge of each measured transfer."""
     text = (ROOT / "benches/blocks/charge.sp").read_text()
-    vs_points, int_points = ["0 0.45"], ["0 0.59"]
-    for number, (level, decision) in enumerate(CHARGE_GROUPS):
-        # levels move mid-transfer, before the group's first track and strobe
-        change = 10 * (1 + (CHARGE_FRAMES + 1) * number) - 2.5
-        previous_vs = vs_points[-1].split()[-1]
-        previous_int = int_points[-1].split()[-1]
-        vs_points.append(f"{change}n {previous_vs} {change + 0.05:.2f}n {level}")
-        int_points.append(f"{change}n {previous_int} {change + 0.05:.2f}n {0.61 if decision else 0.59}")
-    replacements = {r"^vint .*$": "vint int_src 0 pwl(" + " ".join(int_points) + ")",
+    plan = charge_plan(vref)
+    int_points, vs_points = [], []
+    for first, level, decisions in plan:
+        for number, decision in enumerate(decisions):
+            # int moves mid-track, vs mid-transfer before the level's first track
+            begin = 10 * (first + number)
+            drive = 0.6 + strobe_drive(level, decision, vref)
+            int_points.append(f"{begin + 1}n {drive:.3f} {begin + 9.9:.2f}n {drive:.3f}")
+        vs_points.append(f"{10 * first - 2.5 if first else 0}n {level} {10 * (first + len(decisions)) - 2.55:.2f}n {level}")
+    replacements = {r"^vint .*$": "vint int_src 0 pwl(0 0.59 " + " ".join(int_points) + ")",
                     r"^vvs .*$": "vvs vs_src 0 pwl(" + " ".join(vs_points) + ")",
                     r"^vsum .*$": "vsum sum 0 0.6",
                     r"^rsum .*$": "", r"^csum .*$": ""}
@@ -281,42 +319,94 @@ def charge_deck(header, netlist):
         if replaced != 1:
             raise MeasureError(f"the charge bench has no single line matching {pattern}")
     text = text.replace("v(sum)=0.6", "")
-    end = 10 * (1 + (CHARGE_FRAMES + 1) * len(CHARGE_GROUPS)) + 2
+    end = 10 * sum(len(decisions) for _, _, decisions in plan) + 10
     control = [f".tran 0.1n {end}n", ".control", "run"]
-    for number, _ in enumerate(CHARGE_GROUPS):
-        # from the end of the group's settling frame to the end of its last transfer, just before the path leaves SUM
-        start = 10 * (2 + (CHARGE_FRAMES + 1) * number) - 0.1
-        stop = start + 10 * CHARGE_FRAMES
-        control += [f"meas tran q_{number} integ i(vsum) from={start}n to={stop}n",
-                    f"let charge_fc_{number} = q_{number} * 1e15 / {CHARGE_FRAMES}", f"print charge_fc_{number}"]
-    control += [".endc", ".end", ""]
+    for first, _, _ in plan:
+        for number in range(CHARGE_SETTLE, CHARGE_SETTLE + CHARGE_FRAMES):
+            # from just before the path joins SUM to after it has left and tracks again
+            start = 10 * (first + number) + 4.9
+            name = f"q_{first + number}"
+            control += [f"meas tran {name} integ i(vsum) from={start:.1f}n to={start + 10:.1f}n",
+                        f"let charge_fc_{first + number} = {name} * 1e15", f"print charge_fc_{first + number}"]
+    control += ["set wr_singlescale", "set wr_vecnames", "wrdata charge_current.txt i(vsum)", ".endc", ".end", ""]
     text = re.sub(r"(?ms)^\.save .*", "\n".join([".save i(vsum)"] + control), text)
     return with_corner(text, header, netlist)
+
+
+def half_time(time, current, strobe, span=4.9e-9):
+    """Time from a strobe until half the charge that enters SUM within span has arrived, in ns."""
+    inside = (time >= strobe) & (time <= strobe + span)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"no current samples after the strobe at {strobe * 1e9:.1f} ns")
+    when, flow = time[inside], current[inside]
+    total = np.concatenate(([0.0], np.cumsum(0.5 * (flow[1:] + flow[:-1]) * np.diff(when))))
+    if total[-1] == 0:
+        raise MeasureError(f"no charge enters SUM after the strobe at {strobe * 1e9:.1f} ns")
+    share = total / total[-1]
+    index = int(np.argmax(share >= 0.5))
+    fraction = (0.5 - share[index - 1]) / (share[index] - share[index - 1])
+    return 1e9 * (when[index - 1] + fraction * (when[index] - when[index - 1]) - strobe)
+
+
+def decision_lines(levels, decisions, values):
+    """Per decision, the line in the input level through the mean values at the two levels: (offset, slope)."""
+    found = {}
+    for decision in (0, 1):
+        groups = {}
+        for level, bit, value in zip(levels, decisions, values):
+            if bit == decision:
+                groups.setdefault(level, []).append(value)
+        if len(groups) != 2:
+            raise MeasureError(f"need transfers at two input levels for D = {decision}")
+        (low, low_values), (high, high_values) = sorted(groups.items())
+        low_mean, high_mean = sum(low_values) / len(low_values), sum(high_values) / len(high_values)
+        slope = (high_mean - low_mean) / (high - low)
+        found[decision] = (low_mean - slope * low, slope)
+    return found
 
 
 def charge_errors(levels, decisions, charges_fc, cs, vref):
     """Charge error of a transfer against Cs*(VDAC - VS), as offset and slope in VS for D = 0 and D = 1.
 
-    The charge is what the slice pushes into SUM in one transfer, in fC; the result is in fC and fC/V.
+    Each transfer gives its level, decision and the charge it pushed into SUM, in fC; the result is in
+    fC and fC/V.
     """
+    errors = [charge - 1e15 * cs * ((vref if bit else 0.0) - level)
+              for level, bit, charge in zip(levels, decisions, charges_fc)]
     found = {}
-    for decision in (0, 1):
-        points = [(level, charge - 1e15 * cs * ((vref if decision else 0.0) - level))
-                  for level, bit, charge in zip(levels, decisions, charges_fc) if bit == decision]
-        if len(points) != 2 or points[0][0] == points[1][0]:
-            raise MeasureError(f"need the charge at two input levels for D = {decision}")
-        (low, low_error), (high, high_error) = sorted(points)
-        slope = (high_error - low_error) / (high - low)
-        found[f"qerr{decision}_fc"] = low_error - slope * low
+    for decision, (offset, slope) in decision_lines(levels, decisions, errors).items():
+        found[f"qerr{decision}_fc"] = offset
         found[f"qslope{decision}_fc"] = slope
     return found
 
 
+def transfer_delays(folder, vref):
+    """Half-charge time of the D = 0 and D = 1 transfers as offset and slope in VS, in ns and ns/V."""
+    table = read_wrdata(Path(folder) / "charge_current.txt")
+    time, current = column(table, "time"), column(table, "i(vsum)")
+    levels, decisions, delays = [], [], []
+    for first, level, pattern in charge_plan(vref):
+        for number in range(CHARGE_SETTLE, CHARGE_SETTLE + CHARGE_FRAMES):
+            levels.append(level)
+            decisions.append(pattern[number])
+            delays.append(half_time(time, current, 1e-9 * (10 * (first + number) + 5)))
+    found = {}
+    for decision, (offset, slope) in decision_lines(levels, decisions, delays).items():
+        found[f"transfer{decision}_ns"] = float(offset)
+        found[f"transfer_slope{decision}_ns"] = float(slope)
+    return found
+
+
 def charge(folder, header, netlist, cs, vref):
-    found = printed(run_deck(folder, "block_charge", charge_deck(header, netlist)))
-    charges = need(found, [f"charge_fc_{number}" for number in range(len(CHARGE_GROUPS))], "block_charge")
-    levels, decisions = zip(*CHARGE_GROUPS)
-    return charge_errors(levels, decisions, charges, cs, vref)
+    found = printed(run_deck(folder, "block_charge", charge_deck(header, netlist, vref)))
+    levels, decisions, names = [], [], []
+    for first, level, pattern in charge_plan(vref):
+        for number in range(CHARGE_SETTLE, CHARGE_SETTLE + CHARGE_FRAMES):
+            levels.append(level)
+            decisions.append(pattern[number])
+            names.append(f"charge_fc_{first + number}")
+    return {**charge_errors(levels, decisions, need(found, names, "block_charge"), cs, vref),
+            **transfer_delays(folder, vref)}
 
 
 def measure(folder, vref, temp):
