@@ -39,9 +39,9 @@ row that fails is listed with its reason and best figure in signoff/pending, whi
 slice (signoff/kd1s_path.toml) ends SIGNOFF PASS. Every whole-converter bench simulates eight copies of
 the extracted slice, and on them every transistor row of the specification is met at its corners except
 the residual offset, which one of the three mismatch seeds misses at ss_cold. The logic meets its bench,
-its reset test and the OpenROAD flow's rows. Two model rows are open: the SNDR, which the first-order
-loop with its eight-decision path sum holds near 42 dB against 45 dB, and the model's agreement with the
-transistors at the slow corner. doc/datasheet.md gives every figure with its source and run.
+its reset test and the OpenROAD flow's rows, and the model agrees with the transistors at the slow
+corner. The model's SNDR is open: the first-order loop with its eight-decision path sum holds it near
+41 dB against 45 dB. doc/datasheet.md gives every figure with its source and run.
 
 ## Results
 
@@ -238,6 +238,6 @@ These runs are make targets and gate nothing.
 ## Open items
 
 signoff/pending lists every row of the specification that is not met yet, with its reason and best
-figure, and every part not finished: residual_offset at ss_cold, the model's SNDR and its agreement with
-the transistors, the 16-path version's corners and trim reach, the ten-seed sweep and the speed bar. doc/design_review.rst keeps the review findings and
+figure, and every part not finished: residual_offset at ss_cold, the model's SNDR, the 16-path
+version's corners and trim reach, the ten-seed sweep and the speed bar. doc/design_review.rst keeps the review findings and
 their status, and doc/failures.md every design failure with its cause and fix.
