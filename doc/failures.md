@@ -125,7 +125,7 @@ copies.
 **Output range 0.357 to 0.752 V at ss, second pass.** The 0.8 µm NMOS cascode diode left the sinks
 0.09 V above saturation, and at 125 °C the PMOS sources need about 0.19 V and the cascodes about 0.15 V
 (blk_ota, ss). A 1.6 µm diode and 24-finger cascodes give 0.285 to 0.770 V at ss, 0.193 to 0.854 V at
-ss_cold and 0.243 to 0.930 V at tt (blk_ota, helper branch commit b9cdf51). About 0.78 V is the ceiling
+ss_cold and 0.243 to 0.930 V at tt (blk_ota, commit b9cdf51). About 0.78 V is the ceiling
 of two stacked PMOS at 1.08 V and 125 °C, so the 0.90 V that INT reaches at 0.75 V is beyond any folded
 cascode here. A 2.0 or 2.5 µm diode starved the sinks at ff (45.1 and 43.3 dB), an 8 or 10 µm triode
 device raised the ceiling only 16 or 27 mV for 1.7 or 3.5 dB and 6 or 12 % of gm, 0.3 µm cascodes gave
