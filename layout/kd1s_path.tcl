@@ -117,7 +117,7 @@ lappend rows {
     {tap psd VSS}
     {mos xdacl nmos 1 0.13 1 {bottom VSS} out_vth}
     {tap psd VSS}
-    {mos xdoneinvn nmos 2 0.13 1 {VSS done} done_bar}
+    {mos xdoneinvn nmos 1 0.13 1 {VSS done} done_bar}
     {tap psd VSS}
     {under xvcm}
     {mos xvcmn nmos 1 0.5 1 {VCM top} on}
@@ -139,7 +139,7 @@ lappend rows {
     {mos xtrackp pmos 3 0.13 1 {VDDD track_bar} PH}
     {mos xonp pmos 2 0.13 1 {VDDD on} track_bar}
     {mos xholdp pmos 1 0.13 1 {VDDD hold} on}
-    {mos xdonep pmos 3 0.13 2 {done_bar VDDD done_bar} PS}
+    {mos xdonep pmos 2 0.13 1 {done_bar VDDD} PS}
     {mos xdoneinvp pmos 1 0.13 1 {VDDD done} done_bar}
     {tap nsd VDDD}
     {endwell}

@@ -58,8 +58,8 @@ xclearvth out_vth fall_vth VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=1.
 * done_bar is dynamic while ps is high, and its pull-up turns the sum switch off at ph rising, before the outputs clear and release the dac
 xdonen1 done_bar out_int VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same load on both outputs
 xdonen2 done_bar out_vth VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same load on both outputs
-xdonep done_bar PS VDDD VDDD sg13_lv_pmos w=6u l=0.13u ng=2 ad=2.04p as=1.02p pd=13.36u ps=6.68u $ wins over a deciding output, so done_bar crosses early and xsumn opens before the clear releases the plate
-xdoneinvn done done_bar VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ low switching point, so done falls as soon as done_bar starts to rise
+xdonep done_bar PS VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ tracking waits for done_bar, 45 fF of wiring
+xdoneinvn done done_bar VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns xsumn off one gate after xsum
 xdoneinvp done done_bar VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives xsumn
 xhighn dac_high_bar out_int VSS VSS sg13_lv_nmos w=6u l=0.2u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ l=0.2u has a lower vth, so it switches early on a rising out_int
 xhighp dac_high_bar out_int VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, opens the vref switch after the sum switch
