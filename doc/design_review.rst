@@ -295,9 +295,10 @@ SUM's error at the instant each path really leaves it.
        and released the bottom plate.
      - serious
      - The top plate leaves first at every corner, by order rather than by device speed.
-     - Partly mended. A 6 µm pull-up and a 2 µm NMOS in the done inverter moved the untrimmed offset
-       to −4.97 mV at tt and −2.92 mV at ss_cold, a drift of 2.1 mV against 4.1 mV (convert at 0.45 V
-       on f830c06). The clear does not yet wait for done.
+     - Open. A 6 µm pull-up and a 2 µm NMOS in the done inverter moved the untrimmed offset to
+       −4.97 mV at tt and −2.92 mV at ss_cold, a drift of 2.1 mV against 4.1 mV (convert at 0.45 V on
+       f830c06), but trim_range's two-frame TEST readings then read 29.48 mV at ss_cold (local CI run
+       of ad354a6), so the change was reverted until the readings repeat (R29).
    * - R26
      - A path leaves SUM on the edge where the next path strobes and joins, so SUM is −2.39 mV (tt) and
        −2.84 mV (ss_cold) off VCM on average at the true departures.
@@ -319,8 +320,9 @@ SUM's error at the instant each path really leaves it.
        2.4 mV at tt, against a 2.25 mV step.
      - serious
      - R25 to R27 first, then readings long enough to repeat.
-     - Open. After R25's partial fix the TEST and normal-mode residuals at tt still differ by up to
-       3.0 mV (seed 10, ten-seed sweep on f830c06).
+     - Open. With R25's trial fix the TEST and normal-mode residuals at tt still differed by up to
+       3.0 mV (seed 10, ten-seed sweep on f830c06), and the two windows of one trim_range reading by
+       up to 8.8 mV at ss_cold (local CI run of ad354a6).
    * - R30
      - xvcmn has 0.48 V of gate drive at VCM at ss_cold, so the sample and the release inject unlike
        charges over the corners.

@@ -227,7 +227,7 @@ These runs are make targets and gate nothing.
 |---|---|---|
 | `make speed` | convert deck at tt, idle machine, commit 6be2042 | 0.702 and 0.670 CPU s per simulated ns in two runs (349.75 ns in 245.5 and 234.3 s); 0.629 s/ns on f76f042 with the 0.5 ns step ceiling |
 | `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives; the slice's and the OTA's benches on commit 2bd8938 with the extracted slice, the others on f76f042, whose divider, trim array, mux and clock generator are those of 2bd8938 | no miss. The switch stays at or below 1019.5 Ω (sf, 125 °C), the comparator decides within 241.6 ps, the integrator keeps at least 238.3 MHz and 60.9°, the OTA's output covers 0.287 to 0.745 V at its narrowest with 44.1 to 45.9 dB of gain, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 74 ps, the divider draws at most 134 µA and the mux at most 35.4 Ω |
-| `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit f830c06, extracted slices, its command run with five cores (`signoff run sweeps/mismatch.toml -j 5`) | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.55 to +4.55 mV), but seed 3 reads +4.55 mV at ss_cold after +2.21 mV at tt; untrimmed offset −6.19 to +1.14 mV over the ten seeds; the ±2 mV stretch is missed in 18 of 40 runs. 4315 s on five cores. On the schematic slices (commit 6e3cde8) 39 of 40 runs held and seed 8 read +5.76 mV at ss_cold |
+| `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit f830c06, extracted slices with the release-order change that was later reverted, its command run with five cores (`signoff run sweeps/mismatch.toml -j 5`) | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.55 to +4.55 mV), but seed 3 reads +4.55 mV at ss_cold after +2.21 mV at tt; untrimmed offset −6.19 to +1.14 mV over the ten seeds; the ±2 mV stretch is missed in 18 of 40 runs. 4315 s on five cores. On the schematic slices (commit 6e3cde8) 39 of 40 runs held and seed 8 read +5.76 mV at ss_cold. It has not been run on the current slice |
 | `make comparator` | blk_comparator at ss_cold, 10 mV input, extracted slice, commit 2bd8938 | 243.0 ps, against at most 250 ps (179.3 ps at tt, 128.6 ps at ff) |
 | `make stress` | switch at ff, schematic slice, commit 6e3cde8 | largest gate-to-terminal voltage 1.227 V, against 1.65 V; on resistance at most 366 Ω |
 | `make timing` | convert at ss_cold and ff | the convert bench of the pre-release signoff run of 86965e9 printed the same figures at every corner: least setup 2.31 ns (D7, ss_cold), least hold 3.78 ns (D0, ff) |

@@ -488,8 +488,14 @@ SIGNOFF PASS, at 4382.3 µm². The ten-seed sweep on f830c06 (`signoff run sweep
 holds ±4 mV in 39 of 40 runs, but seed 3 reads +4.55 mV at ss_cold after +2.21 mV at tt. The three CI
 seeds now drift by +1.3 to +2.3 mV from tt to ss_cold, and the trim at tt itself leaves −2.55 to
 +2.21 mV, because the two-frame TEST readings that pick the code differ from the normal-mode offset by up
-to 3 mV (seed 10 reads +3.15 mV in TEST mode and +0.18 mV in normal mode at the same code). The next
-attempts are the remaining charge terms and readings that repeat (design review R26 to R29).
+to 3 mV (seed 10 reads +3.15 mV in TEST mode and +0.18 mV in normal mode at the same code). The
+change was reverted, because trim_range then read 29.48 mV at ss_cold against 30 mV (local CI run of
+ad354a6). Its two-frame TEST readings scatter by several millivolts between the two windows of one
+reading (up to 8.8 mV at ss_cold), so the reach moves with any change of the slice: the same deck with
+two run-in frames read 26.15 mV at ss, and with three 31.52 mV at ss_cold and 32.84 mV at ss, which
+shows a scatter rather than a trend, and no run-in was chosen from it. The row's figures are again those
+of the pre-release signoff run of 86965e9. The next attempts are readings that repeat (design review
+R29) and the remaining charge terms (R26 to R28), after which the release order can come back.
 
 **trim_range.** Met. First converter (CI run of c47a01f): 28.9 mV at ss, with two-frame TEST readings
 that scatter by about 3 mV. Second attempt, the ones' complement decode, the NMOS halves and the
