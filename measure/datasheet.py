@@ -193,7 +193,7 @@ def plot(errors, pairs, run):
     axes.axvline(3.125, color="grey", linewidth=0.8)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBFS)")
-    axes.set_title(f"model path-sum spectrum at ss, 1 MHz at -6 dBFS ({run})", fontsize=8)
+    axes.set_title(f"model path-sum spectrum at ss, first record of the sndr plan ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "model_spectrum.png")
     pyplot.close(figure)

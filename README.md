@@ -45,9 +45,9 @@ corner. The model's SNDR is open: the first-order loop with its eight-decision p
 
 ## Results
 
-Figures are from the local CI run of commit 6be2042 on a clean clone (`bash .ci/run` with CI=true and
-an empty HOME), on eight copies of the extracted slice. The pre-release signoff run of 86965e9, the same
-design, printed the same figures.
+Figures are from the local CI run of commit 63f2c3a on a clean clone (`bash .ci/run` with CI=true and
+an empty HOME), on eight copies of the extracted slice. doc/datasheet.md gives every row at every corner
+with its source, made from that run by `make datasheet`.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -55,22 +55,26 @@ design, printed the same figures.
 | convert | at most 5 %FS | 0.574 %FS | ss (0.217 at ss_cold, 0.198 at ff) | met |
 | power | at most 2.5 mW | 2.199 mW | tt | met |
 | startup | at most 100 ns | 70.4 ns | ss_cold, 0.75 V (53.8 to 68.3 ns elsewhere at 0.15 and 0.75 V) | met |
-| accuracy | at most 1 %FS | 0.613 %FS | ff, 0.15 V (at most 0.544 at tt, ss and ss_cold) | met |
+| accuracy | at most 1 %FS | 0.613 %FS | ff, 0.15 V (at most 0.563 at tt, ss and ss_cold) | met |
 | trim_range | at least 30 mV | 31.20 mV | ss_cold (31.59 at tt, 32.19 at ss, 33.46 at ff) | met |
 | offset_untrimmed | reported | −6.40 to −4.68 mV | tt, three seeds | stretch |
-| residual_offset | ±4 mV | +4.44 mV | ss_cold, seed 1 (−1.29 to +3.89 mV for the other 11 runs, at most +2.72 mV at ff) | open |
+| residual_offset | ±4 mV | +4.44 mV | ss_cold, seed 1 (−1.29 to +3.89 mV for the other 11 runs) | open, three attempts |
 | switch_ron | at most 1250 Ω | 732.6 Ω | ss_cold, tracks after D = 0 and D = 1 | met |
 | integrator_ugf | at least 200 MHz | 262.2 MHz | ss | met |
 | integrator_pm | at least 55° | 61.5° | ff | met |
 | sampling_noise | reported | 125.4 µV rms | tt | stretch, a .noise estimate |
-| drawn slice DRC, LVS and switch_ron | zero errors, match, at most 1250 Ω | SIGNOFF PASS, 4298.8 µm² | extracted, tt, ss_cold and ff (pre-release signoff run of 2bd8938) | met |
-| sndr, sndr_stretch, model_agreement | | not measured | | open, the model is not built |
-| logic_failures, logic_reset_unknowns | | not measured | | open, the logic is not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | | not measured | | open, the logic is not built |
+| sndr | at least 45 dB | 40.71 dB | ss, model | open, three attempts |
+| sndr_stretch | at least 48 dB | 40.71 dB | ss, model | stretch |
+| model_agreement | at most 0.5 %FS | 0.313 %FS | ss, 0.75 V (0.093 at 0.15 V, 0.143 at 0.45 V) | met |
+| logic_failures, logic_reset_unknowns | 0 | 0 and 0 | Icarus and Verilator | met |
+| flow_violations | 0 | 0 | routed logic | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 2.258 and 0.123 ns | worst of the slow and fast Liberty corners, 5 % derate | met |
+| drawn slice DRC, LVS and switch_ron | zero errors, match, at most 1250 Ω | SIGNOFF PASS, 4298.8 µm² | extracted, tt, ss_cold and ff | met |
 
-The planted faults are caught: half_tail fails integrator_ugf and thin_via_pads fails DRC. Over the
-same runs the two windows of convert agree within 0.37 mV at every corner, and SUM is off VCM by up to
-38 mV as the paths leave it (design review R17).
+The four planted faults are caught: half_tail and wide_bias_diode fail integrator_ugf, late_capture_edge
+fails logic_failures and thin_via_pads fails DRC. The whole-converter figures are those of the
+pre-release signoff run of 86965e9, because the slice and the transistor decks are the same, except
+accuracy, whose runs now start with a two-frame run-in.
 
 ## Blocks
 
@@ -124,10 +128,10 @@ figures against the specification. Its last line is the verdict, and only SIGNOF
 and `make tools` says which of the others is missing.
 
     make setup convert VIN=0.45     # one DC conversion at tt, about 5 minutes
-    make test                       # the whole check, about 35 minutes on 8 cores
+    make test                       # the whole check, about 50 minutes on 8 cores
 
-The times are those of `make speed` (246 s for the convert deck at tt) and of the local CI run of
-6be2042 (2021 s).
+The times are those of `make convert` at tt on 63f2c3a (287 s) and of the local CI run of 63f2c3a
+(2917 s).
 
 `make convert` prints the input, the corrected mean code against the ideal, the error and the
 input-referred offset, the power and the path-sum codes; `CORNER=ss_cold` selects another corner.
@@ -202,15 +206,17 @@ stops with a time step too small, and prints a note when it does.
 
 The whole converter has 707 MOS devices: 416 in the eight extracted slices (107 fingers each in the
 layout, merged into 52 devices with their wiring capacitance kept), 176 in the clock generator, 86 in
-the trim array and 29 in the rest. CI simulates 19,705 ns of whole converter in all: twelve accuracy
-runs of 809 ns, twelve trim runs of 489 ns and three TEST readings of 70 ns, four convert runs of
+the trim array and 29 in the rest. CI simulates 19,825 ns of whole converter in all: twelve accuracy
+runs of 819 ns, twelve trim runs of 489 ns and three TEST readings of 70 ns, four convert runs of
 350 ns, four startup runs of twice 140 ns and twenty trim_range readings of 70 ns. Every one of these
 decks caps the time step at 0.2 ns (doc/failures.md, "Time step ceiling of the converter decks"). The
-local CI run of commit 6be2042 took 2021 s (33.7 minutes) on this 8-core machine, and `make speed` on
-the same machine, idle, right after it reported 0.702 and then 0.670 CPU seconds per simulated ns for
-the convert deck at tt in two runs (0.689 and 0.656 s/ns of ngspice's own analysis time, which follows
-the wall clock in this build), against 0.629 s/ns with the earlier 0.5 ns ceiling (commit f76f042). At 2.2 times that per core, CI would need
-about 75 minutes. The CI run that landed commit ea5ff48 took 1564 s.
+model bench, the logic bench and the flow add about 2, 0.3 and 3.5 CPU minutes. The local CI run of
+commit 63f2c3a took 2917 s (48.6 minutes) on this 8-core machine, and `make speed` on the same machine,
+idle, right after it reported 1.011 CPU seconds per simulated ns for the convert deck at tt, where the
+same deck read 0.670 to 0.702 s/ns on the same kind of machine after the CI run of 6be2042 (2021 s,
+before the model, logic and flow). The machine was therefore about 1.45 times slower than then, and
+the run would take about 34 minutes where `make speed` reads 0.7 s/ns. At 2.2 times 0.7 s/ns per core,
+CI would need about 74 minutes. The previous local CI run, of ad354a6, took 2443 s.
 
 The simulator's own charge error bounds what the figures can resolve. blk_charge counts the charge one
 slice delivers to SUM over eight frames at reltol 2e-3 and again at 1e-4; the difference is 0.071,
@@ -225,7 +231,7 @@ These runs are make targets and gate nothing.
 
 | Target | Run | Result |
 |---|---|---|
-| `make speed` | convert deck at tt, idle machine, commit 6be2042 | 0.702 and 0.670 CPU s per simulated ns in two runs (349.75 ns in 245.5 and 234.3 s); 0.629 s/ns on f76f042 with the 0.5 ns step ceiling |
+| `make speed` | convert deck at tt, idle machine, right after the local CI run of 63f2c3a | 1.011 CPU s per simulated ns (349.75 ns in 353.5 s); 0.702 and 0.670 s/ns on 6be2042, the same deck, on a faster spell of the machine; 0.629 s/ns on f76f042 with the 0.5 ns step ceiling |
 | `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives; the slice's and the OTA's benches on commit 2bd8938 with the extracted slice, the others on f76f042, whose divider, trim array, mux and clock generator are those of 2bd8938 | no miss. The switch stays at or below 1019.5 Ω (sf, 125 °C), the comparator decides within 241.6 ps, the integrator keeps at least 238.3 MHz and 60.9°, the OTA's output covers 0.287 to 0.745 V at its narrowest with 44.1 to 45.9 dB of gain, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 74 ps, the divider draws at most 134 µA and the mux at most 35.4 Ω |
 | `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit f830c06, extracted slices with the release-order change that was later reverted, its command run with five cores (`signoff run sweeps/mismatch.toml -j 5`) | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.55 to +4.55 mV), but seed 3 reads +4.55 mV at ss_cold after +2.21 mV at tt; untrimmed offset −6.19 to +1.14 mV over the ten seeds; the ±2 mV stretch is missed in 18 of 40 runs. 4315 s on five cores. On the schematic slices (commit 6e3cde8) 39 of 40 runs held and seed 8 read +5.76 mV at ss_cold. It has not been run on the current slice |
 | `make comparator` | blk_comparator at ss_cold, 10 mV input, extracted slice, commit 2bd8938 | 243.0 ps, against at most 250 ps (179.3 ps at tt, 128.6 ps at ff) |
