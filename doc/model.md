@@ -151,7 +151,8 @@ each, in the same band.
 
 | Figure | Value | Run |
 |---|---|---|
-| sndr_db (8 paths) | 40.46 dB | model bench at ss on commit 1dfc043 |
+| sndr_db (8 paths) | 40.71 dB | local CI run of 63f2c3a |
+| sndr_db (8 paths) with the slice's trial release order | 40.46 dB | model bench at ss on commit 1dfc043 |
 | sndr16_db (16 paths at 200 MHz) | 23.73 dB | the same run |
 | Icarus against Verilator, 8 and 16 paths | identical codes, 0.000 dB | the same run |
 | sndr_db and sndr16_db before the transfer timing and departure charge | 42.06 and 23.54 dB | model bench at ss on commit 74589f3 |
@@ -206,6 +207,7 @@ the difference of the two codes in percent of the 8-code full scale.
 
 | Input | Trim code | Transistors | Model | model_error_pct | Run |
 |---|---|---|---|---|---|
+| 0.15, 0.45 and 0.75 V | 19 | 1.3653, 4.0070 and 6.6562 | 1.3728, 4.0185 and 6.6813 | 0.093, 0.143 and 0.313 %FS | local CI run of 63f2c3a |
 | 0.15 V | 19 | 1.3699 | 1.3910 | 0.264 %FS | accuracy at ss, commit 1dfc043 |
 | 0.45 V | 19 | 4.0188 | 4.0332 | 0.180 %FS | the same run |
 | 0.75 V | 19 | 6.6677 | 6.6668 | 0.010 %FS | the same run |
@@ -213,7 +215,9 @@ the difference of the two codes in percent of the 8-code full scale.
 | 0.15 and 0.45 V, grouped charge run | 19 | 1.3684 and 4.0183 | 1.4338 and 4.0485 | 0.817 and 0.378 %FS | accuracy at ss, commit 74589f3 |
 
 The row model_agreement (at most 0.5 %FS at 0.15, 0.45 and 0.75 V) is met at all three inputs. The
-transistor codes of fc68b59 and 1dfc043 are the same, because neither commit changed the converter.
+runs of 1dfc043, fc68b59 and 74589f3 simulated the slice with a trial release order (6 µm done_bar
+pull-up) that was later reverted, and the CI run of 63f2c3a the current slice. The transistor codes of
+fc68b59 and 1dfc043 are the same, because neither commit changed the converter.
 
 Two terms carry the agreement. The charge run with the loop's own decision pattern moved the model at
 0.15 V from 7.4 to 2.2 mV above the transistors. The rest was the charge that the paths take away as
