@@ -560,3 +560,16 @@ measured current limits (208 µA sourced, 149 µA sunk) were tried first and mov
 than 0.3 mV. The departure term overshoots at 0.75 V (−6.1 mV against the measured −1.93 mV), so the
 agreement there is partly a cancellation, most likely because the model lands each transfer as a
 single step. The sndr figure fell by 1.6 dB with these terms.
+
+## Logic and flow
+
+**Routing violation with the closing notes' track pitch.** With Metal1 to Metal5 on a 0.42 µm vertical
+pitch the detailed router left one Metal3 spacing violation after 16 iterations (flow by hand on a
+stand-in of the logic). flow/tracks.tcl puts Metal2 and Metal4 on the 0.48 µm site pitch instead, and
+the routed logic has no violation (flow bench on 6f51623).
+
+**Main job read a folder that signoff never wrote.** `make convert` looked for
+build/main/spec/convert/CORNER/post.log, but with `--at vin=...` signoff names the folder
+CORNER_vin_VIN, so every good run ended with "no result". The target now keeps one result folder for
+each corner and input and reads the folder that signoff writes (`make convert VIN=0.45` at tt on
+2b0a184).
