@@ -130,7 +130,7 @@ and `make tools` says which of the others is missing.
     make setup convert VIN=0.45     # one DC conversion at tt, about 5 minutes
     make test                       # the whole check, about 50 minutes on 8 cores
 
-The times are those of `make convert` at tt on 63f2c3a (287 s) and of the local CI run of 63f2c3a
+The times are those of `make convert` at tt on 334aacd (287 s) and of the local CI run of 63f2c3a
 (2917 s).
 
 `make convert` prints the input, the corrected mean code against the ideal, the error and the

@@ -572,4 +572,4 @@ the routed logic has no violation (flow bench on 6f51623).
 build/main/spec/convert/CORNER/post.log, but with `--at vin=...` signoff names the folder
 CORNER_vin_VIN, so every good run ended with "no result". The target now keeps one result folder for
 each corner and input and reads the folder that signoff writes (`make convert VIN=0.45` at tt on
-2b0a184).
+334aacd).
