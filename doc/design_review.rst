@@ -335,3 +335,9 @@ SUM's error at the instant each path really leaves it.
      - minor
      - Find the cause in the merge (ng, junction areas).
      - Open.
+   * - R32
+     - The setup margin of D at the CK100 capture edges was read at 0.30 V alone. At other inputs a
+       late comparator decision leaves less.
+     - minor
+     - State the margin with its input.
+     - Stated in the README and flow document.

@@ -4,9 +4,10 @@ set clk_period 10.0
 create_clock -name CK100 -period $clk_period [get_ports CK100]
 
 # slice data window
-# The convert bench finds at least 2.31 ns of setup and 3.78 ns of hold at the capture edges. Each group
-# is launched by its own capture edge one frame earlier, so the latest arrival is the period less the
-# setup margin and the earliest is the hold margin. D[7:4] count from the falling edge.
+# The convert bench at 0.30 V finds 2.31 ns of setup and 3.78 ns of hold at the capture edges. A
+# comparator decision that resolves late at other inputs arrives later than these delays allow. Each
+# group is launched by its own capture edge one frame earlier, so the latest arrival is the period
+# less the setup margin and the earliest is the hold margin. D[7:4] count from the falling edge.
 set slice_setup 2.31
 set slice_hold 3.78
 set early_bits [get_ports {D[0] D[1] D[2] D[3]}]

@@ -109,14 +109,15 @@ accuracy, whose runs now start with a two-frame run-in.
 | CK100 | out | frame clock for the logic, rising 1.25 ns after P0 |
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V |
 
-D[0] to D[3] must be captured on the rising edge of CK100 and D[4] to D[7] on its falling edge, which
-leaves at least 2.31 ns of setup and 3.78 ns of hold (convert bench, pre-release signoff run of 86965e9). TEST mode draws
-5.5 mA at tt (3.8 to 8.0 mA over the corners) from VREF through the VTEST string, which drops a 5 Ω
-reference source by 27 mV (18 to 39 mV) (blk_divider at every corner, run while the divider was
-designed); the taps and VTEST are ratios of the same pin, so the reading does not move with it. The tester
-must keep VIN at 0.2 V or more while TEST is high, because the input PMOS's well sits on VIN and its
-drain junction leaks about 4 µA from VS into a grounded VIN at 125 °C (a scratch deck of the design
-review at ss, finding F4).
+D[0] to D[3] must be captured on the rising edge of CK100 and D[4] to D[7] on its falling edge. The
+convert bench at 0.30 V finds 2.31 ns of setup and 3.78 ns of hold at those edges (pre-release signoff
+run of 86965e9). At other inputs a comparator decision that resolves late leaves less setup, at every
+corner. TEST mode draws 5.5 mA at tt (3.8 to 8.0 mA over the corners) from VREF through the VTEST
+string, which drops a 5 Ω reference source by 27 mV (18 to 39 mV) (blk_divider at every corner, run
+while the divider was designed); the taps and VTEST are ratios of the same pin, so the reading does not
+move with it. The tester must keep VIN at 0.2 V or more while TEST is high, because the input PMOS's
+well sits on VIN and its drain junction leaks about 4 µA from VS into a grounded VIN at 125 °C (a
+scratch deck of the design review at ss, finding F4).
 
 ## Use
 
@@ -236,7 +237,7 @@ These runs are make targets and gate nothing.
 | `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit f830c06, extracted slices with the release-order change that was later reverted, its command run with five cores (`signoff run sweeps/mismatch.toml -j 5`) | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.55 to +4.55 mV), but seed 3 reads +4.55 mV at ss_cold after +2.21 mV at tt; untrimmed offset −6.19 to +1.14 mV over the ten seeds; the ±2 mV stretch is missed in 18 of 40 runs. 4315 s on five cores. On the schematic slices (commit 6e3cde8) 39 of 40 runs held and seed 8 read +5.76 mV at ss_cold. It has not been run on the current slice |
 | `make comparator` | blk_comparator at ss_cold, 10 mV input, extracted slice, commit 2bd8938 | 243.0 ps, against at most 250 ps (179.3 ps at tt, 128.6 ps at ff) |
 | `make stress` | switch at ff, schematic slice, commit 6e3cde8 | largest gate-to-terminal voltage 1.227 V, against 1.65 V; on resistance at most 366 Ω |
-| `make timing` | convert at ss_cold and ff | the convert bench of the pre-release signoff run of 86965e9 printed the same figures at every corner: least setup 2.31 ns (D7, ss_cold), least hold 3.78 ns (D0, ff) |
+| `make timing` | convert at 0.30 V at ss_cold and ff | the convert bench at 0.30 V of the pre-release signoff run of 86965e9 printed the same figures at every corner: least setup 2.31 ns (D7, ss_cold), least hold 3.78 ns (D0, ff) |
 | `make convert16` | the 16-path version at 200 MHz, 0.45 V at tt, commit ef5e485 | code 7.9562 against 8 (−0.274 %FS, −2.46 mV), 1.257 mW, INT 0.539 to 0.705 V, 298 CPU s; its trim step is 1.125 mV, so its reach is about half the eight-path converter's (doc/sixteen.md) |
 | `make model-lengths` | model bench at ss with 2^13, 2^14 and 2^15 frames a record, commit b055944 | 42.51, 42.64 and 42.78 dB (doc/model.md) |
 | `make deadzone` | convert at 0.449, 0.450 and 0.451 V at tt | last run on commit c47a01f, before this revision: steps of 0.60 and 1.61 mV with windows that spread by up to 2.0 mV; not run again |

@@ -35,10 +35,11 @@ copies are revision 0.1.3, while the PDK's own are 0.1.4.
 ## Constraints
 
 CK100 is a 10 ns clock (100 MHz) on its port. D[3:0] are captured on its rising edge and D[7:4] on
-its falling edge, and the converter leaves at least 2.31 ns of setup and 3.78 ns of hold at those
-edges (zappathsense, "Ports of kd1s_top"). Each group is therefore given input delays from its own
-capture edge, with the latest arrival at the period less the setup margin and the earliest at the
-hold margin.
+its falling edge. The input delays take the margins that the convert bench finds at 0.30 V, 2.31 ns
+of setup and 3.78 ns of hold at those edges (zappathsense, "Ports of kd1s_top"). At other inputs a
+comparator decision that resolves late arrives later than these delays allow. Each group is given
+input delays from its own capture edge, with the latest arrival at the period less the setup margin
+and the earliest at the hold margin.
 
 | Ports | Clock edge | Max delay | Min delay |
 |---|---|---|---|
@@ -84,8 +85,8 @@ rtl/kd1s_logic.sv of 44 registers, on 2 cores. After routing the design has 316 
 | setup slack | 2.258 ns | 2.305 ns | 2.258 ns |
 | hold slack | 0.288 ns | 0.123 ns | 0.123 ns |
 
-The least setup slack is at the D[3:0] inputs, where it is the converter's 2.31 ns margin less the
-input buffer and the setup time of the flip-flop, plus the clock tree latency. The least hold slack
-is between the first two stages of the TEST synchroniser at the fast corner. The run took 145 s of
-wall time and 206 CPU seconds (flow, both corner timings and signoff) on a machine shared with other
-runs, and CI adds it once.
+The least setup slack is at the D[3:0] inputs, where it is the 2.31 ns setup margin of the convert
+bench at 0.30 V less the input buffer and the setup time of the flip-flop, plus the clock tree
+latency. The least hold slack is between the first two stages of the TEST synchroniser at the fast
+corner. The run took 145 s of wall time and 206 CPU seconds (flow, both corner timings and signoff)
+on a machine shared with other runs, and CI adds it once.
