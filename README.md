@@ -129,10 +129,10 @@ figures against the specification. Its last line is the verdict, and only SIGNOF
 and `make tools` says which of the others is missing.
 
     make setup convert VIN=0.45     # one DC conversion at tt, about 5 minutes
-    make test                       # the whole check, about 50 minutes on 8 cores
+    make test                       # the whole check, about 45 minutes on 8 cores
 
-The times are those of `make convert` at tt on 334aacd (287 s) and of the local CI run of 63f2c3a
-(2917 s).
+The times are those of `make convert` at tt on 334aacd (287 s) and of the local CI run of 58a65de
+(2617 s).
 
 `make convert` prints the input, the corrected mean code against the ideal, the error and the
 input-referred offset, the power and the path-sum codes; `CORNER=ss_cold` selects another corner.
@@ -212,12 +212,13 @@ runs of 819 ns, twelve trim runs of 489 ns and three TEST readings of 70 ns, fou
 350 ns, four startup runs of twice 140 ns and twenty trim_range readings of 70 ns. Every one of these
 decks caps the time step at 0.2 ns (doc/failures.md, "Time step ceiling of the converter decks"). The
 model bench, the logic bench and the flow add about 2, 0.3 and 3.5 CPU minutes. The local CI run of
-commit 63f2c3a took 2917 s (48.6 minutes) on this 8-core machine, and `make speed` on the same machine,
-idle, right after it reported 1.011 CPU seconds per simulated ns for the convert deck at tt, where the
+commit 58a65de took 2617 s (43.6 minutes) on this 8-core machine, and `make speed` on the same machine,
+idle, right after it reported 0.927 CPU seconds per simulated ns for the convert deck at tt, where the
 same deck read 0.670 to 0.702 s/ns on the same kind of machine after the CI run of 6be2042 (2021 s,
-before the model, logic and flow). The machine was therefore about 1.45 times slower than then, and
-the run would take about 34 minutes where `make speed` reads 0.7 s/ns. At 2.2 times 0.7 s/ns per core,
-CI would need about 74 minutes. The previous local CI run, of ad354a6, took 2443 s.
+before the model, logic and flow). The machine was therefore about 1.3 times slower than then, and
+the run would take about 33 minutes where `make speed` reads 0.7 s/ns. At 2.2 times 0.7 s/ns per core,
+CI would need about 72 minutes. The earlier local CI runs, of 63f2c3a and ad354a6, took 2917 s
+(with `make speed` at 1.011 s/ns after it) and 2443 s.
 
 The simulator's own charge error bounds what the figures can resolve. blk_charge counts the charge one
 slice delivers to SUM over eight frames at reltol 2e-3 and again at 1e-4; the difference is 0.071,
@@ -232,7 +233,7 @@ These runs are make targets and gate nothing.
 
 | Target | Run | Result |
 |---|---|---|
-| `make speed` | convert deck at tt, idle machine, right after the local CI run of 63f2c3a | 1.011 CPU s per simulated ns (349.75 ns in 353.5 s); 0.702 and 0.670 s/ns on 6be2042, the same deck, on a faster spell of the machine; 0.629 s/ns on f76f042 with the 0.5 ns step ceiling |
+| `make speed` | convert deck at tt, idle machine, right after the local CI run of 58a65de | 0.927 CPU s per simulated ns (349.75 ns in 324.1 s); 1.011 s/ns after the local CI run of 63f2c3a; 0.702 and 0.670 s/ns on 6be2042, the same deck, on a faster spell of the machine; 0.629 s/ns on f76f042 with the 0.5 ns step ceiling |
 | `make crossings` | each block's shortest bench (switch, blk_comparator, blk_ota, integrator, blk_divider, blk_trim, blk_testmux, blk_clkgen) at ff with 1.08 V and 125 °C, at sf and fs with 1.08 V at −40 and 125 °C, at ss with 1.08 V and −40 °C and bcs passives, and at ff with 1.32 V and −40 °C and wcs passives; the slice's and the OTA's benches on commit 2bd8938 with the extracted slice, the others on f76f042, whose divider, trim array, mux and clock generator are those of 2bd8938 | no miss. The switch stays at or below 1019.5 Ω (sf, 125 °C), the comparator decides within 241.6 ps, the integrator keeps at least 238.3 MHz and 60.9°, the OTA's output covers 0.287 to 0.745 V at its narrowest with 44.1 to 45.9 dB of gain, the trim array reaches at least 31.6 mV with steps of 2.19 to 2.28 mV, phase edges stay within 74 ps, the divider draws at most 134 µA and the mux at most 35.4 Ω |
 | `make mismatch` | trim bench, ten seeds at every corner (sweeps/mismatch.toml), commit f830c06, extracted slices with the release-order change that was later reverted, its command run with five cores (`signoff run sweeps/mismatch.toml -j 5`) | SIGNOFF FAIL: residual_offset holds within ±4 mV in 39 of 40 runs (−2.55 to +4.55 mV), but seed 3 reads +4.55 mV at ss_cold after +2.21 mV at tt; untrimmed offset −6.19 to +1.14 mV over the ten seeds; the ±2 mV stretch is missed in 18 of 40 runs. 4315 s on five cores. On the schematic slices (commit 6e3cde8) 39 of 40 runs held and seed 8 read +5.76 mV at ss_cold. It has not been run on the current slice |
 | `make comparator` | blk_comparator at ss_cold, 10 mV input, extracted slice, commit 2bd8938 | 243.0 ps, against at most 250 ps (179.3 ps at tt, 128.6 ps at ff) |
