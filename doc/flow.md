@@ -37,9 +37,9 @@ copies are revision 0.1.3, while the PDK's own are 0.1.4.
 CK100 is a 10 ns clock (100 MHz) on its port. D[3:0] are captured on its rising edge and D[7:4] on
 its falling edge. The input delays take the margins that the convert bench finds at 0.30 V, 2.31 ns
 of setup and 3.78 ns of hold at those edges (zappathsense, "Ports of kd1s_top"). At other inputs a
-comparator decision that resolves late arrives later than these delays allow. Each group is given
-input delays from its own capture edge, with the latest arrival at the period less the setup margin
-and the earliest at the hold margin.
+comparator decision that resolves late arrives later than these delays allow. Each group's delays
+count from its own capture edge, with the latest arrival at the period less the setup margin and the
+earliest at the hold margin.
 
 | Ports | Clock edge | Max delay | Min delay |
 |---|---|---|---|
